@@ -1,0 +1,39 @@
+# ============================================================================
+# test_prbs.py          PRBS generator and stimulus edges
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import prbs  # noqa: E402
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs.prbs(7, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert max(len(run) for run in "".join(map(str, bits[:127])).split("0")) == 7
+
+
+def test_prbs15_period():
+    bits = prbs.prbs(15, 32767 + 20)
+    assert bits[:20] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+
+
+def test_edges_are_centred_on_boundaries():
+    points = prbs.pwl_points([0, 1, 1, 0], start=1e-9, unit=2e-9, edge=150e-12, low=2e-6, high=12e-6)
+    assert points[1] == pytest.approx((3e-9 - 75e-12, 2e-6))
+    assert points[2] == pytest.approx((3e-9 + 75e-12, 12e-6))
+    assert points[3] == pytest.approx((7e-9 - 75e-12, 12e-6))
+    assert points[4] == pytest.approx((7e-9 + 75e-12, 2e-6))
+
+
+def test_bad_seed_fails():
+    with pytest.raises(ValueError):
+        prbs.prbs(7, 10, seed=0)
+    with pytest.raises(ValueError):
+        prbs.prbs(9, 10)

@@ -37,3 +37,11 @@ def test_bad_seed_fails():
         prbs.prbs(7, 10, seed=0)
     with pytest.raises(ValueError):
         prbs.prbs(9, 10)
+
+
+def test_steady_level_leads_into_the_data():
+    points = prbs.pwl_points([1, 0], start=100e-9, unit=2e-9, edge=150e-12, low=2e-6, high=12e-6,
+                             steady=7e-6)
+    assert points[:2] == [(0.0, 0.0), (20e-9, 7e-6)]
+    assert points[2] == pytest.approx((100e-9 - 75e-12, 7e-6))
+    assert points[3] == pytest.approx((100e-9 + 75e-12, 12e-6))

@@ -1,0 +1,61 @@
+# ============================================================================
+# Makefile              Build, tests and sign-off of the receiver
+# ============================================================================
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIGS  := $(wildcard signoff/*.toml)
+RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
+export PDK_ROOT ?= /opt/pdk
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+.PHONY: all rtl stimulus gmid test signoff check cn-sweep clean
+
+all: rtl stimulus gmid
+
+rtl: build/rtl/offset_cal.vvp
+
+build/rtl/offset_cal.vvp: rtl/offset_cal.sv rtl/offset_cal_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s offset_cal_cosim $^
+
+stimulus: build/stim/eye_prbs7.spice
+
+# Data start after the search: 16 lead-in bits from 330 ns, pattern from 362 ns
+build/stim/eye_prbs7.spice: tools/prbs.py
+	$(PYTHON) tools/prbs.py --order 7 --bits 127 --lead 16 --start 330e-9 \
+	    --steady 7e-6 --name Ipd --nodes vdd pd --out $@
+
+gmid: build/gmid/delay.csv
+
+build/gmid/delay.csv: tools/gmid.py tools/kit.py signoff/receiver.limits.toml
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(RUNS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# ----------------------------------------------------------------------------
+# Recorded sweeps
+# ----------------------------------------------------------------------------
+
+cn-sweep: all
+	bash scripts/cn_sweep.sh
+
+clean:
+	rm -rf build

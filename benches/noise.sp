@@ -1,0 +1,55 @@
+noise bench
+* ============================================================================
+* noise.sp              Input-referred noise of the whole receiver
+* ============================================================================
+
+.include cells/limiting_amp.spice
+.include cells/receiver.spice
+
+* Supplies and bias
+Vdd     vdd    0      {vdd}
+Ibias   vdd    ibias  20u
+
+* Photodiode, 7 uA average, 300 fF behind 50 Ohm
+Ipd     vdd    pd     dc 7u ac 1
+Cpd     vdd    pd     300f
+Rpd     pd     in     50
+
+* Code 28, comparator stopped, half-LSB off
+Vcode0  code0  0      0
+Vcode1  code1  0      0
+Vcode2  code2  0      {vdd}
+Vcode3  code3  0      {vdd}
+Vcode4  code4  0      {vdd}
+Vcode5  code5  0      0
+Vdone   done   0      0
+Ven     en     0      0
+Vclk    clk    0      0
+
+Xdut vdd 0 in ibias clk en done code0 code1 code2 code3 code4 code5 comp outp outn receiver
+
+* Next-stage load
+Cloadp  outp   0      100f
+Cloadn  outn   0      100f
+
+* Default sparse solver, because KLU breaks .noise
+.options sparse
+
+.control
+set num_threads=1
+op
+let headroom = (v(vdd) - v(ibias)) * 1000
+echo "ibias_headroom_mv = $&headroom"
+
+ac lin 1 1e6 1e6
+let zt_low = mag(v(outp) - v(outn))
+let zt_ohm = zt_low[0]
+
+noise v(outp, outn) ipd dec 40 1e6 500e6
+setplot noise2
+let irn_ua = onoise_total / ac1.zt_ohm * 1e6
+let noise_out_mv = onoise_total * 1000
+echo "irn_ua = $&irn_ua"
+echo "noise_out_mv = $&noise_out_mv"
+.endc
+.end

@@ -1,0 +1,131 @@
+offset bench
+* ============================================================================
+* offset.sp             Offset search, then a slow input ramp through zero
+* ============================================================================
+
+.include cells/limiting_amp.spice
+.include cells/receiver.spice
+
+* Full supply from the operating point
+Vdd     vdd    0      {vdd}
+Ibias   vdd    ibias  20u
+
+* Photodiode: 7 uA through the search, then 5.5 to 8.5 uA and back, 100 ns a leg
+Ipd     vdd    pd     pwl(0 7u 290n 7u 300n 5.5u 400n 8.5u 500n 5.5u)
+Cpd     vdd    pd     300f
+Rpd     pd     in     50
+
+* Clock, 100 MHz, through the driver's 50 Ohm
+Vclk    clksrc 0      pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+Rclk    clksrc clk    50
+Vrst    rstsrc 0      pwl(0 0 10n 0 10.05n {vdd})
+
+Xdut vdd 0 in ibias clk en done code0 code1 code2 code3 code4 code5 comp outp outn receiver
+
+* Next-stage load
+Cloadp  outp   0      100f
+Cloadn  outn   0      100f
+
+* Offset search logic
+* The output delay of 1.5 ns stands for routed sky130hd logic at the slow
+* corner (clock tree, clock-to-Q and output buffer), not for the RTL.
+Aclk    [clk rstsrc comp] [dclk drst dcomp] bridge_in
+Asearch [dclk drst dcomp] [ddone den dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] search
+Aout    [ddone den dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
++       [ldone len lcode5 lcode4 lcode3 lcode2 lcode1 lcode0] bridge_out
+.model bridge_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_cal.vvp"] delay=1.5n
+
+* Logic output drivers
+Rdone   ldone  done   200
+Ren     len    en     200
+Rcode0  lcode0 code0  200
+Rcode1  lcode1 code1  200
+Rcode2  lcode2 code2  200
+Rcode3  lcode3 code3  200
+Rcode4  lcode4 code4  200
+Rcode5  lcode5 code5  200
+
+* Bias monitor
+* A second trim_dac held at code 32 copies PB and the voltage at IND, so its
+* current shows how far the DAC's bias had settled at the MSB decision.
+Bpb     pbmon  0      v = v(xdut.pb)
+Bind    indmon 0      v = v(xdut.ind)
+Vmon    monout indmon 0
+Xmon vdd 0 pbmon 0 0 0 0 0 vdd 0 monout trim_dac
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(xdut.lap) v(xdut.lan) i(vmon) v(ibias) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
+tran 5p 500n 0 20p
+let out = v(outp) - v(outn)
+let la = v(xdut.lap) - v(xdut.lan)
+
+* Bias at the MSB decision (second falling edge after 165 ns)
+meas tran mon_msb find i(vmon) at=179.9n
+meas tran mon_end find i(vmon) at=499n
+let dac_msb_share = mon_msb / mon_end
+echo "dac_msb_share = $&dac_msb_share"
+
+* Final code
+meas tran b0 find v(lcode0) at=290n
+meas tran b1 find v(lcode1) at=290n
+meas tran b2 find v(lcode2) at=290n
+meas tran b3 find v(lcode3) at=290n
+meas tran b4 find v(lcode4) at=290n
+meas tran b5 find v(lcode5) at=290n
+meas tran done_end find v(ldone) at=290n
+let final_code = (b0 > 0.9) + 2 * (b1 > 0.9) + 4 * (b2 > 0.9) + 8 * (b3 > 0.9) + 16 * (b4 > 0.9) + 32 * (b5 > 0.9)
+echo "final_code = $&final_code"
+echo "done_v = $&done_end"
+
+* Zero crossings on the two legs, averaged so the chain delay cancels
+meas tran t_up when out=0 rise=1 from=300n to=400n
+meas tran t_down when out=0 fall=1 from=400n to=500n
+let i_up = 5.5 + 3 * (t_up - 300e-9) / 100e-9
+let i_down = 8.5 - 3 * (t_down - 400e-9) / 100e-9
+let offset_signed_ua = (i_up + i_down) / 2 - 7
+let offset_ua = abs(offset_signed_ua)
+echo "offset_ua = $&offset_ua"
+echo "offset_signed_ua = $&offset_signed_ua"
+
+* Offset at code 28 with the half-LSB off, from the trimmed one and the DAC's nominal step
+let untrimmed_ua = offset_signed_ua + 0.25 * (28 - final_code) - 0.125
+echo "untrimmed_ua = $&untrimmed_ua"
+
+* LA settling at each decision, against 4 ns later, in LSB at the LA output
+let before = t_up - 1e-9
+let after = t_up + 1e-9
+meas tran la_a find la at=$&before
+meas tran la_b find la at=$&after
+let la_lsb_mv = abs(la_b - la_a) / 60e-9 * 0.25e-6 * 1000
+meas tran d5a find la at=180n
+meas tran d5b find la at=184n
+meas tran d4a find la at=200n
+meas tran d4b find la at=204n
+meas tran d3a find la at=220n
+meas tran d3b find la at=224n
+meas tran d2a find la at=240n
+meas tran d2b find la at=244n
+meas tran d1a find la at=260n
+meas tran d1b find la at=264n
+meas tran d0a find la at=280n
+meas tran d0b find la at=284n
+let steps = vector(6)
+let steps[0] = abs(d5a - d5b)
+let steps[1] = abs(d4a - d4b)
+let steps[2] = abs(d3a - d3b)
+let steps[3] = abs(d2a - d2b)
+let steps[4] = abs(d1a - d1b)
+let steps[5] = abs(d0a - d0b)
+let la_settle_lsb = vecmax(steps) * 1000 / la_lsb_mv
+echo "la_lsb_mv = $&la_lsb_mv"
+echo "la_settle_lsb = $&la_settle_lsb"
+
+meas tran ibias_pin max v(ibias)
+meas tran vdd_end find v(vdd) at=499n
+let ibias_headroom_mv = (vdd_end - ibias_pin) * 1000
+echo "ibias_headroom_mv = $&ibias_headroom_mv"
+.endc
+.end

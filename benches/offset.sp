@@ -57,6 +57,8 @@ Xmon vdd 0 pbmon 0 0 0 0 0 vdd 0 monout trim_dac
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vdd) v(outp) v(outn) v(xdut.lap) v(xdut.lan) i(vmon) v(ibias) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
 tran 5p 500n 0 20p
 let out = v(outp) - v(outn)
@@ -80,19 +82,9 @@ let final_code = (b0 > 0.9) + 2 * (b1 > 0.9) + 4 * (b2 > 0.9) + 8 * (b3 > 0.9) +
 echo "final_code = $&final_code"
 echo "done_v = $&done_end"
 
-* Zero crossings on the two legs, averaged so the chain delay cancels
+* Zero crossings for tools/offset.py, which also reads final_code from the log
 meas tran t_up when out=0 rise=1 from=300n to=400n
-meas tran t_down when out=0 fall=1 from=400n to=500n
-let i_up = 5.5 + 3 * (t_up - 300e-9) / 100e-9
-let i_down = 8.5 - 3 * (t_down - 400e-9) / 100e-9
-let offset_signed_ua = (i_up + i_down) / 2 - 7
-let offset_ua = abs(offset_signed_ua)
-echo "offset_ua = $&offset_ua"
-echo "offset_signed_ua = $&offset_signed_ua"
-
-* Offset at code 28 with the half-LSB off, from the trimmed one and the DAC's nominal step
-let untrimmed_ua = offset_signed_ua + 0.25 * (28 - final_code) - 0.125
-echo "untrimmed_ua = $&untrimmed_ua"
+wrdata offset.txt v(outp) v(outn)
 
 * LA settling at each decision, against 4 ns later, in LSB at the LA output
 let before = t_up - 1e-9

@@ -1,0 +1,144 @@
+=====================================
+Receiver design review and its checks
+=====================================
+
+1. Findings
+===========
+
+The plan was read against the specification before any circuit was drawn, and
+each finding below was shown with a failing case worked by hand. The table
+gives each finding, its fix in the design and the run that covers it now.
+Runs named ``signoff`` are rows of ``signoff/receiver.toml`` that every
+``signoff run`` judges at the corners given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The search started while NB and PB were still charging, so the MSB
+       decision saw about 1.4 uA of DAC current and the code ended at 48 to
+       60.
+     - serious
+     - The bias lines settle well inside a wait of 16 cycles, counted by
+       offset_cal after rst_n.
+     - ``eye`` and ``offset`` print ``dac_msb_share`` (a monitor DAC at code
+       32 on a copy of PB) and ``final_code`` at every corner. The rows
+       ``dac_msb_share_eye`` and ``dac_msb_share_offset`` hold the share at
+       0.995 or more.
+   * - R2
+     - The bridges' 1 ns default delays and a slow DAC left the LSB decisions
+       on unsettled current within a 5 ns half period.
+     - serious
+     - Bridges get 10 ps delays and 50 ps edges. Each trial now lasts two
+       cycles (finding S1), so the chain has 15 ns from the code change to
+       the decision that counts.
+     - ``dac_step`` times codes 31 to 32 and 0 to 1 into the replica, row
+       ``dac_settle``. ``offset`` prints ``la_settle_lsb``, the LA output at
+       each counted decision against 4 ns later, row ``la_settle``.
+   * - R3
+     - Gain falls about 7 dB from tt to ff_hot, which put 94 dBOhm at tt
+       below the limit at ff_hot.
+     - serious
+     - The transimpedance target at tt is 96 dBOhm.
+     - ``ac`` at all five corners in every ``signoff run``.
+   * - R4
+     - Negative Miller cancellation is largest at ss_cold and 25% larger
+       again with fast transistors and high MIM at -40 C. A C_N sized at
+       ff_cold gives a right-half-plane pole there.
+     - serious
+     - C_N keeps the net X capacitance at 30% or more of the device
+       capacitance in that case.
+     - ``la_loop`` and ``ac`` at ss_cold in every ``signoff run``. ``make
+       cn-sweep`` scales C_N from 0.8 to 1.25 at ss_cold and ff_cold, with its
+       result in doc/cn_sweep.md.
+   * - R5
+     - A loop probe inside the drawn LA could only reach the schematic.
+     - serious
+     - ch_stage is the drawn leaf, with X and G as labelled pins that
+       limiting_amp straps.
+     - ``la_loop`` breaks each stage at its X and G pins, so it reaches the
+       extracted stage unchanged. The stage is not drawn yet, which
+       signoff/pending lists.
+   * - R6
+     - At ss_cold with L = 0.5 um the booster load was left 0 to 0.2 V.
+     - moderate
+     - Booster and M1 at L of 0.18 um or less, M1 with its body on its
+       source, its well junction counted at IN.
+     - ``rgc_loop`` prints V(IN), V(LG) and the booster load's V_DS of each
+       half at every corner.
+   * - R7
+     - The comparator's and the buffer's offsets stay after the search, on
+       top of a one-sided rounding.
+     - moderate
+     - A 0.125 uA source switched by DONE centres the rounding. Comparator and
+       buffer offsets are held under 3 mV and 2 mV sigma.
+     - The ``offset`` row over 8 samples at five corners. The 30-sample run
+       at ff_hot is not built yet.
+   * - R8
+     - A mostly negative signed residual fails a lone maximum.
+     - moderate
+     - ``offset_ua`` is printed as a magnitude, the signed value as
+       ``offset_signed_ua``.
+     - The ``offset`` bench. No test of its arithmetic with a residual of
+       each sign exists yet, because the figure is computed in the deck.
+   * - R9
+     - The planned ceilings summed to about 180 CPU minutes.
+     - moderate
+     - The offset bench starts from the operating point at full supply and
+       ramps 1.5 uA each way.
+     - The whole ``signoff run`` time is recorded in README.md.
+
+2. Second reading
+=================
+
+A second reading of the plan gave three more cases. Each was checked against
+the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Routed logic at the slow corner moves CODE about 1.5 ns after the
+       clock, which leaves the DAC and the chain too little of the 5 ns
+       before the falling edge, and no row sees it.
+     - serious
+     - offset_cal gives each trial two cycles and discards the first
+       decision. The eye and offset benches give d_cosim an output delay of
+       1.5 ns, an estimate of the routed logic at the slow corner. The
+       logic flow, not built yet, must hold CODE's clock-to-output delay
+       under that figure at the slow corner.
+     - ``dac_msb_share``, ``final_code`` and ``la_settle_lsb`` in the eye
+       and offset benches. The flow's output-delay constraint is on
+       signoff/pending with the flow.
+   * - S2
+     - Only ch_stage is drawn, so the straps and interstage wiring of the LA
+       are never checked by DRC or LVS and stay estimates in every extracted
+       row.
+     - serious
+     - The layout, when drawn, holds the whole limiting_amp with both stages,
+       straps and interstage wiring, with its own DRC and LVS, and its
+       extraction goes into the chain. ch_stage stays a separately extracted
+       cell for la_loop.
+     - Not built yet. The layout is on signoff/pending with this rule.
+   * - S3
+     - A helper follower between the IBIAS pin and NB puts the pin two V_GS
+       up, about 1.7 V at ss_cold, where a real 20 uA source from VDD
+       collapses. An ideal bench source hides it.
+     - serious
+     - IBIAS goes straight into an NMOS diode, so the pin sits one V_GS up.
+       The pin must stay at least 450 mV below VDD.
+     - Rows ``ibias_headroom_*`` on the ac, noise, eye and offset benches
+       fail when V(IBIAS) comes within 450 mV of VDD, and ``bias_settle``
+       shows NB and PB settled inside the 160 ns wait.

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+# ============================================================================
+# offset.py             Input-referred offset from a triangular input ramp
+# ============================================================================
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from eye import EyeError, read_waveform  # noqa: E402
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+def crossing(time, value, start, stop, rising):
+    """Time of the single sign change of value between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if len(t) < 2:
+        raise OffsetError(f"no record between {start:.3e} and {stop:.3e} s")
+    negative = v < 0
+    changes = np.nonzero(negative[:-1] != negative[1:])[0]
+    if len(changes) == 0:
+        raise OffsetError(f"the output does not cross zero between {start:.3e} and {stop:.3e} s")
+    if len(changes) > 1:
+        raise OffsetError(f"the output crosses zero {len(changes)} times between {start:.3e} and {stop:.3e} s")
+    index = changes[0]
+    if (v[index + 1] > v[index]) != rising:
+        raise OffsetError("the output crosses zero in the wrong sense")
+    return t[index] + (t[index + 1] - t[index]) * (-v[index]) / (v[index + 1] - v[index])
+
+
+def ramp_offset(time, value, start, middle, stop, low, high, average):
+    """Signed offset: the input at the two crossings, averaged, less the average level."""
+    up = crossing(time, value, start, middle, rising=True)
+    down = crossing(time, value, middle, stop, rising=False)
+    current_up = low + (high - low) * (up - start) / (middle - start)
+    current_down = high - (high - low) * (down - middle) / (stop - middle)
+    return (current_up + current_down) / 2 - average
+
+
+def final_code(log_text):
+    found = re.findall(r"^final_code = ([-+0-9.eE]+)\s*$", log_text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise OffsetError("the run printed no single final_code")
+    code = float(found[0])
+    if code != int(code) or not 0 <= code <= 63:
+        raise OffsetError(f"final_code {found[0]} is not a 6-bit code")
+    return int(code)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Offset of the receiver after the start-up search")
+    parser.add_argument("--file", default="offset.txt")
+    parser.add_argument("--log", default="run.log")
+    parser.add_argument("--ramp", type=float, nargs=3, required=True, metavar=("START", "TOP", "STOP"))
+    parser.add_argument("--low", type=float, default=5.5e-6)
+    parser.add_argument("--high", type=float, default=8.5e-6)
+    parser.add_argument("--average", type=float, default=7e-6)
+    parser.add_argument("--step", type=float, default=0.25e-6, help="DAC step")
+    parser.add_argument("--reset-code", type=int, default=28)
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        time, value = read_waveform(folder / args.file)
+        log = folder / args.log
+        if not log.is_file():
+            raise OffsetError(f"no run log {log}")
+        code = final_code(log.read_text())
+        signed = ramp_offset(time, value, *args.ramp, args.low, args.high, args.average)
+    except (EyeError, OffsetError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    # Offset at the reset code with the half-LSB off, from the DAC's nominal step
+    untrimmed = signed + args.step * (args.reset_code - code) - args.step / 2
+    print(f"offset_ua = {abs(signed) * 1e6:.4f}")
+    print(f"offset_signed_ua = {signed * 1e6:.4f}")
+    print(f"untrimmed_ua = {untrimmed * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+la_ac: limiting amplifier gain, bandwidth, levels and current
+* ============================================================================
+* la_ac.sp                Limiting amplifier small and large signal
+* ============================================================================
+
+.include cells/ch_stage.spice
+.include cells/limiting_amp.spice
+
+.param cn_scale=1
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+vdd   vdd    0      {vdd}
+vmeas vdd    vdd_la 0
+
+* Stand-in for the bias block: 200 uA into an NMOS diode of 20 units
+ibias vdd nb 200u
+xd1  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd6  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd7  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd8  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd9  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd10 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd11 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd12 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd13 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd14 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd15 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd16 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd17 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd18 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd19 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd20 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Source, TIA output resistance at 1.35 V common mode
+* ----------------------------------------------------------------------------
+vcm  cm  0  1.35
+vinp srp cm dc 0 ac 0.5
+einn srn cm srp cm -1
+rsp  srp inp 4k
+rsn  srn inn 4k
+
+* ----------------------------------------------------------------------------
+* Amplifier and load
+* ----------------------------------------------------------------------------
+xla vdd_la 0 nb inp inn outp outn limiting_amp cn_scale={cn_scale}
+
+* Buffer and comparator inputs, estimated at 30 fF a side
+cloadp outp 0 30f
+cloadn outn 0 30f
+
+.control
+set num_threads=1
+save outp outn inp srp vdd_la vmeas#branch
+
+* Operating point
+op
+let la_out_cm_v = (v(outp) + v(outn))/2
+let la_out_drop_v = v(vdd_la) - la_out_cm_v
+let la_current_ma = i(vmeas)*1000
+print la_out_cm_v la_out_drop_v la_current_ma
+
+* Small signal
+ac dec 50 1e6 2e10
+let gain = db(v(outp) - v(outn))
+meas ac la_gain_db find gain at=1e6
+meas ac gain_max max gain
+let gain_3db = la_gain_db - 3
+meas ac bw_hz when gain=gain_3db fall=last
+let la_bw_mhz = bw_hz/1e6
+let la_peaking_db = gain_max - la_gain_db
+print la_bw_mhz la_peaking_db
+
+* Input capacitance a side, differential drive
+let yin = (v(srp) - v(inp))/4e3/v(inp)
+let cin = imag(yin)/(2*pi*frequency)*1e15
+meas ac la_cin_ff find cin at=1e8
+
+* Transfer and limiting level, 300 mV differential each way
+dc vinp -0.15 0.15 0.005
+let vout = v(outp) - v(outn)
+let out_low = vout[0]
+let out_high = vout[length(vout) - 1]
+let la_limit_mv = (out_high - out_low)*1000
+print la_limit_mv
+.endc
+
+.end

@@ -1,0 +1,153 @@
+la_loop: Cherry-Hooper local loop margins, differential Tian probe
+* ============================================================================
+* la_loop.sp              Local loop margin of each Cherry-Hooper stage
+* ============================================================================
+
+.include cells/ch_stage.spice
+
+.param cn_scale=1
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+vdd   vdd    0      {vdd}
+
+* Stand-in for the bias block: 200 uA into an NMOS diode of 20 units
+ibias vdd nb 200u
+xd1  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd6  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd7  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd8  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd9  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd10 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd11 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd12 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd13 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd14 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd15 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd16 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd17 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd18 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd19 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd20 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Source, TIA output resistance at 1.35 V common mode
+* ----------------------------------------------------------------------------
+vcm  cm  0  1.35
+vinp srp cm dc 0
+einn srn cm srp cm -1
+rsp  srp inp 4k
+rsn  srn inn 4k
+
+* ----------------------------------------------------------------------------
+* Stages, strapped through the probes
+* ----------------------------------------------------------------------------
+xstage1 vdd 0 nb inp  inn  midp midn x1p x1n g1p g1n ch_stage cn_scale={cn_scale}
+xstage2 vdd 0 nb midp midn outp outn x2p x2n g2p g2n ch_stage cn_scale={cn_scale}
+
+* Wire estimates, as in limiting_amp
+cwx1p  x1p  0 3f
+cwx1n  x1n  0 3f
+cwx2p  x2p  0 3f
+cwx2n  x2n  0 3f
+cwmidp midp 0 10f
+cwmidn midn 0 10f
+
+* Buffer and comparator inputs, estimated at 30 fF a side
+cloadp outp 0 30f
+cloadn outn 0 30f
+
+* ----------------------------------------------------------------------------
+* Differential Tian probes
+* ----------------------------------------------------------------------------
+* Voltage injection from X to G, current injection into X. Each analysis
+* turns on one antiphase pair and leaves the rest shorted or open.
+vi1p g1p x1p dc 0 ac 0
+vi1n g1n x1n dc 0 ac 0 180
+ii1p 0   x1p dc 0 ac 0
+ii1n 0   x1n dc 0 ac 0 180
+vi2p g2p x2p dc 0 ac 0
+vi2n g2n x2n dc 0 ac 0 180
+ii2p 0   x2p dc 0 ac 0
+ii2n 0   x2n dc 0 ac 0 180
+
+.control
+set num_threads=1
+save x1p x1n g1p g1n x2p x2n g2p g2n midp midn outp outn vi1p#branch vi1n#branch vi2p#branch vi2n#branch
+op
+
+* Stage 1, voltage then current injection
+alter @vi1p[acmag] = 1
+alter @vi1n[acmag] = 1
+ac dec 50 1e6 1e11
+let tv1 = -(v(x1p) - v(x1n))/(v(g1p) - v(g1n))
+alter @vi1p[acmag] = 0
+alter @vi1n[acmag] = 0
+alter @ii1p[acmag] = 1
+alter @ii1n[acmag] = 1
+ac dec 50 1e6 1e11
+let iv = (i(vi1p) - i(vi1n))/2
+let loop1 = (ac1.tv1*(1 + iv) + iv)/(1 - iv - ac1.tv1*iv)
+let loop1_db = db(loop1)
+let loop1_deg = 180/pi*cph(loop1)
+meas ac loop_dc_db find loop1_db at=1e6
+meas ac loop_max_db max loop1_db
+if loop_max_db > 0
+  meas ac cross1_hz when loop1_db=0 fall=last
+  meas ac phase1_deg find loop1_deg at=cross1_hz
+  let pm_deg = 180 + phase1_deg
+else
+  meas ac phase1_deg max loop1_deg
+  let pm_deg = 180
+end
+print pm_deg
+
+* Net X capacitance with the strap closed, and the gain from X to the
+* opposite output that sets the cancellation
+let vx = (v(x1p) - v(x1n))/2
+let cx = imag(1/vx)/(2*pi*frequency)*1e15
+let gx = real((v(midp) - v(midn))/(v(x1p) - v(x1n)))
+meas ac x_net_ff find cx at=1e8
+meas ac x_gain find gx at=1e8
+alter @ii1p[acmag] = 0
+alter @ii1n[acmag] = 0
+
+* Stage 2, voltage then current injection
+alter @vi2p[acmag] = 1
+alter @vi2n[acmag] = 1
+ac dec 50 1e6 1e11
+let tv2 = -(v(x2p) - v(x2n))/(v(g2p) - v(g2n))
+alter @vi2p[acmag] = 0
+alter @vi2n[acmag] = 0
+alter @ii2p[acmag] = 1
+alter @ii2n[acmag] = 1
+ac dec 50 1e6 1e11
+let iv = (i(vi2p) - i(vi2n))/2
+let loop2 = (ac3.tv2*(1 + iv) + iv)/(1 - iv - ac3.tv2*iv)
+let loop2_db = db(loop2)
+let loop2_deg = 180/pi*cph(loop2)
+meas ac loop_dc_db find loop2_db at=1e6
+meas ac loop_max_db max loop2_db
+if loop_max_db > 0
+  meas ac cross2_hz when loop2_db=0 fall=last
+  meas ac phase2_deg find loop2_deg at=cross2_hz
+  let pm_deg = 180 + phase2_deg
+else
+  meas ac phase2_deg max loop2_deg
+  let pm_deg = 180
+end
+print pm_deg
+
+let vx = (v(x2p) - v(x2n))/2
+let cx = imag(1/vx)/(2*pi*frequency)*1e15
+let gx = real((v(outp) - v(outn))/(v(x2p) - v(x2n)))
+meas ac x_net_ff find cx at=1e8
+meas ac x_gain find gx at=1e8
+.endc
+
+.end

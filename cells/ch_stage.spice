@@ -7,44 +7,50 @@
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* Each side is split in two halves for ABBA placement. 0.26 mA a half,
-* gm/ID 9.7, 7.6 fF Cgg a half (op, schematic, tt).
-xm1pa XN   INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58   ps=13.16
-xm1pb XN   INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58   ps=13.16
-xm1na XP   INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58   ps=13.16
-xm1nb XP   INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58   ps=13.16
+* Each side is split in two halves for ABBA placement. 0.235 mA a half at
+* gm/ID 8.2 keeps the input at 20.5 fF a side (schematic, tt).
+xm1pa XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1pb XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1na XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1nb XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
 
-* X loads, 0.6 V drop at 0.5 mA
-xr1p  VDD  XP   VSS sky130_fd_pr__res_high_po w=1.41 l=4
-xr1n  VDD  XN   VSS sky130_fd_pr__res_high_po w=1.41 l=4
+* X loads
+* 0.97 kOhm carries most of the input pair's current, so X sits at 1.37 V
+* (tt) and 1.12 V (ss_cold) and both tails keep 0.2 V.
+xr1p  VDD   XP   VSS sky130_fd_pr__res_high_po w=1.41 l=3
+xr1n  VDD   XN   VSS sky130_fd_pr__res_high_po w=1.41 l=3
 
 * ----------------------------------------------------------------------------
 * Transimpedance pair
 * ----------------------------------------------------------------------------
-* 1 mA a side at gm/ID 10, so gm*RL stays near 3 with 0.3 V across RL
-* (op, schematic, tt).
-xm2p  OUTN GP   TAIL2 VSS sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8  ad=5.8   as=7.25  pd=42.32  ps=52.9
-xm2n  OUTP GN   TAIL2 VSS sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8  ad=5.8   as=7.25  pd=42.32  ps=52.9
+* 0.96 mA a side at gm/ID 12.9 (tt). The width keeps V_GS low enough for
+* TAIL2 to hold 0.24 V at ss_cold.
+xm2p  OUTN  GP   TAIL2 VSS sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=12  ad=8.7   as=10.15 pd=63.48  ps=74.06
+xm2n  OUTP  GN   TAIL2 VSS sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=12  ad=8.7   as=10.15 pd=63.48  ps=74.06
 
-* Loads and feedback
-xrlp  VDD  OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-xrln  VDD  OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-xrfp  OUTN XP   VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xrfn  OUTP XN   VSS sky130_fd_pr__res_high_po w=1.41 l=18
+* Loads, 314 Ohm for 0.31 V below VDD (tt)
+xrlp  VDD   OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+xrln  VDD   OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+
+* Feedback, 5.8 kOhm
+xrfp  OUTN  XP   VSS sky130_fd_pr__res_high_po w=1.41 l=24
+xrfn  OUTP  XN   VSS sky130_fd_pr__res_high_po w=1.41 l=24
 
 * ----------------------------------------------------------------------------
 * Negative Miller capacitors
 * ----------------------------------------------------------------------------
-* Each X node to the output that moves in phase with it. The bottom plate
-* (c1, metal 3) is on the output, the lower-impedance node. cn_scale scales
-* the area through the width only, so the plate edge term stays fixed.
-xcnp  XP   OUTP sky130_fd_pr__cap_mim_m3_1 w={2.8*cn_scale} l=2.8
-xcnn  XN   OUTN sky130_fd_pr__cap_mim_m3_1 w={2.8*cn_scale} l=2.8
+* Each X node goes to the output that moves in phase with it. The bottom
+* plate (c1, metal 3) is on the output, the lower-impedance node. cn_scale
+* scales the area through the width only.
+xcnp  XP    OUTP sky130_fd_pr__cap_mim_m3_1 w={3*cn_scale} l=3
+xcnn  XN    OUTN sky130_fd_pr__cap_mim_m3_1 w={3*cn_scale} l=3
 
 * ----------------------------------------------------------------------------
 * Tails
 * ----------------------------------------------------------------------------
-xmt1  TAIL1 NB  VSS   VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5  nf=100 ad=14.5  as=14.79 pd=129    ps=131.58
-xmt2  TAIL2 NB  VSS   VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5  nf=200 ad=29    as=29.29 pd=258    ps=260.58
+* Fingers of 1 um at L = 0.5 um, the NB diode's unit, so the ratio holds at
+* every corner: 1 mA and 2 mA for 10 uA/um.
+xmt1  TAIL1 NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5  nf=100 ad=14.5  as=14.79 pd=129    ps=131.58
+xmt2  TAIL2 NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5  nf=200 ad=29    as=29.29 pd=258    ps=260.58
 
 .ends ch_stage

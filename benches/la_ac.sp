@@ -7,6 +7,7 @@ la_ac: limiting amplifier gain, bandwidth, levels and current
 .include cells/limiting_amp.spice
 
 .param cn_scale=1
+.param in_cm=1.35
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -40,7 +41,7 @@ xd20 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ----------------------------------------------------------------------------
 * Source, TIA output resistance at 1.35 V common mode
 * ----------------------------------------------------------------------------
-vcm  cm  0  1.35
+vcm  cm  0  {in_cm}
 vinp srp cm dc 0 ac 0.5
 einn srn cm srp cm -1
 rsp  srp inp 4k

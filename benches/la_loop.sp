@@ -6,6 +6,7 @@ la_loop: Cherry-Hooper local loop margins, differential Tian probe
 .include cells/ch_stage.spice
 
 .param cn_scale=1
+.param in_cm=1.35
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -38,7 +39,7 @@ xd20 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ----------------------------------------------------------------------------
 * Source, TIA output resistance at 1.35 V common mode
 * ----------------------------------------------------------------------------
-vcm  cm  0  1.35
+vcm  cm  0  {in_cm}
 vinp srp cm dc 0
 einn srn cm srp cm -1
 rsp  srp inp 4k
@@ -66,7 +67,9 @@ cloadn outn 0 30f
 * Differential Tian probes
 * ----------------------------------------------------------------------------
 * Voltage injection from X to G, current injection into X. Each analysis
-* turns on one antiphase pair and leaves the rest shorted or open.
+* turns on one antiphase pair and leaves the rest shorted or open. The loop
+* gain combines the voltage ratio of the first run with the current split of
+* the second (Tian's double injection, half-circuit quantities).
 vi1p g1p x1p dc 0 ac 0
 vi1n g1n x1n dc 0 ac 0 180
 ii1p 0   x1p dc 0 ac 0
@@ -80,6 +83,9 @@ ii2n 0   x2n dc 0 ac 0 180
 set num_threads=1
 save x1p x1n g1p g1n x2p x2n g2p g2n midp midn outp outn vi1p#branch vi1n#branch vi2p#branch vi2n#branch
 op
+
+* A loop that stays below 0 dB has no crossing and an unbounded margin.
+* It is printed as 180 deg, and loop_max_db gives its distance from unity.
 
 * Stage 1, voltage then current injection
 alter @vi1p[acmag] = 1
@@ -102,7 +108,6 @@ if loop_max_db > 0
   meas ac phase1_deg find loop1_deg at=cross1_hz
   let pm_deg = 180 + phase1_deg
 else
-  meas ac phase1_deg max loop1_deg
   let pm_deg = 180
 end
 print pm_deg
@@ -138,7 +143,6 @@ if loop_max_db > 0
   meas ac phase2_deg find loop2_deg at=cross2_hz
   let pm_deg = 180 + phase2_deg
 else
-  meas ac phase2_deg max loop2_deg
   let pm_deg = 180
 end
 print pm_deg

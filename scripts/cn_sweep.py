@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ============================================================================
+# cn_sweep.py             Negative Miller capacitor sweep, ss_cold and ff_cold
+# ============================================================================
+"""Scale both C_N of every ch_stage and print loop and peaking figures.
+
+Runs la_loop and la_ac through signoff at each corner and scale, then reads
+each run's log. Run it from the project's root.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "signoff/receiver.toml"
+CORNERS = ["ss_cold", "ff_cold"]
+SCALES = [0.8, 0.9, 1.0, 1.1, 1.25]
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+
+
+def figures(log):
+    """Every 'name = number' in a run log, in order, as lists by name."""
+    found = {}
+    for name, text in VALUE.findall(log.read_text()):
+        try:
+            found.setdefault(name, []).append(float(text))
+        except ValueError:
+            pass
+    return found
+
+
+def main():
+    command = ["signoff", "sim", "-j", "2", CONFIG, "la_loop", "la_ac",
+               "--corner", ",".join(CORNERS), "--at", "cn_scale=" + ",".join(map(str, SCALES))]
+    result = subprocess.run(command, capture_output=True, text=True)
+    place = re.search(r"runs in (\S+)", result.stdout)
+    if not place:
+        sys.exit("signoff sim printed no run folder:\n" + result.stdout + result.stderr)
+    runs = Path(place.group(1))
+
+    # Collect each run's figures
+    table = {}
+    for corner in CORNERS:
+        for scale in SCALES:
+            loop = runs / "la_loop" / f"{corner}_cn_scale_{scale}" / "run.log"
+            ac = runs / "la_ac" / f"{corner}_cn_scale_{scale}" / "run.log"
+            if not loop.exists() or not ac.exists():
+                sys.exit(f"missing run log for {corner} at cn_scale {scale}")
+            one = figures(loop) | figures(ac)
+            needed = {"pm_deg": 2, "loop_max_db": 2, "x_net_ff": 2, "la_peaking_db": 1, "la_bw_mhz": 1}
+            short = [name for name, count in needed.items() if len(one.get(name, [])) < count]
+            if short:
+                sys.exit(f"{corner} at cn_scale {scale} printed no {', '.join(short)}")
+            table[corner, scale] = one
+
+    # Device capacitance at X, extrapolated to no C_N along the sweep
+    share = {}
+    for corner in CORNERS:
+        for stage in (0, 1):
+            low, high = SCALES[0], SCALES[-1]
+            net_low = table[corner, low]["x_net_ff"][stage]
+            net_high = table[corner, high]["x_net_ff"][stage]
+            slope = (net_high - net_low) / (high - low)
+            device = net_low - slope * low
+            share[corner, stage] = (device, net_high / device)
+
+    print("| Corner | cn_scale | pm_deg 1 | pm_deg 2 | loop_max_db 1 | loop_max_db 2 | x_net_ff 1 | x_net_ff 2 | la_bw_mhz | la_peaking_db |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for (corner, scale), one in table.items():
+        print(f"| {corner} | {scale:g} | {one['pm_deg'][0]:.1f} | {one['pm_deg'][1]:.1f} | "
+              f"{one['loop_max_db'][0]:.2f} | {one['loop_max_db'][1]:.2f} | "
+              f"{one['x_net_ff'][0]:.1f} | {one['x_net_ff'][1]:.1f} | "
+              f"{one['la_bw_mhz'][0]:.0f} | {one['la_peaking_db'][0]:.2f} |")
+    print()
+    for (corner, stage), (device, fraction) in share.items():
+        print(f"x_device_ff = {device:.1f} ({corner}, stage {stage + 1}); "
+              f"net share at cn_scale {SCALES[-1]:g} = {fraction:.2f}")
+    print(f"runs: {runs}")
+
+
+if __name__ == "__main__":
+    main()

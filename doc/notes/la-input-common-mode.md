@@ -1,0 +1,13 @@
+# Input-pair tail headroom at low input common mode
+
+## Failure
+
+At an input common mode of 1.1 V, the lower end of the TIA output range, the first-stage tail sits at 0.148 V at ss_cold, below the 0.2 V floor. It sits at 0.208 V at tt and 0.268 V at ff_hot (la_ac with in_cm = 1.1, schematic).
+
+## Cause
+
+The input pair runs at 39 uA/um for gm and low input capacitance, so its V_GS with body effect is 0.95 V at ss_cold. A lower V_GS needs a wider pair or less current, which costs the input capacitance budget or gain.
+
+## Status
+
+Open. The gain at 1.1 V input differs from that at 1.35 V by less than 0.1 dB at each corner, and the tail keeps 0.2 V for an input common mode of 1.2 V or more at every corner checked. A TIA output common mode of at least 1.2 V at ss_cold removes the issue.

@@ -89,7 +89,10 @@ let vout = v(outp) - v(outn)
 let out_low = vout[0]
 let out_high = vout[length(vout) - 1]
 let la_limit_mv = (out_high - out_low)*1000
-print la_limit_mv
+let out_90 = 0.9*out_high
+meas dc in_90 when vout=out_90 rise=1
+let la_in90_mv = 2*in_90*1000
+print la_limit_mv la_in90_mv
 .endc
 
 .end

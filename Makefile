@@ -55,7 +55,7 @@ check: test signoff
 # ----------------------------------------------------------------------------
 
 cn-sweep: all
-	bash scripts/cn_sweep.sh
+	$(PYTHON) scripts/cn_sweep.py
 
 clean:
 	rm -rf build

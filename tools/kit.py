@@ -56,6 +56,9 @@ def run_ngspice(deck_text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    # The SKY130 models need ngspice's HSPICE compatibility; without it
+    # multi-finger devices are evaluated wrongly.
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
     )

@@ -1,0 +1,165 @@
+rgc_loop bench
+* ============================================================================
+* rgc_loop.sp           RGC local loop gain of both TIA halves
+* ============================================================================
+
+.include cells/tia.spice
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+Vdd     vdd    0      {vdd}
+
+* Stand-in for the bias block: 200 uA into 20 unit NMOS diodes makes NB
+Ibias   vdd    nb     200u
+XB1     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB4     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB5     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB6     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB7     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB8     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB9     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB10    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB11    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB12    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB13    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB14    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB15    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB16    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB17    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB18    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB19    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB20    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* TIA structure with the LB-LG straps opened
+* ----------------------------------------------------------------------------
+* Local sink gate line, as in the tia cell
+XMR     pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD    pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPM    ns pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD     ns ns 0 0     sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1
++       ad=1.058 as=1.058 pd=7.88 ps=7.88
+
+* Halves
+Xsig    vdd 0 ns in  outp lbp lgp rgc_half
+Xdum    vdd 0 ns ind outn lbn lgn rgc_half
+
+* Wire estimates, LB-LG straps
+Cwgp    lbp    0      2f
+Cwgn    lbn    0      2f
+
+* Replica photodiode at IND
+XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02
+XCR     pdr vdd       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* Tian probes: series voltage and shunt current injection at each break
+Vprp    lgp    lbp    dc 0 ac 0
+Iprp    0      lgp    dc 0 ac 0
+Vprn    lgn    lbn    dc 0 ac 0
+Iprn    0      lgn    dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Sources and loads
+* ----------------------------------------------------------------------------
+* Photodiode at IN, 7 uA average, cathode side on VDD
+Ipd     vdd    in     dc 7u ac 0
+XRpd    in pd         sky130_fd_pr__res_generic_po w=2 l=2.02
+XCpd    pd vdd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* Trim DAC at code 28 (7 uA) into IND
+Idac    vdd    ind    dc 7u
+
+* LA input estimate
+Cla_p   outp   0      25f
+Cla_n   outn   0      25f
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+op
+echo "signal half"
+let vin_v = v(in)
+let vlg_v = v(lgp)
+let vboost_load_vds_v = v(vdd) - v(lbp)
+echo "vin_v = $&vin_v"
+echo "vlg_v = $&vlg_v"
+echo "vboost_load_vds_v = $&vboost_load_vds_v"
+echo "dummy half"
+let vin_v = v(ind)
+let vlg_v = v(lgn)
+let vboost_load_vds_v = v(vdd) - v(lbn)
+echo "vin_v = $&vin_v"
+echo "vlg_v = $&vlg_v"
+echo "vboost_load_vds_v = $&vboost_load_vds_v"
+
+* ----------------------------------------------------------------------------
+* Loop gain by double injection
+* ----------------------------------------------------------------------------
+* The return ratio is (Tv Ti - 1) / (Tv + Ti + 2), with Tv from the voltage
+* run and Ti from the current run. Each half gets its own pair of runs so
+* that the other probe stays quiet.
+echo "signal half"
+alter @vprp[acmag] = 1
+ac dec 40 1e5 1e11
+alter @vprp[acmag] = 0
+alter @iprp[acmag] = 1
+ac dec 40 1e5 1e11
+alter @iprp[acmag] = 0
+let tv = -ac1.v(lbp) / ac1.v(lgp)
+let ti = i(vprp) / (1 - i(vprp))
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_db = db(loop)
+let loop_phase = cph(loop) * 180 / pi
+meas ac loop_low find loop_db at=1e6
+meas ac fc when loop_mag=1 fall=1
+meas ac phase_fc find loop_phase at=fc
+let loop_dc_db = loop_low
+let fc_mhz = fc / 1e6
+let pm_deg = 180 + phase_fc
+echo "loop_dc_db = $&loop_dc_db"
+echo "fc_mhz = $&fc_mhz"
+echo "pm_deg = $&pm_deg"
+
+echo "dummy half"
+alter @vprn[acmag] = 1
+ac dec 40 1e5 1e11
+alter @vprn[acmag] = 0
+alter @iprn[acmag] = 1
+ac dec 40 1e5 1e11
+alter @iprn[acmag] = 0
+let tv = -ac3.v(lbn) / ac3.v(lgn)
+let ti = i(vprn) / (1 - i(vprn))
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_db = db(loop)
+let loop_phase = cph(loop) * 180 / pi
+meas ac loop_low find loop_db at=1e6
+meas ac fc when loop_mag=1 fall=1
+meas ac phase_fc find loop_phase at=fc
+let loop_dc_db = loop_low
+let fc_mhz = fc / 1e6
+let pm_deg = 180 + phase_fc
+echo "loop_dc_db = $&loop_dc_db"
+echo "fc_mhz = $&fc_mhz"
+echo "pm_deg = $&pm_deg"
+
+* ----------------------------------------------------------------------------
+* Input resistance, signal half, loop closed
+* ----------------------------------------------------------------------------
+alter @ipd[acmag] = 1
+ac dec 10 1e6 1e7
+meas ac zin find vm(in) at=1e6
+let rin_ohm = zin
+echo "rin_ohm = $&rin_ohm"
+.endc
+.end

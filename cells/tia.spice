@@ -1,0 +1,78 @@
+* ============================================================================
+* tia.spice             Pseudo-differential regulated-cascode TIA
+* ============================================================================
+* Operating points quoted below are from the schematic at tt (1.8 V, 27 C)
+* unless a corner is named.
+
+* ----------------------------------------------------------------------------
+* One RGC half, loop open between LB and LG
+* ----------------------------------------------------------------------------
+.subckt rgc_half VDD VSS NB IN OUT LB LG
+
+* Common-gate input
+* M1: 113 uA at 5.7 uA/um, gm/ID 16.8, fT 17 GHz. L = 0.18 keeps its ro up
+* for the output pole, W = 20 holds V_GS to 0.80 V at ss_cold.
+XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
++     ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um
+XDW   IN VDD        sky130_fd_pr__diode_pw2nd_05v5 area=56 perim=30
+
+* Load, 3.96 kOhm; w = 1.41 for a 0.43% match sigma at 1.4 fF per end
+XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=16
+
+* Booster
+* MB: 90 uA at 1.4 uA/um, gm/ID 20. Minimum L and a wide gate hold V(IN)
+* to 0.65 V at ss_cold, where it runs at 32 uA and gm/ID 26.
+XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
++     ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* RB: 5.0 kOhm, loop gain 16.7 dB at tt (11.8 dB at ss_cold, 18.9 dB at
+* ff_cold) for R_in of 79 Ohm with 54.7 deg of margin
+XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=9.5
+
+* Input sink
+* MS: 122 uA at 2.6 uA/um, gm/ID 6.5. L = 4 and W x L = 186 um2 give a
+* sink-to-sink sigma of 0.23% (4.75 mV um pair Vt constant), 0.28% at
+* ss_cold. Width set by simulation against the local gate line NS.
+XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.45 l=4 nf=12
++     ad=6.735 as=7.858 pd=49.93 ps=58.25
+
+.ends rgc_half
+
+* ----------------------------------------------------------------------------
+* Signal and dummy halves with the replica photodiode
+* ----------------------------------------------------------------------------
+.subckt tia VDD VSS NB IN IND OUTP OUTN
+
+* Local sink gate line
+* An L = 4 sink hung straight on NB runs 21% high at ss_cold and 13% low at
+* ff_hot against its tt current, which pushes the outputs out of range. NS
+* comes from an L = 4 diode fed by one copy of the NB unit instead, and both
+* halves share it, so its own error is common-mode.
+* MR: copy of the bias unit, 9.6 uA; its V_DS (0.55 V, 0.28 V at ss_cold)
+* follows VDD and tilts the sink current the way the output range needs.
+XMR   PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPD, MPM: 2.4 uA/um, V_SG 1.25 V
+XMPD  PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPM  NS PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MD: sized by simulation so that NS equals NB at tt (0.838 V)
+XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1
++     ad=1.058 as=1.058 pd=7.88 ps=7.88
+
+* Halves
+Xsig  VDD VSS NS IN  OUTP GP GP rgc_half
+Xdum  VDD VSS NS IND OUTN GN GN rgc_half
+
+* Wire estimates, LB-LG straps (about 25 um of metal 1)
+CwGP  GP VSS 2f
+CwGN  GN VSS 2f
+
+* Replica photodiode, 300 fF behind 50 Ohm, bottom plate (c1) on VDD
+XRR   IND PDR       sky130_fd_pr__res_generic_po w=2 l=2.02
+XCR   PDR VDD       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.ends tia

@@ -10,19 +10,22 @@
 .subckt rgc_half VDD VSS NB IN OUT LB LG
 
 * Common-gate input
-* M1: 113 uA at 5.7 uA/um, gm/ID 16.8, fT 17 GHz. L = 0.18 keeps its ro up
-* for the output pole, W = 20 holds V_GS to 0.80 V at ss_cold.
+* M1: 114 uA at 5.7 uA/um, gm/ID 16.7, fT 17 GHz. L = 0.18 keeps its ro up
+* for the output pole, and W = 20 holds V_GS to 0.80 V at ss_cold.
 XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um
-XDW   IN VDD        sky130_fd_pr__diode_pw2nd_05v5 area=56 perim=30
+* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um. The kit's
+* 1 nOhm series resistance is set to zero, because its 1e9 S branch left
+* 1.3 uA of KCL error at IN.
+XDW   IN VDD        sky130_fd_pr__diode_pw2nd_05v5 area=56 perim=30 rs_int=0
 
-* Load, 3.96 kOhm; w = 1.41 for a 0.43% match sigma at 1.4 fF per end
+* Load, 3.96 kOhm. w = 1.41 holds the pair's mismatch near 0.7% for little
+* parasitic capacitance at OUT.
 XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=16
 
 * Booster
-* MB: 90 uA at 1.4 uA/um, gm/ID 20. Minimum L and a wide gate hold V(IN)
+* MB: 90 uA at 1.4 uA/um, gm/ID 20.1. Minimum L and a wide gate hold V(IN)
 * to 0.65 V at ss_cold, where it runs at 32 uA and gm/ID 26.
 XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 +     ad=9.28 as=11.6 pd=66.32 ps=82.9
@@ -32,11 +35,11 @@ XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * Input sink
-* MS: 122 uA at 2.6 uA/um, gm/ID 6.5. L = 4 and W x L = 186 um2 give a
-* sink-to-sink sigma of 0.23% (4.75 mV um pair Vt constant), 0.28% at
-* ss_cold. Width set by simulation against the local gate line NS.
-XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.45 l=4 nf=12
-+     ad=6.735 as=7.858 pd=49.93 ps=58.25
+* MS: 121 uA at 2.6 uA/um, gm/ID 6.5, V_DS 0.60 V (0.55 V at ff_hot). L = 4
+* and W x L = 185 um2 match the two sinks to 0.20% sigma (30 mismatch
+* samples at tt). Width set by simulation for the output range.
+XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.25 l=4 nf=12
++     ad=6.706 as=7.824 pd=49.73 ps=58.02
 
 .ends rgc_half
 
@@ -50,16 +53,17 @@ XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.45 l=4 nf=12
 * ff_hot against its tt current, which pushes the outputs out of range. NS
 * comes from an L = 4 diode fed by one copy of the NB unit instead, and both
 * halves share it, so its own error is common-mode.
-* MR: copy of the bias unit, 9.6 uA; its V_DS (0.55 V, 0.28 V at ss_cold)
-* follows VDD and tilts the sink current the way the output range needs.
+* MR: copy of the bias unit, 9.6 uA. Its V_DS (0.55 V, 0.28 V at ss_cold,
+* 0.81 V at ff_hot) follows VDD and tilts the sink current the way the
+* output range needs.
 XMR   PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPD, MPM: 2.4 uA/um, V_SG 1.25 V
+* MPD, MPM: 2.4 uA/um, V_SG 1.25 V (1.34 V at ss_cold)
 XMPD  PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPM  NS PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MD: sized by simulation so that NS equals NB at tt (0.838 V)
+* MD: sized by simulation so that NS sits at NB at tt (0.838 V against 0.835 V)
 XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1
 +     ad=1.058 as=1.058 pd=7.88 ps=7.88
 
@@ -67,7 +71,7 @@ XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1
 Xsig  VDD VSS NS IN  OUTP GP GP rgc_half
 Xdum  VDD VSS NS IND OUTN GN GN rgc_half
 
-* Wire estimates, LB-LG straps (about 25 um of metal 1)
+* Wire estimates, LB-LG straps
 CwGP  GP VSS 2f
 CwGN  GN VSS 2f
 

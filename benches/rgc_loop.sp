@@ -37,10 +37,16 @@ XB20    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58
 * TIA structure with the LB-LG straps opened
 * ----------------------------------------------------------------------------
 * Local sink gate line, as in the tia cell
-XMR     pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
+XMR1    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD    pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+       ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD    pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
++       ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMPM    ns pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 +       ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD     ns ns 0 0     sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1

@@ -105,11 +105,11 @@ let fout_mhz = fo / 1e6
 echo "fout_mhz = $&fout_mhz"
 
 * ----------------------------------------------------------------------------
-* Input-referred noise, 1 to 500 MHz
+* Input-referred noise, 1 to 500 MHz, differential output
 * ----------------------------------------------------------------------------
 alter @iout[acmag] = 0
 alter @ipd[acmag] = 1
-noise v(outp) ipd dec 20 1e6 500e6
+noise v(outp,outn) ipd dec 20 1e6 500e6
 let irn_ua = onoise_total / ac1.zt_ohm * 1e6
 echo "irn_ua = $&irn_ua"
 .endc

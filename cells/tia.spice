@@ -36,7 +36,7 @@ XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * Input sink
 * MS: 121 uA at 2.6 uA/um, gm/ID 6.5, V_DS 0.60 V (0.55 V at ff_hot). L = 4
-* and W x L = 185 um2 match the two sinks to 0.20% sigma (30 mismatch
+* and W x L = 185 um2 match the two sinks to 0.19% sigma (30 mismatch
 * samples at tt). Width set by simulation for the output range.
 XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.25 l=4 nf=12
 +     ad=6.706 as=7.824 pd=49.73 ps=58.02
@@ -51,16 +51,23 @@ XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.25 l=4 nf=12
 * Local sink gate line
 * An L = 4 sink hung straight on NB runs 21% high at ss_cold and 13% low at
 * ff_hot against its tt current, which pushes the outputs out of range. NS
-* comes from an L = 4 diode fed by one copy of the NB unit instead, and both
+* comes from an L = 4 diode fed from copies of the NB unit instead, and both
 * halves share it, so its own error is common-mode.
-* MR: copy of the bias unit, 9.6 uA. Its V_DS (0.55 V, 0.28 V at ss_cold,
-* 0.81 V at ff_hot) follows VDD and tilts the sink current the way the
-* output range needs.
-XMR   PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
+* MR1-MR4: four copies of the bias unit, 38.6 uA, so that the common-mode
+* spread of the outputs falls from 32 mV to 22 mV sigma (20 mismatch samples
+* at tt). Their V_DS (0.55 V, 0.28 V at ss_cold, 0.81 V at ff_hot) follows
+* VDD and tilts the sink current the way the output range needs.
+XMR1  PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPD, MPM: 2.4 uA/um, V_SG 1.25 V (1.34 V at ss_cold)
-XMPD  PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+     ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2  PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3  PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4  PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPD, MPM: 4 to 1 at 2.4 uA/um, V_SG 1.25 V (1.34 V at ss_cold)
+XMPD  PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
++     ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMPM  NS PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MD: sized by simulation so that NS sits at NB at tt (0.838 V against 0.835 V)

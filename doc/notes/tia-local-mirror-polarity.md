@@ -10,4 +10,4 @@ The NB copy was an NMOS sink whose drain went straight to the NMOS diode that se
 
 ## Fix
 
-A PMOS diode and mirror (W = 4 um, L = 1 um) turn the NB copy's current round into the NS diode. NS now sits at 0.838 V at tt against 0.835 V on NB.
+A PMOS diode and mirror (L = 1 um) turn the NB copy's current round into the NS diode. NS now sits at 0.838 V at tt against 0.835 V on NB.

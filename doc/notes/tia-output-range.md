@@ -14,4 +14,4 @@ The sinks were widened from 43.8 um to 46.25 um. The NB copy that sets the local
 
 ## Status
 
-The margins to the range are 6 mV at ss_hot and 4 mV at ff_cold. The common mode of the outputs also spreads by 35 mV sigma over 30 mismatch samples at tt, mostly from the single NB copy and the PMOS mirror, so the range holds at the corners only.
+The margins to the range are 8 mV at ss_hot (1.108 V) and 5 mV at ff_cold (1.595 V) with the final reference. Mismatch spreads the output common mode by 23 mV sigma at tt, so the range holds at the corners only (tia-common-mode-spread.md).

@@ -10,4 +10,4 @@ NB is the gate voltage of an L = 0.5 um diode at 10 uA/um. A device of another l
 
 ## Fix
 
-The sinks hang on a local gate line NS made inside the tia cell. One copy of the NB unit (W = 1 um, L = 0.5 um) sets 9.6 uA, a PMOS mirror turns it round, and an L = 4 um diode of W = 3.65 um sets NS. The two sinks are L = 4 um devices mirrored from that diode, so the ratio holds at every corner, and the reference's own error is common to both halves. The cost is 19 uA.
+The sinks hang on a local gate line NS made inside the tia cell. Four copies of the NB unit (W = 1 um, L = 0.5 um) set 38.6 uA, a 4 to 1 PMOS mirror turns 9.6 uA of it round, and an L = 4 um diode of W = 3.65 um sets NS. The two sinks are L = 4 um devices mirrored from that diode, so the ratio holds at every corner, and the reference's own error is common to both halves. The cost is 48 uA.

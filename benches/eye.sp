@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) i(vdd) i(vmon) v(ibias) v(vdd) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
-tran 5p 630n 0 20p
+tran 5p 630n 0 100p
 
 * Bias at the MSB decision (second falling edge after 195 ns)
 meas tran mon_msb find i(vmon) at=209.9n
@@ -77,7 +77,7 @@ meas tran b3 find v(lcode3) at=629n
 meas tran b4 find v(lcode4) at=629n
 meas tran b5 find v(lcode5) at=629n
 meas tran done_end find v(ldone) at=629n
-let final_code = (b0 > 0.9) + 2 * (b1 > 0.9) + 4 * (b2 > 0.9) + 8 * (b3 > 0.9) + 16 * (b4 > 0.9) + 32 * (b5 > 0.9)
+let final_code = (b0 gt 0.9) + 2 * (b1 gt 0.9) + 4 * (b2 gt 0.9) + 8 * (b3 gt 0.9) + 16 * (b4 gt 0.9) + 32 * (b5 gt 0.9)
 echo "final_code = $&final_code"
 echo "done_v = $&done_end"
 

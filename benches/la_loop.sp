@@ -6,44 +6,27 @@ la_loop: Cherry-Hooper local loop margins, differential Tian probe
 .include cells/ch_stage.spice
 
 .param cn_scale=1
-.param in_cm=1.35
 
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
 vdd   vdd    0      {vdd}
 
-* Stand-in for the bias block: 200 uA into an NMOS diode of 20 units
-ibias vdd nb 200u
-xd1  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd6  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd7  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd8  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd9  nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd10 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd11 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd12 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd13 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd14 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd15 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd16 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd17 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd18 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd19 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd20 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ibias vdd ibias 20u
+xbias vdd 0 ibias nb pb bias
 
 * ----------------------------------------------------------------------------
-* Source, TIA output resistance at 1.35 V common mode
+* Source: the TIA with its photodiode and the DAC at code 28
 * ----------------------------------------------------------------------------
-vcm  cm  0  {in_cm}
-vinp srp cm dc 0
-einn srn cm srp cm -1
-rsp  srp inp 4k
-rsn  srn inn 4k
+ipd   vdd  pd   dc 7u
+cpd   vdd  pd   300f
+rpd   pd   in   50
+vlow  low  0    0
+vhigh high 0    {vdd}
+xdac  vdd 0 pb low low high high high low low ind trim_dac
+xtia  vdd 0 nb in ind inp inn tia
+cwtp  inp  0    5f
+cwtn  inn  0    5f
 
 * ----------------------------------------------------------------------------
 * Stages, strapped through the probes
@@ -59,9 +42,13 @@ cwx2n  x2n  0 3f
 cwmidp midp 0 10f
 cwmidn midn 0 10f
 
-* Buffer and comparator inputs, estimated at 30 fF a side
-cloadp outp 0 30f
-cloadn outn 0 30f
+* Next stage: buffer into 100 fF and the stopped comparator
+xbuf   vdd 0 nb outp outn bufp bufn output_buffer
+cbufp  bufp 0 100f
+cbufn  bufn 0 100f
+xcomp  vdd 0 low low outp outn comp comparator
+cwlap  outp 0 8f
+cwlan  outn 0 8f
 
 * ----------------------------------------------------------------------------
 * Differential Tian probes

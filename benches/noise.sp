@@ -43,7 +43,7 @@ echo "ibias_headroom_mv = $&headroom"
 
 ac lin 1 1e6 1e6
 let zt_low = mag(v(outp) - v(outn))
-let zt_ohm = zt_low[0]
+let zt_ohm = zt_low
 
 noise v(outp, outn) ipd dec 40 1e6 500e6
 setplot noise2

@@ -60,7 +60,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(xdut.lap) v(xdut.lan) i(vmon) v(ibias) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
-tran 5p 500n 0 20p
+tran 5p 500n 0 100p
 let out = v(outp) - v(outn)
 let la = v(xdut.lap) - v(xdut.lan)
 
@@ -78,7 +78,7 @@ meas tran b3 find v(lcode3) at=290n
 meas tran b4 find v(lcode4) at=290n
 meas tran b5 find v(lcode5) at=290n
 meas tran done_end find v(ldone) at=290n
-let final_code = (b0 > 0.9) + 2 * (b1 > 0.9) + 4 * (b2 > 0.9) + 8 * (b3 > 0.9) + 16 * (b4 > 0.9) + 32 * (b5 > 0.9)
+let final_code = (b0 gt 0.9) + 2 * (b1 gt 0.9) + 4 * (b2 gt 0.9) + 8 * (b3 gt 0.9) + 16 * (b4 gt 0.9) + 32 * (b5 gt 0.9)
 echo "final_code = $&final_code"
 echo "done_v = $&done_end"
 

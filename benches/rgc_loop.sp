@@ -4,53 +4,21 @@ rgc_loop bench
 * ============================================================================
 
 .include cells/tia.spice
+.include cells/limiting_amp.spice
 
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
 Vdd     vdd    0      {vdd}
 
-* Stand-in for the bias block: 200 uA into 20 unit NMOS diodes makes NB
-Ibias   vdd    nb     200u
-XB1     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB2     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB3     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB4     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB5     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB6     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB7     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB8     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB9     nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB10    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB11    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB12    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB13    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB14    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB15    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB16    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB17    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB18    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB19    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB20    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Ibias   vdd    ibias  20u
+Xbias   vdd 0 ibias nb pb bias
 
 * ----------------------------------------------------------------------------
 * TIA structure with the LB-LG straps opened
 * ----------------------------------------------------------------------------
 * Local sink gate line, as in the tia cell
-XMR1    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR2    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR3    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR4    pg nb 0 0     sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD    pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
-+       ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMPM    ns pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+       ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD     ns ns 0 0     sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1
-+       ad=1.058 as=1.058 pd=7.88 ps=7.88
+Xline   vdd 0 nb ns tia_sink_line
 
 * Halves
 Xsig    vdd 0 ns in  outp lbp lgp rgc_half
@@ -79,11 +47,14 @@ XRpd    in pd         sky130_fd_pr__res_generic_po w=2 l=2.02
 XCpd    pd vdd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * Trim DAC at code 28 (7 uA) into IND
-Idac    vdd    ind    dc 7u
+Vlow    low    0      0
+Vhigh   high   0      {vdd}
+Xdac    vdd 0 pb low low high high high low low ind trim_dac
 
-* LA input estimate
-Cla_p   outp   0      25f
-Cla_n   outn   0      25f
+* Next stage
+Xla     vdd 0 nb outp outn lap lan limiting_amp
+Cw_lap  lap    0      40f
+Cw_lan  lan    0      40f
 
 .control
 set num_threads=1

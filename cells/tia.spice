@@ -44,11 +44,10 @@ XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.25 l=4 nf=12
 .ends rgc_half
 
 * ----------------------------------------------------------------------------
-* Signal and dummy halves with the replica photodiode
+* Sink gate line of the two halves
 * ----------------------------------------------------------------------------
-.subckt tia VDD VSS NB IN IND OUTP OUTN
+.subckt tia_sink_line VDD VSS NB NS
 
-* Local sink gate line
 * An L = 4 sink hung straight on NB runs 21% high at ss_cold and 13% low at
 * ff_hot against its tt current, which pushes the outputs out of range. NS
 * comes from an L = 4 diode fed from copies of the NB unit instead, and both
@@ -73,6 +72,16 @@ XMPM  NS PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 * MD: sized by simulation so that NS sits at NB at tt (0.838 V against 0.835 V)
 XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1
 +     ad=1.058 as=1.058 pd=7.88 ps=7.88
+
+.ends tia_sink_line
+
+* ----------------------------------------------------------------------------
+* Signal and dummy halves with the replica photodiode
+* ----------------------------------------------------------------------------
+.subckt tia VDD VSS NB IN IND OUTP OUTN
+
+* Local sink gate line, shared by both halves
+Xline VDD VSS NB NS tia_sink_line
 
 * Halves
 Xsig  VDD VSS NS IN  OUTP GP GP rgc_half

@@ -35,11 +35,11 @@ XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * Input sink
-* MS: 121 uA at 2.6 uA/um, gm/ID 6.5, V_DS 0.60 V (0.55 V at ff_hot). L = 4
-* and W x L = 185 um2 match the two sinks to 0.19% sigma (30 mismatch
-* samples at tt). Width set by simulation for the output range.
-XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.25 l=4 nf=12
-+     ad=6.706 as=7.824 pd=49.73 ps=58.02
+* MS: 122 uA at 5.3 uA/um, V_DS 0.60 V (0.55 V at ff_hot). W x L = 46 um2
+* matches the two sinks to 0.38% sigma (30 mismatch samples at tt) with
+* under 1 pF on NS, so the line charges fast at power-up.
+XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=23.1 l=2 nf=6
++     ad=3.35 as=4.47 pd=24.8 ps=33.1
 
 .ends rgc_half
 
@@ -48,9 +48,9 @@ XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=46.25 l=4 nf=12
 * ----------------------------------------------------------------------------
 .subckt tia_sink_line VDD VSS NB NS
 
-* An L = 4 sink hung straight on NB runs 21% high at ss_cold and 13% low at
+* A long-L sink hung straight on NB runs 21% high at ss_cold and 13% low at
 * ff_hot against its tt current, which pushes the outputs out of range. NS
-* comes from an L = 4 diode fed from copies of the NB unit instead, and both
+* comes from a long-L diode fed from copies of the NB unit instead, and both
 * halves share it, so its own error is common-mode.
 * MR1-MR4: four copies of the bias unit, 38.6 uA, so that the common-mode
 * spread of the outputs falls from 32 mV to 22 mV sigma (20 mismatch samples
@@ -64,14 +64,15 @@ XMR3  PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR4  PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPD, MPM: 4 to 1 at 2.4 uA/um, V_SG 1.25 V (1.34 V at ss_cold)
+* MPD, MPM: 1 to 1 at 2.4 uA/um. The full 38.6 uA charges the sinks' gates
+* in about 20 ns at power-up, where a quarter of it took over 200 ns.
 XMPD  PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
 +     ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMPM  NS PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+     ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MD: sized by simulation so that NS sits at NB at tt (0.838 V against 0.835 V)
-XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=4 nf=1
-+     ad=1.058 as=1.058 pd=7.88 ps=7.88
+XMPM  NS PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
++     ad=2.32 as=3.48 pd=17.16 ps=25.74
+* MD: a third of a sink's W/L at the sinks' L, so NS sits at NB at tt
+XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=7.3 l=2 nf=2
++     ad=1.06 as=2.12 pd=8.18 ps=16.36
 
 .ends tia_sink_line
 

@@ -1,0 +1,60 @@
+bias_settle: NB and PB settling from power-up
+* ============================================================================
+* bias_settle.sp        Bias lines settling from a supply ramp
+* ============================================================================
+
+.include cells/bias.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, ramped from zero in 20 ns
+* ----------------------------------------------------------------------------
+vdd     vdd   0  pwl(0 0 20n {vdd})
+vddb    vddb  0  pwl(0 0 20n {vdd})
+
+* Ideal 20 uA source standing in for the IBIAS generator, on its own supply
+* so that the block's current is read alone.
+ibias   vddb  ibias  pwl(0 0 20n 20u)
+
+xbias   vdd 0 ibias nb pb bias
+
+* ----------------------------------------------------------------------------
+* Gate loads
+* ----------------------------------------------------------------------------
+* NB: every sink of the receiver as one dummy, 850 um of nfet at L = 0.5 um
+* with its drain held in saturation by a bench source.
+vsink   sink  0  0.6
+xnbload sink nb 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
+
+* PB: the 64 DAC unit gates as one dummy of the same gate area, drain at the
+* dummy input level and source on the bench supply
+vdac    dac   0  0.65
+xpbload dac pb vddb vddb sky130_fd_pr__pfet_01v8 w=48 l=15 nf=64 ad=14 as=14 pd=133 ps=133
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(nb) v(pb) v(vdd) v(ibias) i(vdd)
+tran 0.1n 400n 0 0.1n
+
+let nb_final = v(nb)[length(v(nb))-1]
+let pb_final = v(pb)[length(v(pb))-1]
+let nb_err = abs(v(nb) - nb_final)/nb_final
+let pb_err = abs(v(pb) - pb_final)/pb_final
+meas tran t_nb when nb_err=1e-3 cross=last
+meas tran t_pb when pb_err=1e-3 cross=last
+let pb_dev = abs(v(pb) - pb_final)
+meas tran t_pb1 when pb_dev=1e-3 cross=last
+meas tran vdd_end find v(vdd) at=399n
+meas tran vib_end find v(ibias) at=399n
+meas tran idd_end avg i(vdd) from=350n to=400n
+
+let nb_settle_ns = t_nb*1e9
+let pb_settle_ns = t_pb*1e9
+let pb_settle_1mv_ns = t_pb1*1e9
+let ibias_headroom_mv = (vdd_end - vib_end)*1e3
+let bias_current_ma = -idd_end*1e3
+print nb_settle_ns pb_settle_ns pb_settle_1mv_ns ibias_headroom_mv bias_current_ma
+.endc
+.end

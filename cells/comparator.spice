@@ -35,12 +35,13 @@ xmn_tail  tail   eval   VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 
 xmn_inp   da     INP    tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmn_inn   db     INN    tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* Latch at L = 0.3. L = 0.5 cut the offset but slowed the decision to 1.66 ns
-* at ss_hot.
-xmn_xa    xa     xb     da  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_xb    xb     xa     db  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_xa    xa     xb     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_xb    xb     xa     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS latch at L = 0.3 for matching and PMOS latch at L = 0.15 for its lower
+* Vt. With both at L = 0.3, xa and xb hung near 0.8 V at ss_cold (1.62 V) with
+* the PMOS pair off, and the decision took 1.34 ns.
+xmn_xa    xa     xb     da  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn_xb    xb     xa     db  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp_xa    xa     xb     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_xb    xb     xa     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge
 xmp_pxa   xa     eval   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

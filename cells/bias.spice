@@ -101,9 +101,21 @@ xmn_f     VDD X PB VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd
 * 60 uA from NB slews PB down after the supply ramp lifts it
 xmn_fs    PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
 
-* Loop compensation, split between the rails so that X starts near its final
-* level when the supply ramps.
-xcxh      VDD X sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcxl      VSS X sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+* Loop compensation, 0.84 pF split between the rails so that X starts near its
+* final level when the supply ramps. Crossover 3.2 to 6.3 MHz with 52 to 63
+* degrees of margin over the corners (loop-gain run, schematic).
+xcxh      VDD X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcxl      VSS X sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+
+* ----------------------------------------------------------------------------
+* Power-up kick
+* ----------------------------------------------------------------------------
+* The supply ramp lifts PB with VDD through the unit gates, and the 60 uA sink
+* alone needed about 100 ns to bring it back. P follows VDD up through xcp and
+* holds xmn_kick on until NB is up and xmn_pd has discharged P. In steady
+* state P sits at VSS and the kick is off.
+xcp       VDD P sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmn_pd    P NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_kick  PB P VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .ends bias

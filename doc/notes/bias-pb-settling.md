@@ -1,0 +1,34 @@
+# PB settling exceeds 160 ns
+
+## 1. Status
+
+PB must settle to 0.1% within 160 ns of the supply and IBIAS ramp. It does at tt and ss_cold and not at the other three corners. The figures below are from bias_settle (schematic), with the 64 DAC gates and 850 um of NMOS sinks as loads.
+
+| Corner | pb_settle_ns | Within 1 mV |
+|---|---|---|
+| tt | 132.6 | 127.6 |
+| ss_cold | 118.2 | 101.3 |
+| ss_hot | 189.8 | 165.5 |
+| ff_cold | 175.0 | 145.9 |
+| ff_hot | 165.2 | 161.7 |
+
+## 2. Cause
+
+PB is lifted to about 1.6 V with VDD through the gate capacitance of the 85 units on it (64 in the DAC, 21 in the reference, about 62 fF each). Without help the 60 uA follower sink needs about 100 ns to bring it back, X droops meanwhile, and PB undershoots. The loop then recovers with a time constant near 30 ns, which is bounded by the units' own bandwidth (see bias-pb-loop-oscillation.md). A power-up kick now pulls PB down while P is high, and the remaining time is the loop's tail.
+
+## 3. Attempts
+
+Each attempt was run with bias_settle (schematic). The worst corner is given.
+
+| Attempt | Worst pb_settle_ns |
+|---|---|
+| 41 reference units, 1.9 pF on X, 50 uA sink | 368.1 (ss_hot) |
+| The same with 5 kOhm in series with the X capacitor | 394.4 (ss_cold, the only corner run) |
+| 21 reference units, 0.94 pF on X, 60 uA sink | 363.1 (ss_hot) |
+| The same with the power-up kick | 234.5 (ss_hot) |
+| Kick, 0.74 pF on X | 194.1 (ff_cold) |
+| Kick, 0.84 pF on X | 189.8 (ss_hot) |
+
+## 4. Remedies
+
+The tail is set by the loop's crossover, which the long DAC units hold near 4 MHz. A shorter unit trades DNL for settling. The other remedy is a longer wait before the first trial. A wait of 20 clock cycles after rst_n (first trial near 240 ns) covers every corner of this bench.

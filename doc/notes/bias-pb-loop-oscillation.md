@@ -27,4 +27,4 @@ About 0.84 pF of MIM on X, split between VDD and VSS, gives the loop below (loop
 | ff_cold | 6.3 MHz | 52 deg |
 | ff_hot | 4.7 MHz | 54 deg |
 
-The margin falls below 50 degrees at the fast corners with less capacitance, and PB then rings past 160 ns there.
+With 0.74 pF the fast corners settled later (194.1 ns at ff_cold in bias_settle), so 0.84 pF was kept.

@@ -23,7 +23,7 @@ Each attempt was run with bias_settle (schematic). The worst corner is given.
 | Attempt | Worst pb_settle_ns |
 |---|---|
 | 41 reference units, 1.9 pF on X, 50 uA sink | 368.1 (ss_hot) |
-| The same with 5 kOhm in series with the X capacitor | 394.4 (ss_cold, the only corner run) |
+| The same with about 5 kOhm in series with the X capacitor | 394.4 (ss_cold, the only corner run) |
 | 21 reference units, 0.94 pF on X, 60 uA sink | 363.1 (ss_hot) |
 | The same with the power-up kick | 234.5 (ss_hot) |
 | Kick, 0.74 pF on X | 194.1 (ff_cold) |

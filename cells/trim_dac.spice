@@ -49,7 +49,8 @@ xmp_done_b  done_p done_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 
 * Unit sources, 0.25 uA each
 * ----------------------------------------------------------------------------
 * W 0.75 L 15 at gm/ID 5.0 (tt) for matching. The unit area sets the DNL at
-* the 31 to 32 carry, 0.072 LSB sigma in a 30-sample mismatch run at tt.
+* the 31 to 32 carry, 0.072 and 0.080 LSB sigma in two 30-sample mismatch
+* runs at tt (3 sigma 0.233 and 0.245 LSB).
 * bit 0
 xmu0_1   D0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 

@@ -10,7 +10,7 @@ Short NMOS devices match poorly in this kit. A 40-device probe gave 11 mV of Vt 
 
 ## 3. Fix and result
 
-The followers are 40 / 0.5, giving 1.71 mV over 30 samples at tt. A 28 / 0.7 follower was also tried. It left the outputs at 0.22 V at ss_hot, which pushed the sinks out of saturation and cut the gain to 0.65, so it was rejected.
+The followers are 40 / 0.5, giving 1.71 and 1.58 mV in two 30-sample runs at tt (the second after the bias block gained devices, which changes the draws). A 28 / 0.7 follower was also tried. It left the outputs at 0.22 V at ss_hot, which pushed the sinks out of saturation and cut the gain to 0.65, so it was rejected.
 
 The final figures are given below (buffer_ac, schematic).
 

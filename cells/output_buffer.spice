@@ -7,9 +7,9 @@
 * ----------------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------------
-* L = 0.5 for matching (1.58 to 1.71 mV offset sigma, 30 samples, tt). At L = 0.15 the
-* offset sigma was 3.3 mV (10 samples, tt). The outputs sit 0.32 V above VSS
-* at ss, which leaves the sinks their V_DS.
+* L = 0.5 for matching, 1.58 to 1.71 mV offset sigma (30 samples, tt). At
+* L = 0.15 the offset sigma was 3.3 mV (10 samples, tt). The outputs sit 0.32 V
+* above VSS at ss, which leaves the sinks their V_DS.
 xmn_fp    VDD INP OUTP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 xmn_fn    VDD INN OUTN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 

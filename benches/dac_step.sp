@@ -1,10 +1,12 @@
-dac_step: trim DAC code steps into the TIA dummy input stand-in
+dac_step: trim DAC code steps into the TIA dummy input
 * ============================================================================
 * dac_step.sp        Trim DAC settling and code 28 current
 * ============================================================================
 
 .include cells/bias.spice
 .include cells/trim_dac.spice
+.include cells/tia.spice
+.include cells/limiting_amp.spice
 
 vdd     vdd   0  {vdd}
 
@@ -29,15 +31,12 @@ vdone   done  0  pwl(0 0 45n 0 45.05n {vdd})
 xdac    vdd 0 pb code0 code1 code2 code3 code4 code5 done out trim_dac
 vmeas   out   ind  0
 
-* ----------------------------------------------------------------------------
-* TIA dummy input stand-in
-* ----------------------------------------------------------------------------
-* Replica photodiode (300 fF behind 50 Ohm to VDD) and 150 Ohm to a 0.6 V
-* source in place of the RGC input impedance, until the tia cell is joined.
-xrrep   ind   rep  sky130_fd_pr__res_generic_po w=1 l=1
-xcrep   vdd   rep  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xrin    ind   rgc  sky130_fd_pr__res_generic_po w=1 l=3
-vrgc    rgc   0    0.6
+* Real TIA dummy input, with the signal half at 7 uA and the LA as its load
+ipd     vdd   pd   7u
+cpd     vdd   pd   300f
+rpd     pd    in   50
+xtia    vdd 0 nb in ind tiap tian tia
+xla     vdd 0 nb tiap tian lap lan limiting_amp
 
 * ----------------------------------------------------------------------------
 * Measurements

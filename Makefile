@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid test signoff check cn-sweep clean
+.PHONY: all rtl stimulus gmid test signoff check cn-sweep offset-ff-hot clean
 
 all: rtl stimulus gmid
 
@@ -56,6 +56,9 @@ check: test signoff
 
 cn-sweep: all
 	$(PYTHON) scripts/cn_sweep.py
+
+offset-ff-hot: all
+	$(SIGNOFF) sim signoff/receiver.toml offset --corner ff_hot --samples 30
 
 clean:
 	rm -rf build

@@ -36,10 +36,11 @@ Runs named ``signoff`` are rows of ``signoff/receiver.toml`` that every
        on unsettled current within a 5 ns half period.
      - serious
      - Bridges get 10 ps delays and 50 ps edges. Each trial now lasts two
-       cycles (finding S1), so the chain has 15 ns from the code change to
+       cycles (finding S1), so the chain has 13.5 ns from the code change to
        the decision that counts.
-     - ``dac_step`` times codes 31 to 32 and 0 to 1 into the replica, row
-       ``dac_settle``. ``offset`` prints ``la_settle_lsb``, the LA output at
+     - ``dac_step`` times codes 31 to 32 and 0 to 1 into the real TIA's
+       dummy input, rows ``dac_settle_31_32`` and ``dac_settle_0_1``.
+       ``offset`` prints ``la_settle_lsb``, the LA output at
        each counted decision against 4 ns later, row ``la_settle``.
    * - R3
      - Gain falls about 7 dB from tt to ff_hot, which put 94 dBOhm at tt
@@ -78,15 +79,18 @@ Runs named ``signoff`` are rows of ``signoff/receiver.toml`` that every
      - moderate
      - A 0.125 uA source switched by DONE centres the rounding. Comparator and
        buffer offsets are held under 3 mV and 2 mV sigma.
-     - The ``offset`` row over 8 samples at five corners. The 30-sample run
-       at ff_hot is not built yet.
+     - The ``offset`` row over 8 samples at five corners, and ``make
+       offset-ff-hot`` with 30 samples at ff_hot, recorded in
+       doc/offset_ff_hot.md. Rows ``comparator_offset`` and
+       ``buffer_offset`` hold the two sigmas over 30 samples at tt.
    * - R8
      - A mostly negative signed residual fails a lone maximum.
      - moderate
      - ``offset_ua`` is printed as a magnitude, the signed value as
        ``offset_signed_ua``.
-     - The ``offset`` bench. No test of its arithmetic with a residual of
-       each sign exists yet, because the figure is computed in the deck.
+     - tools/offset.py measures the offset from the ramp record, and
+       tests/test_offset.py gives it known residuals of each sign and checks
+       that both print the same magnitude.
    * - R9
      - The planned ceilings summed to about 180 CPU minutes.
      - moderate
@@ -137,8 +141,10 @@ the design as built.
        up, about 1.7 V at ss_cold, where a real 20 uA source from VDD
        collapses. An ideal bench source hides it.
      - serious
-     - IBIAS goes straight into an NMOS diode, so the pin sits one V_GS up.
-       The pin must stay at least 450 mV below VDD.
-     - Rows ``ibias_headroom_*`` on the ac, noise, eye and offset benches
-       fail when V(IBIAS) comes within 450 mV of VDD, and ``bias_settle``
-       shows NB and PB settled inside the 160 ns wait.
+     - IBIAS goes straight into an NMOS diode, so the pin sits one V_GS up
+       (0.75 V at ss_cold). The pin must stay at least 450 mV below VDD.
+     - Rows ``ibias_headroom_*`` on the ac, noise, eye, offset and
+       bias_settle benches fail when V(IBIAS) comes within 450 mV of VDD.
+       Rows ``bias_nb_settle`` and ``bias_pb_settle`` hold both lines
+       settled before the first trial, 195 ns after the supply starts to
+       rise (rst_n at 40 ns and the 16-cycle wait).

@@ -21,3 +21,15 @@ The PMOS pair moved to L = 0.15 um, where its threshold is lower. The table give
 | ff_hot | 0.43 |
 
 The ss_cold figure is 0.04 ns over the 1 ns that is set at ss_hot.
+
+## 4. Further attempts at ss_cold
+
+The comparator row in the receiver's configuration holds the decision under 1 ns at every corner, and ss_cold misses it. Three changes were tried on the comparator bench (schematic, ss_cold, tt and ss_hot) and none reached 1 ns at ss_cold.
+
+| Attempt | decision_ns at ss_cold |
+|---|---|
+| Tail at 12 um instead of 8 um | 1.053 |
+| PMOS latch pair at 3 um instead of 2 um | 1.036 |
+| PMOS latch pair at 3 um, clock gate and evaluate inverter at twice the width | 1.040 |
+
+The cell is kept as it was (1.038 ns at ss_cold in the whole sign-off run), and the row stays on signoff/pending. Each trial of the search now lasts two cycles, so offset_cal reads COMP 5 ns after the decision, and the receiver's eye and offset benches finish their search at every corner.

@@ -30,6 +30,17 @@ def figures(log):
     return found
 
 
+def device_share(net_low, net_high, low, high):
+    """Device capacitance at X (net capacitance extrapolated to no C_N) and the net share at high."""
+    if high <= low:
+        raise ValueError("the sweep must rise in cn_scale")
+    slope = (net_high - net_low) / (high - low)
+    device = net_low - slope * low
+    if device <= 0:
+        raise ValueError(f"extrapolated device capacitance {device:.1f} fF is not positive")
+    return device, net_high / device
+
+
 def main():
     command = ["signoff", "sim", "-j", "2", CONFIG, "la_loop", "la_ac",
                "--corner", ",".join(CORNERS), "--at", "cn_scale=" + ",".join(map(str, SCALES))]
@@ -59,11 +70,8 @@ def main():
     for corner in CORNERS:
         for stage in (0, 1):
             low, high = SCALES[0], SCALES[-1]
-            net_low = table[corner, low]["x_net_ff"][stage]
-            net_high = table[corner, high]["x_net_ff"][stage]
-            slope = (net_high - net_low) / (high - low)
-            device = net_low - slope * low
-            share[corner, stage] = (device, net_high / device)
+            share[corner, stage] = device_share(table[corner, low]["x_net_ff"][stage],
+                                                table[corner, high]["x_net_ff"][stage], low, high)
 
     print("| Corner | cn_scale | pm_deg 1 | pm_deg 2 | loop_max_db 1 | loop_max_db 2 | x_net_ff 1 | x_net_ff 2 | la_bw_mhz | la_peaking_db |")
     print("|---|---|---|---|---|---|---|---|---|---|")

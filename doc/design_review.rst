@@ -124,8 +124,12 @@ the design as built.
        logic flow, not built yet, must hold CODE's clock-to-output delay
        under that figure at the slow corner.
      - ``dac_msb_share``, ``final_code`` and ``la_settle_lsb`` in the eye
-       and offset benches. The flow's output-delay constraint is on
-       signoff/pending with the flow.
+       and offset benches. An offset run at ss_hot with one-cycle trials
+       and the 1.5 ns delay (schematic, no mismatch) gave 0.049 LSB of LA
+       settling error and the same code, because the DAC settles faster
+       than the plan budgets. With two-cycle trials the error is 0.023 LSB
+       or less at every corner over 8 samples (row ``la_settle``). The
+       flow's output-delay constraint is on signoff/pending with the flow.
    * - S2
      - Only ch_stage is drawn, so the straps and interstage wiring of the LA
        are never checked by DRC or LVS and stay estimates in every extracted

@@ -13,7 +13,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
 
 ## 1. Results
 
-The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml` on the commit that added it (2026-12-19, 8 cores). It took 8 min 40 s of wall time and 66.8 CPU minutes. Every figure is from the schematic, since no block is drawn yet, and the offset rows are over 8 fixed-seed mismatch samples at each corner.
+The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml` on 2026-12-19 (8 cores), on the cells and benches of the commit that added it. It took 8 min 40 s of wall time and 66.8 CPU minutes. Every figure is from the schematic, since no block is drawn yet, and the offset rows are over 8 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,14 +76,14 @@ The project's own rows, from the same run, hold the design-review checks and the
 
 ## 2. Set-up and tests
 
-Two commands do all the set-up and work. The first runs the main job, which builds the logic, the stimulus and the gm/ID tables from source and runs `signoff run` on each configuration in signoff/. The second passes the tests, which are the Python tests followed by the same sign-off.
+Two commands do all the set-up and work. The first runs the main job, which builds the logic, the stimulus and the gm/ID tables from source and runs `signoff run` on each configuration in signoff/, then prints signoff/pending. The second is the test command. It runs the Python tests and then the same sign-off, and it is what .ci/run calls after installing the Python packages of requirements.txt.
 
 ```
 make signoff
-bash .ci/run
+make check
 ```
 
-`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. `make cn-sweep` runs the recorded C_N sweep of doc/cn_sweep.md.
+`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. Two longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md) and `make offset-ff-hot` (doc/offset_ff_hot.md).
 
 ## 3. Tools
 

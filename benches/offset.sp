@@ -26,34 +26,9 @@ Xdut vdd 0 in ibias clk en done code0 code1 code2 code3 code4 code5 comp outp ou
 Cloadp  outp   0      100f
 Cloadn  outn   0      100f
 
-* Offset search logic
-* The output delay of 1.5 ns stands for routed sky130hd logic at the slow
-* corner (clock tree, clock-to-Q and output buffer), not for the RTL.
-Aclk    [clk rstsrc comp] [dclk drst dcomp] bridge_in
-Asearch [dclk drst dcomp] [ddone den dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] search
-Aout    [ddone den dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
-+       [ldone len lcode5 lcode4 lcode3 lcode2 lcode1 lcode0] bridge_out
-.model bridge_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_cal.vvp"] delay=1.5n
-
-* Logic output drivers
-Rdone   ldone  done   200
-Ren     len    en     200
-Rcode0  lcode0 code0  200
-Rcode1  lcode1 code1  200
-Rcode2  lcode2 code2  200
-Rcode3  lcode3 code3  200
-Rcode4  lcode4 code4  200
-Rcode5  lcode5 code5  200
-
-* Bias monitor
-* A second trim_dac held at code 32 copies PB and the voltage at IND, so its
-* current shows how far the DAC's bias had settled at the MSB decision.
-Bpb     pbmon  0      v = v(xdut.pb)
-Bind    indmon 0      v = v(xdut.ind)
-Vmon    monout indmon 0
-Xmon vdd 0 pbmon 0 0 0 0 0 vdd 0 monout trim_dac
+* Search logic and DAC monitor
+Vddmon  vddmon 0      {vdd}
+.include benches/search.spice
 
 .control
 set num_threads=1

@@ -102,8 +102,10 @@ The project needs these tools on the PATH.
 | Folder | Content |
 |---|---|
 | cells/ | One SPICE subcircuit a block |
-| benches/ | ngspice decks named by the rows of signoff/receiver.limits.toml |
+| benches/ | ngspice decks, named as the locked limits name them, and block benches |
 | rtl/ | offset_cal and its d_cosim wrapper |
-| tools/ | gm/ID tables, PRBS stimulus, eye and offset measurements |
+| tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye and offset measurements |
+| scripts/ | The recorded C_N sweep |
+| tests/ | Tests of the Python measurements and tables |
 | signoff/ | The locked limits, the project's configuration and the pending list |
-| doc/ | Design review table, notes on design failures, recorded sweeps |
+| doc/ | Design review table (design_review.rst), notes on design failures (notes/), recorded sweeps |

@@ -13,7 +13,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
 
 ## 1. Results
 
-The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml`, run by `.ci/run` in a fresh clone with an empty HOME on 2026-12-19 (8 cores), on the cells and benches of the commit that added it. The whole of `.ci/run` took 8 min 1 s of wall time, and the sign-off 60.7 CPU minutes. An earlier whole run on the same cells and benches gave the same table. Every figure is from the schematic, since no block is drawn yet, and the offset rows are over 8 fixed-seed mismatch samples at each corner.
+The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml`, run by `.ci/run` in a fresh clone with an empty HOME on 2026-12-19 (8 cores), on the cells and benches of the commit that added it. The whole of `.ci/run` took 8 min 1 s of wall time, and the sign-off 60.7 CPU minutes. An earlier whole run, made before the eye and offset benches took their search logic from one shared file, gave the same table. Every figure is from the schematic, since no block is drawn yet, and the offset rows are over 8 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

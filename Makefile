@@ -7,14 +7,16 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
+MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid test signoff check cn-sweep offset-ff-hot clean
+.PHONY: all rtl stimulus gmid layout pictures test signoff check cn-sweep offset-ff-hot clean
 
-all: rtl stimulus gmid
+all: rtl stimulus gmid layout
 
 rtl: build/rtl/offset_cal.vvp
 
@@ -33,6 +35,17 @@ gmid: build/gmid/delay.csv
 
 build/gmid/delay.csv: tools/gmid.py tools/kit.py signoff/receiver.limits.toml
 	$(PYTHON) tools/gmid.py --out build/gmid
+
+layout: build/gds/ch_stage.gds build/gds/limiting_amp.gds
+
+build/gds/%.gds: layout/limiting_amp.tcl
+	mkdir -p $(dir $@)
+	LAYOUT_CELL=$* $(MAGIC) $< </dev/null >build/gds/$*.log 2>&1
+	test -s $@
+
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/ch_stage.gds layout/ch_stage.png
+	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/limiting_amp.gds layout/limiting_amp.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

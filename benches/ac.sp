@@ -45,9 +45,16 @@ let zt = vdb(outp, outn)
 meas ac zt_low find zt at=1e6
 meas ac zt_peak max zt
 let level = zt_low - 3
-meas ac bw when zt=level fall=last
+meas ac bw when zt=level fall=1
+meas ac zt_beyond max zt from=$&bw to=20e9
 let zt_dbohm = zt_low
 let bw_mhz = bw / 1e6
+
+* A response that climbs back above the -3 dB level has no bandwidth
+if zt_beyond > level + 0.01
+  echo "note: the response returns above the -3 dB level after its first crossing"
+  let bw_mhz = 0
+end
 let peaking_db = zt_peak - zt_low
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_mhz = $&bw_mhz"

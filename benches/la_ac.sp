@@ -53,8 +53,13 @@ let gain = db(v(outp) - v(outn))
 meas ac la_gain_db find gain at=1e6
 meas ac gain_max max gain
 let gain_3db = la_gain_db - 3
-meas ac bw_hz when gain=gain_3db fall=last
+meas ac bw_hz when gain=gain_3db fall=1
+meas ac gain_beyond max gain from=$&bw_hz to=2e10
 let la_bw_mhz = bw_hz/1e6
+if gain_beyond > gain_3db + 0.01
+  echo "note: the response returns above the -3 dB level after its first crossing"
+  let la_bw_mhz = 0
+end
 let la_peaking_db = gain_max - la_gain_db
 print la_bw_mhz la_peaking_db
 

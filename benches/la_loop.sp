@@ -54,9 +54,10 @@ cwlan  outn 0 8f
 * Differential Tian probes
 * ----------------------------------------------------------------------------
 * Voltage injection from X to G, current injection into X. Each analysis
-* turns on one antiphase pair and leaves the rest shorted or open. The loop
-* gain combines the voltage ratio of the first run with the current split of
-* the second (Tian's double injection, half-circuit quantities).
+* turns on one pair, in antiphase for the differential loop and in phase for
+* the common-mode loop, and leaves the rest shorted or open. The loop gain
+* combines the voltage ratio of the first run with the current split of the
+* second (Tian's double injection, half-circuit quantities).
 vi1p g1p x1p dc 0 ac 0
 vi1n g1n x1n dc 0 ac 0 180
 ii1p 0   x1p dc 0 ac 0
@@ -71,33 +72,47 @@ set num_threads=1
 save x1p x1n g1p g1n x2p x2n g2p g2n midp midn outp outn vi1p#branch vi1n#branch vi2p#branch vi2n#branch
 op
 
-* A loop that stays below 0 dB has no crossing and an unbounded margin.
-* It is printed as 180 deg, and loop_max_db gives its distance from unity.
+* A loop that stays below 0 dB has no crossing, and is printed as 180 deg.
+* The least |1 + T| over frequency still bounds it, and the phase at the
+* loop's peak shows how near the peak comes to -180 deg.
 
-* Stage 1, voltage then current injection
+* ----------------------------------------------------------------------------
+* Stage 1, differential
+* ----------------------------------------------------------------------------
 alter @vi1p[acmag] = 1
 alter @vi1n[acmag] = 1
 ac dec 50 1e6 1e11
-let tv1 = -(v(x1p) - v(x1n))/(v(g1p) - v(g1n))
+let tv = -(v(x1p) - v(x1n))/(v(g1p) - v(g1n))
 alter @vi1p[acmag] = 0
 alter @vi1n[acmag] = 0
 alter @ii1p[acmag] = 1
 alter @ii1n[acmag] = 1
 ac dec 50 1e6 1e11
 let iv = (i(vi1p) - i(vi1n))/2
-let loop1 = (ac1.tv1*(1 + iv) + iv)/(1 - iv - ac1.tv1*iv)
-let loop1_db = db(loop1)
-let loop1_deg = 180/pi*cph(loop1)
-meas ac loop_dc_db find loop1_db at=1e6
-meas ac loop_max_db max loop1_db
+let loop = (ac1.tv*(1 + iv) + iv)/(1 - iv - ac1.tv*iv)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let return_mag = mag(1 + loop)
+meas ac loop_dc_db find loop_db at=1e6
+meas ac loop_max_db max loop_db
+meas ac return_min min return_mag
+let k = 0
+let peak = 0
+while k < length(loop_db)
+  if loop_db[k] > loop_db[peak]
+    let peak = k
+  end
+  let k = k + 1
+end
+let peak_phase_deg = loop_deg[peak]
 if loop_max_db > 0
-  meas ac cross1_hz when loop1_db=0 fall=last
-  meas ac phase1_deg find loop1_deg at=cross1_hz
-  let pm_deg = 180 + phase1_deg
+  meas ac cross_hz when loop_db=0 fall=last
+  meas ac cross_deg find loop_deg at=cross_hz
+  let pm_deg = 180 + cross_deg
 else
   let pm_deg = 180
 end
-print pm_deg
+print pm_deg peak_phase_deg
 
 * Net X capacitance with the strap closed, and the gain from X to the
 * opposite output that sets the cancellation
@@ -109,36 +124,137 @@ meas ac x_gain find gx at=1e8
 alter @ii1p[acmag] = 0
 alter @ii1n[acmag] = 0
 
-* Stage 2, voltage then current injection
+* ----------------------------------------------------------------------------
+* Stage 1, common mode
+* ----------------------------------------------------------------------------
+alter @vi1n[acphase] = 0
+alter @ii1n[acphase] = 0
+alter @vi1p[acmag] = 1
+alter @vi1n[acmag] = 1
+ac dec 50 1e6 1e11
+let tv = -(v(x1p) + v(x1n))/(v(g1p) + v(g1n))
+alter @vi1p[acmag] = 0
+alter @vi1n[acmag] = 0
+alter @ii1p[acmag] = 1
+alter @ii1n[acmag] = 1
+ac dec 50 1e6 1e11
+let iv = (i(vi1p) + i(vi1n))/2
+let loop = (ac3.tv*(1 + iv) + iv)/(1 - iv - ac3.tv*iv)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let return_mag = mag(1 + loop)
+meas ac cm_loop_dc_db find loop_db at=1e6
+meas ac cm_loop_max_db max loop_db
+meas ac cm_return_min min return_mag
+let k = 0
+let peak = 0
+while k < length(loop_db)
+  if loop_db[k] > loop_db[peak]
+    let peak = k
+  end
+  let k = k + 1
+end
+let cm_peak_phase_deg = loop_deg[peak]
+if cm_loop_max_db > 0
+  meas ac cross_hz when loop_db=0 fall=last
+  meas ac cross_deg find loop_deg at=cross_hz
+  let cm_pm_deg = 180 + cross_deg
+else
+  let cm_pm_deg = 180
+end
+print cm_pm_deg cm_peak_phase_deg
+alter @ii1p[acmag] = 0
+alter @ii1n[acmag] = 0
+
+* ----------------------------------------------------------------------------
+* Stage 2, differential
+* ----------------------------------------------------------------------------
 alter @vi2p[acmag] = 1
 alter @vi2n[acmag] = 1
 ac dec 50 1e6 1e11
-let tv2 = -(v(x2p) - v(x2n))/(v(g2p) - v(g2n))
+let tv = -(v(x2p) - v(x2n))/(v(g2p) - v(g2n))
 alter @vi2p[acmag] = 0
 alter @vi2n[acmag] = 0
 alter @ii2p[acmag] = 1
 alter @ii2n[acmag] = 1
 ac dec 50 1e6 1e11
 let iv = (i(vi2p) - i(vi2n))/2
-let loop2 = (ac3.tv2*(1 + iv) + iv)/(1 - iv - ac3.tv2*iv)
-let loop2_db = db(loop2)
-let loop2_deg = 180/pi*cph(loop2)
-meas ac loop_dc_db find loop2_db at=1e6
-meas ac loop_max_db max loop2_db
+let loop = (ac5.tv*(1 + iv) + iv)/(1 - iv - ac5.tv*iv)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let return_mag = mag(1 + loop)
+meas ac loop_dc_db find loop_db at=1e6
+meas ac loop_max_db max loop_db
+meas ac return_min min return_mag
+let k = 0
+let peak = 0
+while k < length(loop_db)
+  if loop_db[k] > loop_db[peak]
+    let peak = k
+  end
+  let k = k + 1
+end
+let peak_phase_deg = loop_deg[peak]
 if loop_max_db > 0
-  meas ac cross2_hz when loop2_db=0 fall=last
-  meas ac phase2_deg find loop2_deg at=cross2_hz
-  let pm_deg = 180 + phase2_deg
+  meas ac cross_hz when loop_db=0 fall=last
+  meas ac cross_deg find loop_deg at=cross_hz
+  let pm_deg = 180 + cross_deg
 else
   let pm_deg = 180
 end
-print pm_deg
+print pm_deg peak_phase_deg
 
+* Net X capacitance with the strap closed, and the gain from X to the
+* opposite output that sets the cancellation
 let vx = (v(x2p) - v(x2n))/2
 let cx = imag(1/vx)/(2*pi*frequency)*1e15
 let gx = real((v(outp) - v(outn))/(v(x2p) - v(x2n)))
 meas ac x_net_ff find cx at=1e8
 meas ac x_gain find gx at=1e8
+alter @ii2p[acmag] = 0
+alter @ii2n[acmag] = 0
+
+* ----------------------------------------------------------------------------
+* Stage 2, common mode
+* ----------------------------------------------------------------------------
+alter @vi2n[acphase] = 0
+alter @ii2n[acphase] = 0
+alter @vi2p[acmag] = 1
+alter @vi2n[acmag] = 1
+ac dec 50 1e6 1e11
+let tv = -(v(x2p) + v(x2n))/(v(g2p) + v(g2n))
+alter @vi2p[acmag] = 0
+alter @vi2n[acmag] = 0
+alter @ii2p[acmag] = 1
+alter @ii2n[acmag] = 1
+ac dec 50 1e6 1e11
+let iv = (i(vi2p) + i(vi2n))/2
+let loop = (ac7.tv*(1 + iv) + iv)/(1 - iv - ac7.tv*iv)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let return_mag = mag(1 + loop)
+meas ac cm_loop_dc_db find loop_db at=1e6
+meas ac cm_loop_max_db max loop_db
+meas ac cm_return_min min return_mag
+let k = 0
+let peak = 0
+while k < length(loop_db)
+  if loop_db[k] > loop_db[peak]
+    let peak = k
+  end
+  let k = k + 1
+end
+let cm_peak_phase_deg = loop_deg[peak]
+if cm_loop_max_db > 0
+  meas ac cross_hz when loop_db=0 fall=last
+  meas ac cross_deg find loop_deg at=cross_hz
+  let cm_pm_deg = 180 + cross_deg
+else
+  let cm_pm_deg = 180
+end
+print cm_pm_deg cm_peak_phase_deg
+alter @ii2p[acmag] = 0
+alter @ii2n[acmag] = 0
 .endc
 
 .end

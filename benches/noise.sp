@@ -45,7 +45,8 @@ ac lin 1 1e6 1e6
 let zt_low = mag(v(outp) - v(outn))
 let zt_ohm = zt_low
 
-noise v(outp, outn) ipd dec 40 1e6 500e6
+* A linear grid ends exactly at 500 MHz, where a log grid stops at 473 MHz
+noise v(outp, outn) ipd lin 2000 1e6 500e6
 setplot noise2
 let irn_ua = onoise_total / ac1.zt_ohm * 1e6
 let noise_out_mv = onoise_total * 1000

@@ -39,11 +39,10 @@ tran 5p 500n 0 100p
 let out = v(outp) - v(outn)
 let la = v(xdut.lap) - v(xdut.lan)
 
-* Bias at the MSB decision (second falling edge after 165 ns)
-meas tran mon_msb find i(vmon) at=179.9n
+* Measured DAC step, from the monitor at code 32
 meas tran mon_end find i(vmon) at=499n
-let dac_msb_share = mon_msb / mon_end
-echo "dac_msb_share = $&dac_msb_share"
+let dac_lsb_ua = abs(mon_end) / 32 * 1e6
+echo "dac_lsb_ua = $&dac_lsb_ua"
 
 * Final code
 meas tran b0 find v(lcode0) at=290n
@@ -56,6 +55,10 @@ meas tran done_end find v(ldone) at=290n
 let final_code = (b0 gt 0.9) + 2 * (b1 gt 0.9) + 4 * (b2 gt 0.9) + 8 * (b3 gt 0.9) + 16 * (b4 gt 0.9) + 32 * (b5 gt 0.9)
 echo "final_code = $&final_code"
 echo "done_v = $&done_end"
+
+* A search that ends at either end of the range has run out of trim
+let code_from_end = min(final_code, 63 - final_code)
+echo "code_from_end = $&code_from_end"
 
 * Zero crossings for tools/offset.py, which also reads final_code from the log
 meas tran t_up when out=0 rise=1 from=300n to=400n

@@ -81,9 +81,14 @@ let zt = vdb(outp)
 meas ac zt_low find zt at=1e6
 meas ac zt_peak max zt
 let level = zt_low - 3
-meas ac bw when zt=level fall=last
+meas ac bw when zt=level fall=1
+meas ac zt_beyond max zt from=$&bw to=2e10
 let zt_ohm = 10^(zt_low / 20)
 let bw_mhz = bw / 1e6
+if zt_beyond > level + 0.01
+  echo "note: the response returns above the -3 dB level after its first crossing"
+  let bw_mhz = 0
+end
 let peaking_db = zt_peak - zt_low
 let tia_offset_ua = (op1.v(outp) - op1.v(outn)) / zt_ohm * 1e6
 echo "zt_ohm = $&zt_ohm"

@@ -43,9 +43,11 @@ xrfn  OUTP  XN   VSS sky130_fd_pr__res_high_po w=1.41 l=24
 * ----------------------------------------------------------------------------
 * Each X node goes to the output that moves in phase with it. The bottom
 * plate (c1, metal 3) is on the output, the lower-impedance node. cn_scale
-* scales the area through the width only.
-xcnp  XP    OUTP sky130_fd_pr__cap_mim_m3_1 w={3*cn_scale} l=3
-xcnn  XN    OUTN sky130_fd_pr__cap_mim_m3_1 w={3*cn_scale} l=3
+* scales the area through the width only. At 1.5 um square the positive
+* feedback through C_N keeps the loop's least |1 + T| at 0.83 in the worst
+* crossing (ff, high MIM, -40 C), where 3 um square gave 0.56 at ss_cold.
+xcnp  XP    OUTP sky130_fd_pr__cap_mim_m3_1 w={1.5*cn_scale} l=1.5
+xcnn  XN    OUTN sky130_fd_pr__cap_mim_m3_1 w={1.5*cn_scale} l=1.5
 
 * ----------------------------------------------------------------------------
 * Tails

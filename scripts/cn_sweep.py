@@ -59,7 +59,7 @@ def main():
             if not loop.exists() or not ac.exists():
                 sys.exit(f"missing run log for {corner} at cn_scale {scale}")
             one = figures(loop) | figures(ac)
-            needed = {"pm_deg": 2, "loop_max_db": 2, "x_net_ff": 2, "la_peaking_db": 1, "la_bw_mhz": 1}
+            needed = {"pm_deg": 2, "loop_max_db": 2, "return_min": 2, "x_net_ff": 2, "la_peaking_db": 1, "la_bw_mhz": 1}
             short = [name for name, count in needed.items() if len(one.get(name, [])) < count]
             if short:
                 sys.exit(f"{corner} at cn_scale {scale} printed no {', '.join(short)}")
@@ -73,11 +73,12 @@ def main():
             share[corner, stage] = device_share(table[corner, low]["x_net_ff"][stage],
                                                 table[corner, high]["x_net_ff"][stage], low, high)
 
-    print("| Corner | cn_scale | pm_deg 1 | pm_deg 2 | loop_max_db 1 | loop_max_db 2 | x_net_ff 1 | x_net_ff 2 | la_bw_mhz | la_peaking_db |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    print("| Corner | cn_scale | pm_deg 1 | pm_deg 2 | loop_max_db 1 | loop_max_db 2 | return_min 1 | return_min 2 | x_net_ff 1 | x_net_ff 2 | la_bw_mhz | la_peaking_db |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for (corner, scale), one in table.items():
         print(f"| {corner} | {scale:g} | {one['pm_deg'][0]:.1f} | {one['pm_deg'][1]:.1f} | "
               f"{one['loop_max_db'][0]:.2f} | {one['loop_max_db'][1]:.2f} | "
+              f"{one['return_min'][0]:.3f} | {one['return_min'][1]:.3f} | "
               f"{one['x_net_ff'][0]:.1f} | {one['x_net_ff'][1]:.1f} | "
               f"{one['la_bw_mhz'][0]:.0f} | {one['la_peaking_db'][0]:.2f} |")
     print()

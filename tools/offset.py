@@ -46,14 +46,26 @@ def ramp_offset(time, value, start, middle, stop, low, high, average):
     return (current_up + current_down) / 2 - average
 
 
-def final_code(log_text):
-    found = re.findall(r"^final_code = ([-+0-9.eE]+)\s*$", log_text, flags=re.MULTILINE)
+def logged(log_text, name):
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log_text, flags=re.MULTILINE)
     if len(found) != 1:
-        raise OffsetError("the run printed no single final_code")
-    code = float(found[0])
+        raise OffsetError(f"the run printed no single {name}")
+    return float(found[0])
+
+
+def final_code(log_text):
+    code = logged(log_text, "final_code")
     if code != int(code) or not 0 <= code <= 63:
-        raise OffsetError(f"final_code {found[0]} is not a 6-bit code")
+        raise OffsetError(f"final_code {code:g} is not a 6-bit code")
     return int(code)
+
+
+def dac_step(log_text):
+    """DAC step in A from the monitor's dac_lsb_ua, within half and twice the nominal 0.25 uA."""
+    step = logged(log_text, "dac_lsb_ua") * 1e-6
+    if not 0.125e-6 <= step <= 0.5e-6:
+        raise OffsetError(f"dac_lsb_ua {step * 1e6:g} is not a plausible DAC step")
+    return step
 
 
 def main():
@@ -64,7 +76,6 @@ def main():
     parser.add_argument("--low", type=float, default=5.5e-6)
     parser.add_argument("--high", type=float, default=8.5e-6)
     parser.add_argument("--average", type=float, default=7e-6)
-    parser.add_argument("--step", type=float, default=0.25e-6, help="DAC step")
     parser.add_argument("--reset-code", type=int, default=28)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -73,13 +84,15 @@ def main():
         log = folder / args.log
         if not log.is_file():
             raise OffsetError(f"no run log {log}")
-        code = final_code(log.read_text())
+        text = log.read_text()
+        code = final_code(text)
+        step = dac_step(text)
         signed = ramp_offset(time, value, *args.ramp, args.low, args.high, args.average)
     except (EyeError, OffsetError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    # Offset at the reset code with the half-LSB off, from the DAC's nominal step
-    untrimmed = signed + args.step * (args.reset_code - code) - args.step / 2
+    # Offset at the reset code with the half-LSB off, from the measured step
+    untrimmed = signed + step * (args.reset_code - code) - step / 2
     print(f"offset_ua = {abs(signed) * 1e6:.4f}")
     print(f"offset_signed_ua = {signed * 1e6:.4f}")
     print(f"untrimmed_ua = {untrimmed * 1e6:.4f}")

@@ -10,27 +10,36 @@ rgc_loop bench
 * Supply and bias
 * ----------------------------------------------------------------------------
 Vdd     vdd    0      {vdd}
-
 Ibias   vdd    ibias  20u
+
+* ----------------------------------------------------------------------------
+* The receiver's netlist with the TIA's LB-LG straps opened
+* ----------------------------------------------------------------------------
+* Same blocks, nets and wire estimates as receiver.spice, with the tia cell
+* written out so that the probes can sit in its straps.
 Xbias   vdd 0 ibias nb pb bias
 
-* ----------------------------------------------------------------------------
-* TIA structure with the LB-LG straps opened
-* ----------------------------------------------------------------------------
-* Local sink gate line, as in the tia cell
 Xline   vdd 0 nb ns tia_sink_line
-
-* Halves
-Xsig    vdd 0 ns in  outp lbp lgp rgc_half
-Xdum    vdd 0 ns ind outn lbn lgn rgc_half
-
-* Wire estimates, LB-LG straps
+Xsig    vdd 0 ns in  tiap lbp lgp rgc_half
+Xdum    vdd 0 ns ind tian lbn lgn rgc_half
 Cwgp    lbp    0      2f
 Cwgn    lbn    0      2f
-
-* Replica photodiode at IND
 XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02
 XCR     pdr vdd       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+Xdac    vdd 0 pb low low high high high low low ind trim_dac
+Xla     vdd 0 nb tiap tian lap lan limiting_amp
+Xcomp   vdd 0 low low lap lan comp comparator
+Xbuf    vdd 0 nb lap lan outp outn output_buffer
+
+Cw_nb   nb     0      40f
+Cw_pb   pb     0      8f
+Cw_ind  ind    0      6f
+Cw_tiap tiap   0      5f
+Cw_tian tian   0      5f
+Cw_lap  lap    0      8f
+Cw_lan  lan    0      8f
+Cw_in   in     0      10f
 
 * Tian probes: series voltage and shunt current injection at each break
 Vprp    lgp    lbp    dc 0 ac 0
@@ -41,20 +50,18 @@ Iprn    0      lgn    dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Sources and loads
 * ----------------------------------------------------------------------------
-* Photodiode at IN, 7 uA average, cathode side on VDD
-Ipd     vdd    in     dc 7u ac 0
-XRpd    in pd         sky130_fd_pr__res_generic_po w=2 l=2.02
-XCpd    pd vdd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* Photodiode, 7 uA average, 300 fF behind 50 Ohm, cathode on VDD
+Ipd     vdd    pd     dc 7u ac 0
+Cpd     vdd    pd     300f
+Rpd     pd     in     50
 
-* Trim DAC at code 28 (7 uA) into IND
+* Code 28, comparator stopped, half-LSB off
 Vlow    low    0      0
 Vhigh   high   0      {vdd}
-Xdac    vdd 0 pb low low high high high low low ind trim_dac
 
-* Next stage
-Xla     vdd 0 nb outp outn lap lan limiting_amp
-Cw_lap  lap    0      40f
-Cw_lan  lan    0      40f
+* Next-stage load
+Cloadp  outp   0      100f
+Cloadn  outn   0      100f
 
 .control
 set num_threads=1

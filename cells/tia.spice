@@ -30,9 +30,11 @@ XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=16
 XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 +     ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* RB: 5.0 kOhm, loop gain 16.7 dB at tt (11.8 dB at ss_cold, 18.9 dB at
-* ff_cold) for R_in of 79 Ohm with 54.7 deg of margin
-XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=9.5
+* RB: 3.5 kOhm, loop gain 16.1 dB at tt (11.3 dB at ss_cold, 18.6 dB at
+* ff_cold) for R_in of 84 Ohm. The lower RB lifts the LB pole, so the loop
+* keeps 57 deg or more in the chain at every corner and crossing, where
+* 5.0 kOhm gave 52 deg at tt.
+XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=6.6
 
 * Input sink
 * MS: 122 uA at 5.3 uA/um, V_DS 0.60 V (0.55 V at ff_hot). W x L = 46 um2

@@ -19,7 +19,20 @@ ibias vdd ibias 20u
 xbias vdd 0 ibias nb pb bias
 
 * ----------------------------------------------------------------------------
-* Source, TIA output resistance at 1.35 V common mode
+* TIA for the common mode
+* ----------------------------------------------------------------------------
+* The receiver's TIA with its photodiode and the DAC at code 28. Its outputs
+* only set the source's common mode below, at this corner's own level.
+ipd   vdd  pd   dc 7u
+cpd   vdd  pd   300f
+rpd   pd   in   50
+vlow  low  0    0
+vhigh high 0    {vdd}
+xdac  vdd 0 pb low low high high high low low ind trim_dac
+xtia  vdd 0 nb in ind tiap tian tia
+
+* ----------------------------------------------------------------------------
+* Source, TIA output resistance at the TIA's common mode
 * ----------------------------------------------------------------------------
 vcm  cm  0  {in_cm}
 vinp srp cm dc 0 ac 0.5
@@ -38,14 +51,21 @@ cloadn outn 0 30f
 
 .control
 set num_threads=1
-save outp outn inp srp vdd_la vmeas#branch
+save outp outn inp srp vdd_la vmeas#branch tiap tian
+
+* Source common mode from the TIA
+op
+let tia_cm_v = (v(tiap) + v(tian))/2
+echo "tia_cm_v = $&tia_cm_v"
+alter vcm dc = $&tia_cm_v
 
 * Operating point
 op
+let la_in_cm_v = v(inp)
 let la_out_cm_v = (v(outp) + v(outn))/2
 let la_out_drop_v = v(vdd_la) - la_out_cm_v
 let la_current_ma = i(vmeas)*1000
-print la_out_cm_v la_out_drop_v la_current_ma
+print la_in_cm_v la_out_cm_v la_out_drop_v la_current_ma
 
 * Small signal
 ac dec 50 1e6 2e10

@@ -26,6 +26,12 @@ Xdut vdd 0 in ibias clk en done code0 code1 code2 code3 code4 code5 comp outp ou
 Cloadp  outp   0      100f
 Cloadn  outn   0      100f
 
+* V_DSAT probe of the buffer sinks
+* The sinks are 1 um by 0.5 um fingers on NB, so one finger on a copy of NB
+* gives their V_DSAT. It only probes, and loads nothing in the receiver.
+Bnb     nbcopy 0      v = v(xdut.nb)
+Xdsat   nbcopy nbcopy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Search logic and DAC monitor
 Vddmon  vddmon 0      pwl(0 0 20n {vdd})
 .include benches/search.spice
@@ -34,7 +40,7 @@ Vddmon  vddmon 0      pwl(0 0 20n {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vdd) i(vmon) v(ibias) v(vdd) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
+save @m.xdsat.msky130_fd_pr__nfet_01v8[vdsat] v(outp) v(outn) i(vdd) i(vmon) v(ibias) v(vdd) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
 tran 5p 630n 0 100p
 
 * Bias at the MSB decision (second falling edge after 195 ns)
@@ -64,6 +70,13 @@ echo "power_mw = $&power_mw"
 meas tran ibias_pin max v(ibias) from=300n to=630n
 let ibias_headroom_mv = (vdd_end - ibias_pin) * 1000
 echo "ibias_headroom_mv = $&ibias_headroom_mv"
+
+* Buffer sinks above V_DSAT through the data
+let outlow = (v(outp) lt v(outn)) * v(outp) + (v(outp) ge v(outn)) * v(outn)
+meas tran out_min min outlow from=362n to=616n
+meas tran sink_vdsat find @m.xdsat.msky130_fd_pr__nfet_01v8[vdsat] at=616n
+let buf_sink_margin_mv = (out_min - sink_vdsat) * 1000
+echo "buf_sink_margin_mv = $&buf_sink_margin_mv"
 
 * Record for the eye
 wrdata eye.txt v(outp) v(outn)

@@ -45,9 +45,13 @@ rsn  srn inn 4k
 * ----------------------------------------------------------------------------
 xla vdd_la 0 nb inp inn outp outn limiting_amp cn_scale={cn_scale}
 
-* Buffer and comparator inputs, estimated at 30 fF a side
-cloadp outp 0 30f
-cloadn outn 0 30f
+* Next stage: buffer into 100 fF, the stopped comparator and the wires
+xbuf   vdd 0 nb outp outn bufp bufn output_buffer
+cbufp  bufp 0 100f
+cbufn  bufn 0 100f
+xcomp  vdd 0 low low outp outn comp comparator
+cwlap  outp 0 8f
+cwlan  outn 0 8f
 
 .control
 set num_threads=1

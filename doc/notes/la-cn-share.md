@@ -10,4 +10,4 @@ The second pair was widened for headroom, which raised the gain from X to the op
 
 ## Fix
 
-C_N is 3 um by 3 um (19.8 fF at tt). The share at ss_cold and cn_scale 1.25 is 0.37 (doc/cn_sweep.md).
+C_N was then 3 um by 3 um (19.8 fF at tt), with a share of 0.37 at ss_cold and cn_scale 1.25. It is now 1.5 um square for the loop's return difference (la-return-difference.md).

@@ -10,4 +10,4 @@ The input pair runs at 39 uA/um for gm and low input capacitance, so its V_GS wi
 
 ## Status
 
-Open. The gain at 1.1 V input differs from that at 1.35 V by less than 0.1 dB at each corner, and the tail keeps 0.2 V for an input common mode of 1.2 V or more at every corner checked. A TIA output common mode of at least 1.2 V at ss_cold removes the problem.
+Fixed by a low-VT first input pair, which lifts the tail by about 80 mV (la-tail-margin-in-chain.md). The row la_tail_margin now holds every tail's V_DS above V_DSAT in the chain.

@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid test signoff check cn-sweep offset-ff-hot clean
+.PHONY: all rtl stimulus gmid test signoff check cn-sweep offset-worst clean
 
 all: rtl stimulus gmid
 
@@ -57,8 +57,9 @@ check: test signoff
 cn-sweep: all
 	$(PYTHON) scripts/cn_sweep.py
 
-offset-ff-hot: all
-	$(SIGNOFF) sim signoff/receiver.toml offset --corner ff_hot --samples 30
+# Lowest transimpedance (ff_hot) and lowest DAC overdrive (ss_cold)
+offset-worst: all
+	$(SIGNOFF) sim signoff/receiver.toml offset --corner ff_hot,ss_cold --samples 50
 
 clean:
 	rm -rf build

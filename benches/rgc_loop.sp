@@ -19,9 +19,9 @@ Ibias   vdd    ibias  20u
 * written out so that the probes can sit in its straps.
 Xbias   vdd 0 ibias nb pb bias
 
-Xline   vdd 0 nb ns tia_sink_line
-Xsig    vdd 0 ns in  tiap lbp lgp rgc_half
-Xdum    vdd 0 ns ind tian lbn lgn rgc_half
+Xline   vdd 0 nb ns st tia_sink_line
+Xsig    vdd 0 ns in  tiap lbp lgp st rgc_half
+Xdum    vdd 0 ns ind tian lbn lgn st rgc_half
 Cwgp    lbp    0      2f
 Cwgn    lbn    0      2f
 XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * One RGC half, loop open between LB and LG
 * ----------------------------------------------------------------------------
-.subckt rgc_half VDD VSS NB IN OUT LB LG
+.subckt rgc_half VDD VSS NB IN OUT LB LG ST
 
 * Common-gate input
 * M1: 114 uA at 5.7 uA/um, gm/ID 16.7, fT 17 GHz. L = 0.18 keeps its ro up
@@ -43,12 +43,19 @@ XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=6.6
 XMS   IN NB VSS VSS sky130_fd_pr__nfet_01v8 w=23.1 l=2 nf=6
 +     ad=3.35 as=4.47 pd=24.8 ps=33.1
 
+* Start-up hold
+* ST is high until the sink line is up. MH then stands in for the sink, so
+* the RGC loop holds IN near its level while the photocurrent flows, where IN
+* otherwise charged above VDD (35 uA at ss_cold, off once ST falls).
+XMH   IN ST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends rgc_half
 
 * ----------------------------------------------------------------------------
 * Sink gate line of the two halves
 * ----------------------------------------------------------------------------
-.subckt tia_sink_line VDD VSS NB NS
+.subckt tia_sink_line VDD VSS NB NS ST
 
 * A long-L sink hung straight on NB runs 21% high at ss_cold and 13% low at
 * ff_hot against its tt current, which pushes the outputs out of range. NS
@@ -76,6 +83,17 @@ XMPM  NS PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
 XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=7.3 l=2 nf=2
 +     ad=1.06 as=2.12 pd=8.18 ps=16.36
 
+
+* Start-up hold line
+* A weak pull-up and a MIM to VDD hold ST high through the supply ramp. Once
+* NS is up, MSD pulls ST to VSS and the holds of both halves turn off. The
+* pull-up draws 2 to 6 uA.
+XMPU  ST VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCST  ST VDD        sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMSD  ST NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends tia_sink_line
 
 * ----------------------------------------------------------------------------
@@ -84,11 +102,11 @@ XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=7.3 l=2 nf=2
 .subckt tia VDD VSS NB IN IND OUTP OUTN
 
 * Local sink gate line, shared by both halves
-Xline VDD VSS NB NS tia_sink_line
+Xline VDD VSS NB NS ST tia_sink_line
 
 * Halves
-Xsig  VDD VSS NS IN  OUTP GP GP rgc_half
-Xdum  VDD VSS NS IND OUTN GN GN rgc_half
+Xsig  VDD VSS NS IN  OUTP GP GP ST rgc_half
+Xdum  VDD VSS NS IND OUTN GN GN ST rgc_half
 
 * Wire estimates, LB-LG straps
 CwGP  GP VSS 2f

@@ -53,12 +53,16 @@ if in_recover_ns < 0
 end
 echo "in_recover_ns = $&in_recover_ns"
 
-* IN within 5 mV of its final level, from the end of the supply ramp, so
-* that the hand-over from the start-up hold to the sinks shows too
+* IN within 5 mV of its final level, counted from the end of the IBIAS ramp,
+* so that the hand-over from the start-up hold to the sinks shows. Zero means
+* that IN had settled before IBIAS came and did not move at the hand-over.
 let in_final = v(in)[length(v(in)) - 1]
 let in_error = abs(v(in) - in_final)
 meas tran t_in when in_error=5e-3 cross=last
-let in_settle_ns = (t_in - 20e-9) * 1e9
+let in_settle_ns = (t_in - ibias_delay - 20e-9) * 1e9
+if in_settle_ns < 0
+  let in_settle_ns = 0
+end
 echo "in_final_v = $&in_final"
 echo "in_settle_ns = $&in_settle_ns"
 

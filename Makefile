@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout pictures test signoff check cn-sweep offset-ff-hot clean
+.PHONY: all rtl stimulus gmid layout pictures test signoff check cn-sweep offset-worst clean
 
 all: rtl stimulus gmid layout
 
@@ -70,8 +70,9 @@ check: test signoff
 cn-sweep: all
 	$(PYTHON) scripts/cn_sweep.py
 
-offset-ff-hot: all
-	$(SIGNOFF) sim signoff/receiver.toml offset --corner ff_hot --samples 30
+# Lowest transimpedance (ff_hot) and lowest DAC overdrive (ss_cold)
+offset-worst: all
+	$(SIGNOFF) sim signoff/receiver.toml offset --corner ff_hot,ss_cold --samples 50
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ set RL_W          2.85     ;# output loads
 set RL_L          1.5
 set RF_W          1.41     ;# feedback
 set RF_L          24.0
-set CN_SIDE       3.0      ;# negative Miller capacitor, square
+set CN_SIDE       1.5      ;# negative Miller capacitor, square
 
 # ----------------------------------------------------------------------------
 # Floorplan

@@ -15,7 +15,9 @@ set PAIR_L        0.15
 set PAIR_UNITS    6        ;# two-finger units a side
 set TAIL_W        1.0      ;# tail finger, the NB diode's unit
 set TAIL_L        0.5
-set TAIL_ROWS     10       ;# 15 two-finger units a row, 5 of TAIL1 and 10 of TAIL2
+set TAIL1_FINGERS 100
+set TAIL2_FINGERS 200
+set TAIL_ROWS     10
 set RX_W          1.41     ;# X loads
 set RX_L          3.0
 set RL_W          2.85     ;# output loads
@@ -304,11 +306,12 @@ proc vss_bus {y1 y2} {
 # ----------------------------------------------------------------------------
 # Tails, TAIL1 and TAIL2 interdigitated 1:2
 # ----------------------------------------------------------------------------
-# Each row holds the unit pattern TAIL2 TAIL1 TAIL2 five times between two
-# dummies, and row pairs face one shared NB bar.
+# Each row holds two-finger units in the pattern TAIL2 TAIL1 TAIL2 between
+# two dummies, and row pairs face one shared NB bar.
+set row_units [expr {($TAIL1_FINGERS + $TAIL2_FINGERS) / 2 / $TAIL_ROWS}]
 set tail_gates [list dummy]
 set tail_nets [list VSS VSS]
-for {set unit 0} {$unit < 15} {incr unit} {
+for {set unit 0} {$unit < $row_units} {incr unit} {
     lappend tail_gates NB NB
     lappend tail_nets [expr {$unit % 3 == 1 ? "TAIL1" : "TAIL2"}] VSS
 }
@@ -317,7 +320,6 @@ lappend tail_nets VSS
 set tail_count [llength $tail_gates]
 set tail_length [expr {$tail_count * $TAIL_L + ($tail_count + 1) * $SD}]
 set tail_x0 [expr {$AXIS - $tail_length / 2.0}]
-set tail_x1 [expr {$tail_x0 + $tail_length}]
 
 set pair_pitch [expr {2 * $TAIL_W + 2.05}]
 for {set row 0} {$row < $TAIL_ROWS} {incr row} {
@@ -354,12 +356,12 @@ for {set row 0} {$row < $TAIL_ROWS} {incr row} {
 }
 
 # ----------------------------------------------------------------------------
-# Second pair, units ABBA ABBA ABBA
+# Second pair, two-finger units ABBA repeated
 # ----------------------------------------------------------------------------
 # A is xm2p (gate GP, drain OUTN), B is xm2n (gate GN, drain OUTP).
 set pair_gates [list dummy]
 set pair_nets [list TAIL2 TAIL2]
-foreach unit {A B B A A B B A A B B A} {
+foreach unit [lrepeat [expr {$PAIR_UNITS / 2}] A B B A] {
     set gate [expr {$unit eq "A" ? "GP" : "GN"}]
     set drain [expr {$unit eq "A" ? "OUTN" : "OUTP"}]
     lappend pair_gates $gate $gate

@@ -1,0 +1,13 @@
+# LA current above 6 mA at ff_hot on the extraction
+
+## Failure
+
+la_ac, run with the drawn limiting_amp, gives la_current_ma = 6.18 at ff_hot against 5.88 on the schematic, above the 6 mA of la_supply_current. The other corners are 5.68 (tt, both), 5.06 and 5.37 (ss_cold), 5.28 and 5.50 (ss_hot), and 5.96 and 5.58 (ff_cold), extracted and schematic. The runs used a copy of la_ac without the cn_scale parameter (doc/notes/layout-extracted-benches.md), at C_N 1.5 um square.
+
+## Cause
+
+The schematic writes each tail as one device of nf 100 or 200 at W = nf, and the layout extracts as separate 1 um fingers, the NB diode's own unit. The kit's process corners shift the two forms differently. At the same bias (0.75 V gate, 0.5 V drain) one device of w 100, nf 100 carries the same current per finger as a single 1 um finger at tt, 6.1% less at ff_hot and 7.6% more at ss_hot (single-device runs). The drawn tails therefore track the diode at every corner, and at ff_hot their higher V_DS than the diode's lifts them 3% over the 6 mA ratio.
+
+## Fix
+
+Not fixed in the layout, which draws the schematic's sizes. The tail sizing belongs to the stage's design. Writing each tail as its separate 1 um fingers in the schematic would make schematic runs agree with the extraction at every corner.

@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid test signoff check cn-sweep offset-worst clean
+.PHONY: all rtl stimulus gmid test signoff check cn-sweep offset-worst crossed clean
 
 all: rtl stimulus gmid
 
@@ -60,6 +60,15 @@ cn-sweep: all
 # Lowest transimpedance (ff_hot) and lowest DAC overdrive (ss_cold)
 offset-worst: all
 	$(SIGNOFF) sim signoff/receiver.toml offset --corner ff_hot,ss_cold --samples 50
+
+# Each block's shortest bench at the crossed corners, and the eye at all of them
+CROSSED  := sf_cold,sf_hot,fs_cold,fs_hot,ss_lowrc_cold,ss_lowrc_hot,ff_lowv_hot,ff_highrc_cold,tt_highv_cold
+BLOCKS   := bias_settle dac_step tia_ac rgc_loop tia_startup la_ac la_loop comparator buffer_ac ac noise eye
+
+crossed: all
+	@for bench in $(BLOCKS); do \
+	    $(SIGNOFF) sim corners/crossed.toml $$bench --corner $(CROSSED); \
+	done
 
 clean:
 	rm -rf build

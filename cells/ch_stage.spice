@@ -9,12 +9,12 @@
 * ----------------------------------------------------------------------------
 * Each side is split in two halves for ABBA placement. 0.235 mA a half at
 * gm/ID 8.2 keeps the input at 20.5 fF a side (schematic, tt). Low-VT devices
-* lift TAIL1 by 80 mV, so the tail keeps 70 mV above V_DSAT at ss_hot with the
-* TIA's 1.13 V output common mode.
-xm1pa XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
-xm1pb XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
-xm1na XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
-xm1nb XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+* would lift TAIL1 by 80 mV but raised the LA's offset sigma from 2.7 to
+* 4.5 mV (30 samples, tt), so the TIA's output sits higher instead.
+xm1pa XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1pb XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1na XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1nb XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
 
 * X loads
 * 0.97 kOhm carries most of the input pair's current, so X sits at 1.37 V

@@ -20,21 +20,21 @@ XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 * 1.3 uA of KCL error at IN.
 XDW   IN VDD        sky130_fd_pr__diode_pw2nd_05v5 area=56 perim=30 rs_int=0
 
-* Load, 3.96 kOhm. w = 1.41 holds the pair's mismatch near 0.7% for little
-* parasitic capacitance at OUT.
-XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=16
+* Load, 2.97 kOhm. w = 1.41 holds the pair's mismatch near 0.7% for little
+* parasitic capacitance at OUT. The drop of 0.39 V at ss_hot leaves the LA's
+* first tail 71 mV above V_DSAT, and ff_hot keeps 92 dBOhm in the chain.
+XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=12
 
 * Booster
-* MB: 90 uA at 1.4 uA/um, gm/ID 20.1. Minimum L and a wide gate hold V(IN)
-* to 0.65 V at ss_cold, where it runs at 32 uA and gm/ID 26.
+* MB: about 140 uA at tt, set by RB. Minimum L and a wide gate hold V(IN)
+* to 0.65 V at ss_cold, where the booster runs in weak inversion.
 XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 +     ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* RB: 3.5 kOhm, loop gain 16.1 dB at tt (11.3 dB at ss_cold, 18.6 dB at
-* ff_cold) for R_in of 84 Ohm. The lower RB lifts the LB pole, so the loop
-* keeps 57 deg or more in the chain at every corner and crossing, where
-* 5.0 kOhm gave 52 deg at tt.
-XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=6.6
+* RB: 3.1 kOhm, loop gain 15.9 dB at tt (11.2 dB at ss_cold) for R_in of
+* 82 Ohm. The low RB lifts the LB pole, so the loop keeps 56.5 deg or more in
+* the chain at every corner and crossing, where 5.0 kOhm gave 52 deg at tt.
+XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=5.9
 
 * Input sink
 * MS: 122 uA at 5.3 uA/um, V_DS 0.60 V (0.55 V at ff_hot). W x L = 46 um2

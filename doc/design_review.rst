@@ -27,10 +27,11 @@ Runs named ``signoff`` are rows of ``signoff/receiver.toml`` that every
      - serious
      - The bias lines settle well inside a wait of 16 cycles, counted by
        offset_cal after rst_n.
-     - ``eye`` and ``offset`` print ``dac_msb_share`` (a monitor DAC at code
-       32 on a copy of PB) and ``final_code`` at every corner. The rows
-       ``dac_msb_share_eye`` and ``dac_msb_share_offset`` hold the share at
-       0.995 or more.
+     - ``eye`` prints ``dac_msb_share`` (a monitor DAC at code 32 on a copy
+       of PB) and ``final_code`` at every corner, from a power-up. The row
+       ``dac_msb_share_eye`` holds the share at 0.995 or more. The offset
+       bench starts from a settled operating point, so it no longer prints
+       the share (finding F8).
    * - R2
      - The bridges' 1 ns default delays and a slow DAC left the LSB decisions
        on unsettled current within a 5 ns half period.
@@ -54,10 +55,12 @@ Runs named ``signoff`` are rows of ``signoff/receiver.toml`` that every
        ff_cold gives a right-half-plane pole there.
      - serious
      - C_N keeps the net X capacitance at 30% or more of the device
-       capacitance in that case.
-     - ``la_loop`` and ``ac`` at ss_cold in every ``signoff run``. ``make
-       cn-sweep`` scales C_N from 0.8 to 1.25 at ss_cold and ff_cold, with its
-       result in doc/cn_sweep.md.
+       capacitance in that case. C_N is now 1.5 um square, set by the loop's
+       return difference (finding F7).
+     - ``la_loop`` and ``ac`` at ss_cold in every ``signoff run``, and
+       ``la_loop`` at the ff_highrc_cold crossing (doc/crossed_corners.md).
+       ``make cn-sweep`` scales C_N from 0.8 to 1.25 at ss_cold and ff_cold,
+       with its result in doc/cn_sweep.md.
    * - R5
      - A loop probe inside the drawn LA could only reach the schematic.
      - serious
@@ -80,8 +83,8 @@ Runs named ``signoff`` are rows of ``signoff/receiver.toml`` that every
      - A 0.125 uA source switched by DONE centres the rounding. Comparator and
        buffer offsets are held under 3 mV and 2 mV sigma.
      - The ``offset`` row over 8 samples at five corners, and ``make
-       offset-ff-hot`` with 30 samples at ff_hot, recorded in
-       doc/offset_ff_hot.md. Rows ``comparator_offset`` and
+       offset-worst`` with 50 samples at ff_hot and ss_cold, recorded in
+       doc/offset_worst.md. Rows ``comparator_offset`` and
        ``buffer_offset`` hold the two sigmas over 30 samples at tt.
    * - R8
      - A mostly negative signed residual fails a lone maximum.

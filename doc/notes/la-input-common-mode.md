@@ -10,4 +10,4 @@ The input pair runs at 39 uA/um for gm and low input capacitance, so its V_GS wi
 
 ## Status
 
-Fixed by a low-VT first input pair, which lifts the tail by about 80 mV (la-tail-margin-in-chain.md). The row la_tail_margin now holds every tail's V_DS above V_DSAT in the chain.
+Fixed by a lower R_D in the TIA, which lifts the TIA output and so the tail by about 100 mV (la-tail-margin-in-chain.md). The row la_tail_margin now holds every tail's V_DS above V_DSAT in the chain.

@@ -9,13 +9,18 @@ bias_settle: NB and PB settling from power-up
 * Supplies, ramped from zero in 20 ns
 * ----------------------------------------------------------------------------
 vdd     vdd   0  pwl(0 0 20n {vdd})
+vddg    vddg  0  pwl(0 0 20n {vdd})
 vddb    vddb  0  pwl(0 0 20n {vdd})
 
 * Ideal 20 uA source standing in for the IBIAS generator, on its own supply
 * so that the block's current is read alone.
 ibias   vddb  ibias  pwl(0 0 20n 20u)
+ibiasg  vddb  ibiasg pwl(0 0 20n 20u)
 
 xbias   vdd 0 ibias nb pb bias
+
+* Second copy for DAC units of up to 1.5 times the present gate area
+xbiasg  vddg 0 ibiasg nbg pbg bias
 
 * ----------------------------------------------------------------------------
 * Gate loads
@@ -24,18 +29,20 @@ xbias   vdd 0 ibias nb pb bias
 * with its drain held in saturation by a bench source.
 vsink   sink  0  0.6
 xnbload sink nb 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
+xnbg    sink nbg 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
 
 * PB: the 64 DAC unit gates as one dummy of the same gate area, drain at the
 * dummy input level and source on the bench supply
 vdac    dac   0  0.65
 xpbload dac pb vddb vddb sky130_fd_pr__pfet_01v8 w=48 l=15 nf=64 ad=14 as=14 pd=133 ps=133
+xpbg    dac pbg vddb vddb sky130_fd_pr__pfet_01v8 w=72 l=15 nf=64 ad=21 as=21 pd=199 ps=199
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(nb) v(pb) v(vdd) v(ibias) i(vdd)
+save v(nb) v(pb) v(pbg) v(vdd) v(ibias) i(vdd)
 tran 0.1n 400n 0 0.1n
 
 let nb_final = v(nb)[length(v(nb))-1]
@@ -46,6 +53,9 @@ meas tran t_nb when nb_err=1e-3 cross=last
 meas tran t_pb when pb_err=1e-3 cross=last
 let pb_dev = abs(v(pb) - pb_final)
 meas tran t_pb1 when pb_dev=1e-3 cross=last
+let pbg_final = v(pbg)[length(v(pbg))-1]
+let pbg_err = abs(v(pbg) - pbg_final)/pbg_final
+meas tran t_pbg when pbg_err=1e-3 cross=last
 meas tran vdd_end find v(vdd) at=399n
 meas tran vib_end find v(ibias) at=399n
 meas tran idd_end avg i(vdd) from=350n to=400n
@@ -53,8 +63,9 @@ meas tran idd_end avg i(vdd) from=350n to=400n
 let nb_settle_ns = t_nb*1e9
 let pb_settle_ns = t_pb*1e9
 let pb_settle_1mv_ns = t_pb1*1e9
+let pb_settle_grown_ns = t_pbg*1e9
 let ibias_headroom_mv = (vdd_end - vib_end)*1e3
 let bias_current_ma = -idd_end*1e3
-print nb_settle_ns pb_settle_ns pb_settle_1mv_ns ibias_headroom_mv bias_current_ma
+print nb_settle_ns pb_settle_ns pb_settle_1mv_ns pb_settle_grown_ns ibias_headroom_mv bias_current_ma
 .endc
 .end

@@ -2,7 +2,7 @@
 * bias.spice        NB and PB gate lines from IBIAS
 * ============================================================================
 
-.subckt bias VDD VSS IBIAS NB PB
+.subckt bias_core VDD VSS IBIAS NB PB X FG
 
 * ----------------------------------------------------------------------------
 * IBIAS diode
@@ -96,7 +96,7 @@ xmp_pb20  X PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=
 xmp_pb21  X PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * follower, gm/ID 18 at tt for a PB pole well above the loop crossover
-xmn_f     VDD X PB VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=46.64 ps=55.97
+xmn_f     VDD FG PB VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=46.64 ps=55.97
 
 * 60 uA from NB slews PB down after the supply ramp lifts it
 xmn_fs    PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
@@ -111,11 +111,23 @@ xcxl      VSS X sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 * Power-up kick
 * ----------------------------------------------------------------------------
 * The supply ramp lifts PB with VDD through the unit gates, and the 60 uA sink
-* alone needed about 100 ns to bring it back. P follows VDD up through xcp and
-* holds xmn_kick on until NB is up and xmn_pd has discharged P. In steady
-* state P sits at VSS and the kick is off.
-xcp       VDD P sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* alone needs about 100 ns to bring it back. P follows VDD up through xcp and
+* holds xmn_kick on until xmn_pd (once NB is up) or xrp discharges it.
+* xrp ends the kick by itself (about 130 ns) when IBIAS is late or absent,
+* so the kick cannot hold the follower on against it. In steady state P
+* sits at VSS and the kick is off.
+xcp       VDD P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xmn_pd    P NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp       P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xmn_kick  PB P VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+.ends bias_core
+
+* ----------------------------------------------------------------------------
+* Cell with the follower gate strapped to X
+* ----------------------------------------------------------------------------
+* bias_core brings out X and the follower gate FG as the loop-break pair of
+* the PB loop. Every user instantiates bias.
+.subckt bias VDD VSS IBIAS NB PB
+xcore     VDD VSS IBIAS NB PB X X bias_core
 .ends bias

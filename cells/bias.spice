@@ -102,8 +102,8 @@ xmn_f     VDD FG PB VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 p
 xmn_fs    PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
 
 * Loop compensation, 0.84 pF split between the rails so that X starts near its
-* final level when the supply ramps. Crossover 3.2 to 6.3 MHz with 52 to 63
-* degrees of margin over the corners (loop-gain run, schematic).
+* final level when the supply ramps. Crossover 3.0 to 5.9 MHz with 52.6 to 64.1
+* degrees of margin over the corners (pb_loop, schematic).
 xcxh      VDD X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcxl      VSS X sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 

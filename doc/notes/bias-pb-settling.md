@@ -2,15 +2,15 @@
 
 ## 1. Status
 
-PB must settle to 0.1% before the first trial of the search. That trial comes 16 cycles after rst_n, which rises 40 ns after the supply starts, so the deadline is 195 ns after the start of the ramp. A first reading held PB to 160 ns from the start of the ramp, which missed that rst_n itself comes 40 ns after it, and three corners failed that reading. The rows bias_nb_settle and bias_pb_settle now hold both lines to 195 ns, and PB meets it at every corner with 5 ns to spare at ss_hot. The figures below are from bias_settle (schematic), with the 64 DAC gates and 850 um of NMOS sinks as loads. The eye bench's monitor DAC confirms the margin in the whole receiver: its current at the MSB decision is within 0.14% of its final value at ss_hot.
+PB must settle to 0.1% before the first trial of the search. That trial comes 16 cycles after rst_n, which rises 40 ns after the supply starts, so the deadline is 195 ns after the start of the ramp. A first reading held PB to 160 ns from the start of the ramp, which missed that rst_n itself comes 40 ns after it, and three corners failed that reading. The rows bias_nb_settle and bias_pb_settle now hold both lines to 195 ns, and PB meets it at every corner with 2.4 ns to spare at ss_hot since the kick was given its own end (bias-start-up-without-ibias.md). The figures below are from bias_settle (schematic), with the 64 DAC gates and 850 um of NMOS sinks as loads. Before that change, the eye bench's monitor DAC confirmed the margin in the whole receiver, with its current at the MSB decision is within 0.14% of its final value at ss_hot. The eye bench was not rerun with the new kick.
 
 | Corner | pb_settle_ns | Within 1 mV |
 |---|---|---|
-| tt | 132.6 | 127.6 |
-| ss_cold | 118.2 | 101.3 |
-| ss_hot | 189.8 | 165.5 |
-| ff_cold | 175.0 | 145.9 |
-| ff_hot | 165.2 | 161.7 |
+| tt | 132.7 | 126.7 |
+| ss_cold | 138.8 | 115.8 |
+| ss_hot | 192.6 | 168.3 |
+| ff_cold | 165.5 | 140.4 |
+| ff_hot | 161.9 | 158.0 |
 
 ## 2. Cause
 
@@ -32,3 +32,17 @@ Each attempt was run with bias_settle (schematic). The worst corner is given.
 ## 4. Remedies
 
 The margin at ss_hot is small. The tail is set by the loop's crossover, which the long DAC units hold near 4 MHz. A shorter unit trades DNL for settling. The other remedy is a longer wait before the first trial. A wait of 20 clock cycles after rst_n (first trial near 240 ns) covers every corner of this bench.
+
+## 5. Growth of the DAC units
+
+The DAC units may grow to 1.5 times their gate area. bias_settle carries a second copy of the cell whose PB dummy has 1.5 times the area (W = 72 um, L = 15 um), and prints its settling as pb_settle_grown_ns on a stretch row. The figures below are from the schematic, with the self-timed kick of bias-start-up-without-ibias.md.
+
+| Corner | pb_settle_ns | pb_settle_grown_ns |
+|---|---|---|
+| tt | 132.7 | 178.6 |
+| ss_cold | 138.8 | 164.1 |
+| ss_hot | 192.6 | 186.6 |
+| ff_cold | 165.5 | 193.0 |
+| ff_hot | 161.9 | 178.8 |
+
+The grown load meets 195 ns at the five corners, with 2 ns to spare at ff_cold, and misses at the crossed corner ss_lowrc_hot (218.0 ns). The settling time does not rise steadily with the load, because the kick lands PB at a different point of the loop's tail at each corner, so the margin is smaller than the table suggests.

@@ -1,0 +1,42 @@
+# Bias start-up with IBIAS late or absent
+
+## 1. Symptom
+
+With VDD ramped in 20 ns and IBIAS arriving 500 ns later, the bias cell drew 1.31 mA at tt and 2.09 mA at ff_cold for the whole wait (bias_startup, schematic, cell as of the first cut). The same current flows for as long as IBIAS stays absent.
+
+## 2. Cause
+
+The power-up kick xmn_kick is held on by P, which follows VDD up through xcp. Only xmn_pd, whose gate is NB, discharged P. Without IBIAS, NB stays at VSS, so P stays high and the kick stays on. The replica sink xmn_pbs is off as well, so the units pull X to VDD and the follower xmn_f sources into the kick.
+
+## 3. Fix
+
+A res_high_po of 0.35 um by 500 um (xrp) now discharges P as well, with a time constant near 130 ns at tt together with the 12 um by 12 um xcp. The kick ends by itself whether or not IBIAS has come, and with IBIAS present xmn_pd still ends it first, as before. In steady state P sits at VSS and xrp carries no current.
+
+## 4. Results
+
+The bench bias_startup powers one copy of the cell with IBIAS from a 1:1 PMOS mirror whose reference rises from 520 ns to 540 ns, and a second copy whose reference stays at zero. Both carry the NB and PB loads of bias_settle. The figures below are from the schematic. The wait and absent currents are averages from the end of the ramp, the end current is the average from 900 ns to 1 us, and the late settling times are counted from the start of the IBIAS edge.
+
+| Corner | Wait current | Absent current | Absent, end | Absent, peak | NB late | PB late |
+|---|---|---|---|---|---|---|
+| tt | 78.6 uA | 40.2 uA | 0.086 uA | 0.64 mA | 54.3 ns | 175.9 ns |
+| ss_cold | 52.0 uA | 26.6 uA | 0.090 uA | 0.39 mA | 56.1 ns | 205.2 ns |
+| ss_hot | 55.0 uA | 28.2 uA | 0.147 uA | 0.34 mA | 56.1 ns | 190.7 ns |
+| ff_cold | 106.3 uA | 54.3 uA | 0.049 uA | 1.21 mA | 52.5 ns | 180.7 ns |
+| ff_hot | 90.6 uA | 46.3 uA | 0.094 uA | 0.85 mA | 52.8 ns | 196.8 ns |
+
+The cell no longer latches, and once the kick has ended it draws about 0.1 uA. The peak comes from the kick and the follower conducting together for the first 100 to 200 ns after the ramp, and it is not held. The highest average over the wait is 222 uA at ff_highrc_cold, where high poly resistance and MIM capacitance lengthen the kick.
+
+## 5. PB settling after a late IBIAS
+
+bias_late_pb_settle misses its 195 ns at ss_cold (205.2 ns) and ff_hot (196.8 ns), and at the crossed corners sf_cold (227.6 ns), sf_hot (200.1 ns), ss_lowrc_cold (207.1 ns) and ss_lowrc_hot (225.7 ns). When IBIAS comes late, the kick has long ended, X has been pulled towards VDD by the units, and PB must come down with the 60 uA sink while xmn_pbs alone brings X back. The tail is then the loop's own, with a time constant near 22 ns. The attempts were run with bias_settle and bias_startup (schematic) at tt, ss_hot and ff_cold, and the worst corner is given.
+
+| Attempt | Worst power-up PB settling | Worst late PB settling |
+|---|---|---|
+| Kick in series with an NB-gated device, P held until NB discharges it | 233.3 ns (ss_hot) | 239.9 ns (ss_hot) |
+| The same with a 600 uA kick | 224.6 ns (ss_hot) | 233.7 ns (ss_hot) |
+| The same with the X capacitors split 17.5 and 10.5 um | 221.7 ns (ss_hot) | 230.1 ns (ss_hot) |
+| The same with a 10 um follower | 251.5 ns (ss_hot) | 258.9 ns (ss_hot) |
+| Flipped voltage follower on PB with no kick | 274.1 ns (ss_hot) | not run |
+| Self-timed kick (kept) | 192.6 ns (ss_hot) | 205.2 ns (ss_cold) |
+
+An NB-gated kick starts only once NB is up, about 35 ns after the supply, and it pulls PB down while the follower is off, so the follower's gate-source capacitance and xmn_pbs drag X 0.3 to 0.4 V below its final level. The loop then needs the same tail as before. A start-up that lands X within a few tens of mV of its final level is the remaining remedy. A shorter auxiliary replica with a faster loop for the start-up alone is one way, at the cost of its V_GS error against the long units.

@@ -155,3 +155,100 @@ the design as built.
        Rows ``bias_nb_settle`` and ``bias_pb_settle`` hold both lines
        settled before the first trial, 195 ns after the supply starts to
        rise (rst_n at 40 ns and the 16-cycle wait).
+
+3. Review of the first cut
+==========================
+
+The first whole receiver was read as netlists, benches and waveforms, and the
+suspect cases were simulated one bench at one corner on the schematic. The
+cases below were met by no row. Each repair comes with the row or run that
+shows it at every corner, and the crossed corners of doc/crossed_corners.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - IBIAS arriving 500 ns after VDD: the power-up kick stayed on and the
+       PB follower fought it, 1.32 mA at tt and 2.1 mA at ff_cold until
+       IBIAS came.
+     - serious
+     - A poly resistor discharges the kick's gate, so the kick ends by itself
+       in about 130 ns whether IBIAS has come or not.
+     - ``bias_startup`` with IBIAS late and absent, rows
+       ``bias_wait_current``, ``bias_absent_current``,
+       ``bias_absent_current_end``, ``bias_late_nb_settle``,
+       ``bias_late_pb_settle`` and ``bias_late_ibias_headroom``. PB after a
+       late IBIAS misses 195 ns at ss_cold and ff_hot and is on
+       signoff/pending.
+   * - F2
+     - The PB replica loop had no stability bench. A probe at the follower
+       gate was reported at 24.7 deg at ss_cold.
+     - serious
+     - That figure did not reproduce. A Tian probe at the follower gate in
+       the receiver gives 52.6 to 64.1 deg, and splitting the long unit gates
+       into 5 or 10 segments raises it, so the lumped model is the
+       pessimistic case. No change was needed.
+     - ``pb_loop`` (row ``pb_phase_margin``, 45 deg) and ``pb_step`` (rows
+       ``pb_step_overshoot`` and ``pb_xstep_overshoot``) at every corner.
+   * - F3
+     - DAC DNL at the 31 to 32 carry reached -0.309 LSB at 3 sigma at
+       ss_cold, where the row ran at tt only.
+     - serious
+     - See doc/notes/dac-*.md.
+     - ``dac_dnl`` at every corner, 30 samples.
+   * - F4
+     - The TIA's 1.128 V output at ss_hot left the LA's first tail at V_DS
+       0.200 V against V_DSAT 0.213 V, while la_ac drove 1.35 V.
+     - serious
+     - R_D is 2.97 kOhm, so the TIA's output sits about 100 mV higher. A
+       low-VT input pair was tried and dropped for its mismatch.
+     - Row ``la_tail_margin`` on ``ac`` (50 mV above V_DSAT for each tail
+       in the chain). ``la_ac`` takes its common mode from the TIA.
+   * - F5
+     - The buffer outputs fell to 0.08 V on low bits at ss, under the sinks'
+       V_DSAT.
+     - serious
+     - Low-VT followers at 80 um and 0.6 mA sinks.
+     - Row ``buffer_sink_saturation`` on the eye record.
+   * - F6
+     - rgc_loop used a kit MIM photodiode and no wire loads. With the fixed
+       photodiode and the receiver's wire loads tt gave 50.4 deg, and 52 deg
+       once the LA was changed.
+     - moderate
+     - The bench is the receiver's netlist with the straps opened. RB is
+       3.1 kOhm for 56.5 deg or more at every corner and crossing.
+     - ``rgc_loop`` at every corner.
+   * - F7
+     - The Cherry-Hooper loops print 180 deg because they never reach 0 dB.
+       Their least |1 + T| was 0.56 at ss_cold with C_N at 3 um square.
+     - moderate
+     - C_N is 1.5 um square. la_loop also probes each stage's common-mode
+       loop.
+     - Rows ``la_return_difference`` and ``la_cm_return_difference`` (at
+       least 0.765) and ``la_cm_phase_margin``, with the phase at the peak
+       printed.
+   * - F8
+     - Noise was integrated to 473 MHz, bandwidth taken at the last -3 dB
+       crossing, the untrimmed offset used the nominal LSB, and
+       ``dac_msb_share_offset`` was 1 by construction.
+     - minor
+     - Noise on a linear grid to exactly 500 MHz. The first crossing is
+       taken, and a response that climbs back above the level prints zero
+       bandwidth. The untrimmed offset uses the monitor DAC's step. The
+       offset bench no longer prints the share.
+     - The benches themselves, and tests/test_offset.py for the measured
+       step.
+   * - F9
+     - Power-up with 7 uA of light charged IN above VDD before the sink line
+       was up, and the eye bench stopped at ss_cold.
+     - serious
+     - A start-up hold in each TIA half sinks IN until the sink line is up.
+     - ``tia_startup`` with IBIAS on time and 300 ns late (rows
+       ``tia_in_recover`` and ``tia_in_settle``), and the eye bench at
+       every corner and crossing.

@@ -83,7 +83,7 @@ make signoff
 make check
 ```
 
-`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. Two longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md) and `make offset-ff-hot` (doc/offset_ff_hot.md).
+`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. Three longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md), `make offset-worst` (doc/offset_worst.md) and `make crossed`, which runs each block's shortest bench and the eye at the crossed corners of corners/crossed.toml (doc/crossed_corners.md).
 
 ## 3. Tools
 
@@ -106,6 +106,7 @@ The project needs these tools on the PATH.
 | rtl/ | offset_cal and its d_cosim wrapper |
 | tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye and offset measurements |
 | scripts/ | The recorded C_N sweep |
+| corners/ | The crossed corners, run outside CI |
 | tests/ | Tests of the Python measurements and tables |
 | signoff/ | The locked limits, the project's configuration and the pending list |
 | doc/ | Design review table (design_review.rst), notes on design failures (notes/), recorded sweeps |

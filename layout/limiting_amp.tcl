@@ -10,6 +10,7 @@
 # ----------------------------------------------------------------------------
 set IN_W          3.0      ;# input pair finger (W 6, nf 2, four halves)
 set IN_L          0.15
+set IN_GATE       nfet     ;# Magic type of nfet_01v8
 set PAIR_W        5.0      ;# second pair finger (W 60, nf 12 a side)
 set PAIR_L        0.15
 set PAIR_UNITS    6        ;# two-finger units a side
@@ -404,7 +405,7 @@ set count [llength $in_gates]
 set in_x0 [expr {$AXIS - ($count * $IN_L + ($count + 1) * $SD) / 2.0}]
 
 frame $Y_IN 1
-lassign [mos_row $in_x0 $IN_W $IN_L nfetlvt $in_gates $in_nets {INP top INN bottom}] centres ends
+lassign [mos_row $in_x0 $IN_W $IN_L $IN_GATE $in_gates $in_nets {INP top INN bottom}] centres ends
 row_line $centres $in_nets XP 0.15 0.85 [expr {$X_XP - 0.4}] [lindex $centres end]
 row_line $centres $in_nets TAIL1 1.15 1.85 [expr {$X_TAIL1 - 0.3}] [expr {[mirror $X_TAIL1] + 0.3}]
 row_line $centres $in_nets XN 2.15 2.85 [lindex $centres 0] [expr {[mirror $X_XP] + 0.4}]

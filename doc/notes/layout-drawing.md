@@ -45,10 +45,10 @@ In the flat extraction of limiting_amp the tail nets are xstage1_tail1, xstage1_
 
 | Row | Bench | Limit | Extracted | Schematic |
 |---|---|---|---|---|
-| stage_gain, tt | stage_ac | at least 13 dB | 15.87 dB | 15.87 dB |
-| la_gain_typical, tt | la_chain_ac | at least 26 dB | 31.73 dB | 31.73 dB |
-| la_bandwidth, tt | la_chain_ac | at least 1000 MHz | 1709 MHz | 1946 MHz |
-| la_bandwidth, ss_hot (worst) | la_chain_ac | at least 1000 MHz | 1488 MHz | 1699 MHz |
+| stage_gain, tt | stage_ac | at least 13 dB | 15.03 dB | 15.03 dB |
+| la_gain_typical, tt | la_chain_ac | at least 26 dB | 30.02 dB | 30.02 dB |
+| la_bandwidth, tt | la_chain_ac | at least 1000 MHz | 1647 MHz | 1875 MHz |
+| la_bandwidth, ss_hot (worst) | la_chain_ac | at least 1000 MHz | 1459 MHz | 1668 MHz |
 
 Both own benches feed the amplifier from the real TIA with the DAC at code 28 and load it with the output buffer into 100 fF and the stopped comparator. la_chain_ac divides the output by the input, so its bandwidth leaves out the TIA's own pole. Magic's capacitance-only extraction gives ch_stage 301 fF of wiring and limiting_amp 611 fF.
 

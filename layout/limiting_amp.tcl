@@ -120,7 +120,7 @@ proc via3_at {x y} {
 # per entry of nets. A gate named in bars joins a contacted poly bar on that
 # side (top = far side of v). A gate named "dummy" is tied by local
 # interconnect to the outer diffusion beside it. Returns the x centres of the
-# diffusion contacts.
+# diffusion contacts, and for each gate bar its x span and the y of its metal1.
 proc mos_row {x0 w l gate_type gates nets bars} {
     set pitch [expr {$l + $::SD}]
     set count [llength $gates]

@@ -54,21 +54,22 @@ Both own benches feed the amplifier from the real TIA with the DAC at code 28 an
 
 ## 5. Chain figures
 
-The chain benches were run on the extracted limiting_amp and ch_stage and on the schematic, at C_N 1.5 um square. la_ac, la_loop and ac cannot run on the extraction as committed (doc/notes/layout-extracted-benches.md), so the extracted figures come from copies without cn_scale and with the extracted tail names. The table gives extracted and schematic figures side by side.
+The chain benches were run on the extracted limiting_amp and ch_stage and on the schematic, with C_N 1.5 um square and the input pair on nfet_01v8. la_ac, la_loop and ac cannot run on the extraction as committed (doc/notes/layout-extracted-benches.md), so the extracted figures come from copies without cn_scale and with the extracted tail names. The table gives extracted and schematic figures side by side.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ac zt_dbohm | 102.50 / 102.50 | 107.67 / 108.34 | 104.43 / 104.94 | 101.14 / 100.42 | 95.73 / 95.14 |
-| ac bw_mhz | 1164 / 1226 | 1028 / 1045 | 973 / 1006 | 1338 / 1408 | 1211 / 1312 |
-| ac peaking_db | 0.00 / 0.00 | 0.04 / 0.01 | 0.01 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
-| ac la_tail_margin_mv | 333 / 333 | 155 / 129 | 78 / 61 | 628 / 653 | 547 / 568 |
-| la_ac la_gain_db | 31.73 / 31.73 | 36.23 / 36.91 | 32.48 / 33.00 | 31.79 / 31.07 | 25.95 / 25.35 |
-| la_ac la_bw_mhz | 1191 / 1234 | 1163 / 1155 | 1109 / 1148 | 1344 / 1380 | 1265 / 1370 |
-| la_ac la_current_ma | 5.68 / 5.68 | 5.06 / 5.37 | 5.28 / 5.50 | 5.96 / 5.58 | 6.18 / 5.88 |
-| la_ac la_out_drop_v | 0.303 / 0.303 | 0.299 / 0.317 | 0.324 / 0.337 | 0.270 / 0.253 | 0.291 / 0.277 |
-| la_ac la_cin_ff | 20.5 / 19.9 | 20.2 / 20.6 | 20.2 / 19.8 | 20.1 / 19.4 | 20.5 / 19.0 |
-| la_ac la_limit_mv | 1085 / 1085 | 1091 / 1163 | 1199 / 1259 | 957 / 895 | 1032 / 980 |
-| la_loop loop_max_db, worse stage | -9.24 / -9.24 | -7.57 / -7.35 | -8.40 / -8.24 | -9.41 / -9.64 | -11.36 / -11.54 |
-| la_loop return_min, worse stage | 0.857 / 0.879 | 0.821 / 0.838 | 0.834 / 0.851 | 0.870 / 0.897 | 0.892 / 0.914 |
+| ac zt_dbohm | 98.50 / 98.50 | 103.56 / 104.31 | 100.24 / 100.78 | 97.61 / 96.82 | 92.80 / 92.16 |
+| ac bw_mhz | 1306 / 1388 | 1158 / 1187 | 1097 / 1140 | 1457 / 1553 | 1319 / 1434 |
+| ac peaking_db | 0.00 / 0.00 | 0.04 / 0.03 | 0.01 / 0.01 | 0.00 / 0.00 | 0.00 / 0.00 |
+| ac la_tail_margin_mv | 329 / 329 | 161 / 137 | 81 / 71 | 602 / 608 | 521 / 527 |
+| la_ac la_gain_db | 30.02 / 30.02 | 34.36 / 35.12 | 30.58 / 31.14 | 30.55 / 29.76 | 25.33 / 24.67 |
+| la_ac la_bw_mhz | 1140 / 1194 | 1129 / 1139 | 1082 / 1134 | 1240 / 1284 | 1179 / 1277 |
+| la_ac la_current_ma | 5.66 / 5.66 | 5.05 / 5.35 | 5.27 / 5.49 | 5.94 / 5.56 | 6.16 / 5.85 |
+| la_ac la_out_drop_v | 0.303 / 0.303 | 0.299 / 0.317 | 0.325 / 0.338 | 0.270 / 0.253 | 0.291 / 0.277 |
+| la_ac la_cin_ff | 21.4 / 20.5 | 21.0 / 21.0 | 20.8 / 20.1 | 21.6 / 20.7 | 21.8 / 20.2 |
+| la_ac la_limit_mv | 1086 / 1086 | 1092 / 1165 | 1201 / 1261 | 959 / 896 | 1032 / 981 |
+| la_loop loop_max_db, worse stage | -8.83 / -8.83 | -7.42 / -7.22 | -8.25 / -8.09 | -8.57 / -8.78 | -10.64 / -10.81 |
+| la_loop return_min, worse stage | 0.855 / 0.876 | 0.819 / 0.836 | 0.832 / 0.849 | 0.866 / 0.893 | 0.889 / 0.911 |
+| la_loop cm_return_min, worse stage | 0.941 / 0.994 | 0.962 / 0.993 | 0.970 / 0.992 | 0.917 / 0.998 | 0.924 / 0.996 |
 
-Every loop stays below 0 dB, so pm_deg is 180 in every run. Only la_supply_current misses on the extraction, at ff_hot (doc/notes/layout-tail-current-ff-hot.md).
+Every differential and common-mode loop stays below 0 dB, so pm_deg and cm_pm_deg are 180 in every run. Only la_supply_current misses on the extraction, at ff_hot (doc/notes/layout-tail-current-ff-hot.md).

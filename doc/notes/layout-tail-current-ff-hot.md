@@ -2,7 +2,7 @@
 
 ## Failure
 
-la_ac, run with the drawn limiting_amp, gives la_current_ma = 6.18 at ff_hot against 5.88 on the schematic, above the 6 mA of la_supply_current. The other corners are 5.68 (tt, both), 5.06 and 5.37 (ss_cold), 5.28 and 5.50 (ss_hot), and 5.96 and 5.58 (ff_cold), extracted and schematic. The runs used a copy of la_ac without the cn_scale parameter (doc/notes/layout-extracted-benches.md), at C_N 1.5 um square.
+la_ac, run with the drawn limiting_amp, gives la_current_ma = 6.16 at ff_hot against 5.85 on the schematic, above the 6 mA of la_supply_current. The other corners are 5.66 (tt, both), 5.05 and 5.35 (ss_cold), 5.27 and 5.49 (ss_hot), and 5.94 and 5.56 (ff_cold), extracted and schematic. The runs used a copy of la_ac without the cn_scale parameter (doc/notes/layout-extracted-benches.md).
 
 ## Cause
 

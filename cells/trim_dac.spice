@@ -46,85 +46,109 @@ xmn_done_b  done_p done_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 xmp_done_b  done_p done_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
+* Segment decoding
+* ----------------------------------------------------------------------------
+* Segment 1 is on for CODE4 or CODE5. Its OUT switch is driven by a NOR of
+* the pins, at the depth of the first inverters, and its dump switch by a NAND
+* at the depth of the second, so it keeps the make before break order of the
+* binary groups. It must not be handed between two parallel switches at the
+* 31 to 32 carry, because the step that this puts on DS1 reaches OUT as a
+* slow tail.
+xmn_seg1_na  seg1_n  CODE4   VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_seg1_nb  seg1_n  CODE5   VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_seg1_na  seg1_nm CODE4   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmp_seg1_nb  seg1_n  CODE5   seg1_nm VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xmn_seg1_pa  seg1_pm code4_n VSS     VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_seg1_pb  seg1_p  code5_n seg1_pm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_seg1_pa  seg1_p  code4_n VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_seg1_pb  seg1_p  code5_n VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
 * Unit sources, 0.25 uA each
 * ----------------------------------------------------------------------------
-* W 0.75 L 15 at gm/ID 5.0 (tt) for matching. The unit area sets the DNL at
-* the 31 to 32 carry, 0.072 and 0.080 LSB sigma in two 30-sample mismatch
-* runs at tt (3 sigma 0.233 and 0.245 LSB).
+* W 0.75 L 15, the geometry of the 21 PB reference units in the bias block,
+* which the units mirror. The four low bits are binary groups. The two high
+* bits switch three segments of 16 units: segment 1 is on from code 16,
+* segment 2 from code 32 and segment 3 from code 48. The 31 to 32 carry then
+* exchanges 15 units for 16 rather than 31 for 32, which cuts the DNL sigma
+* there by a factor of 0.7 without adding gate area on PB.
 * bit 0
-xmu0_1   D0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu0_1   D0  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * bit 1
-xmu1_1   D1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu1_2   D1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu1_1   D1  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu1_2   D1  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * bit 2
-xmu2_1   D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu2_2   D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu2_3   D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu2_4   D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu2_1   D2  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu2_2   D2  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu2_3   D2  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu2_4   D2  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * bit 3
-xmu3_1   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu3_2   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu3_3   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu3_4   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu3_5   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu3_6   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu3_7   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu3_8   D3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_1   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_2   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_3   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_4   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_5   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_6   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_7   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmu3_8   D3  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
-* bit 4
-xmu4_1   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_2   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_3   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_4   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_5   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_6   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_7   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_8   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_9   D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_10  D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_11  D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_12  D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_13  D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_14  D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_15  D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu4_16  D4 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* segment 1
+xmus1_1  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_2  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_3  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_4  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_5  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_6  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_7  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_8  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_9  DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_10 DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_11 DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_12 DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_13 DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_14 DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_15 DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus1_16 DS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
-* bit 5
-xmu5_1   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_2   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_3   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_4   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_5   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_6   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_7   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_8   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_9   D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_10  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_11  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_12  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_13  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_14  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_15  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_16  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_17  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_18  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_19  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_20  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_21  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_22  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_23  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_24  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_25  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_26  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_27  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_28  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_29  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_30  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_31  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmu5_32  D5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* segment 2
+xmus2_1  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_2  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_3  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_4  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_5  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_6  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_7  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_8  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_9  DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_10 DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_11 DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_12 DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_13 DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_14 DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_15 DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus2_16 DS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+
+* segment 3
+xmus3_1  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_2  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_3  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_4  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_5  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_6  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_7  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_8  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_9  DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_10 DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_11 DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_12 DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_13 DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_14 DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_15 DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmus3_16 DS3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * half-LSB source: two units in series
 xmh_1     DH1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
@@ -133,9 +157,9 @@ xmh_2     DH  PB DH1 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 p
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-* The conducting switch works as a cascode with its gate at VSS, so D0 to D5
-* sit one V_SG above VSS in either state and move only a few mV when a group
-* is steered. Widths grow with the group current for the larger groups.
+* The conducting switch works as a cascode with its gate at VSS, so every
+* group node sits one V_SG above VSS in either state and moves only a few mV
+* when the group is steered. Widths grow with the current for the segments.
 xms0_out  OUT  code0_n D0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms0_dmp  DUMP code0_p D0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms1_out  OUT  code1_n D1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -144,10 +168,20 @@ xms2_out  OUT  code2_n D2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xms2_dmp  DUMP code2_p D2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms3_out  OUT  code3_n D3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms3_dmp  DUMP code3_p D3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms4_out  OUT  code4_n D4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xms4_dmp  DUMP code4_p D4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xms5_out  OUT  code5_n D5 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xms5_dmp  DUMP code5_p D5 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+xmss1_out  OUT   seg1_n  DS1   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmss1_dmp  DUMP  seg1_p  DS1   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmss2_out  OUT   code5_n DS2   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmss2_dmp  DUMP  code5_p DS2   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* Segment 3 is steered by its switches alone, a series pair to OUT and a
+* parallel pair to the dump. The series devices are twice as wide, so the
+* segment carries its 4 uA at the V_SG of the others.
+xmss3_out4 OUT   code4_n DS3M  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmss3_out5 DS3M  code5_n DS3   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmss3_dmp4 DUMP  code4_p DS3   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmss3_dmp5 DUMP  code5_p DS3   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 xmsh_out  OUT  done_n DH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsh_dmp  DUMP done_p DH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

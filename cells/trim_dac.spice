@@ -1,5 +1,5 @@
 * ============================================================================
-* trim_dac.spice        6-bit current-steering trim DAC
+* trim_dac.spice        6-bit segmented current-steering trim DAC
 * ============================================================================
 
 .subckt trim_dac VDD VSS PB CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE OUT
@@ -67,12 +67,13 @@ xmp_seg1_pb  seg1_p  code5_n VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 a
 * ----------------------------------------------------------------------------
 * Unit sources, 0.25 uA each
 * ----------------------------------------------------------------------------
-* W 0.75 L 15, the geometry of the 21 PB reference units in the bias block,
-* which the units mirror. The four low bits are binary groups. The two high
-* bits switch three segments of 16 units: segment 1 is on from code 16,
-* segment 2 from code 32 and segment 3 from code 48. The 31 to 32 carry then
-* exchanges 15 units for 16 rather than 31 for 32, which cuts the DNL sigma
-* there by a factor of 0.7 without adding gate area on PB.
+* Every unit mirrors the 21 PB reference units of the bias block and must keep
+* their geometry (W 0.75 L 15), or the LSB moves with the corner. The four low
+* bits are binary groups, and the two high bits switch three segments of 16
+* units that are on from codes 16, 32 and 48. The 31 to 32 carry then swaps
+* 15 units for 16 rather than 31 for 32, which cuts the DNL sigma there by a
+* factor of 0.7 without more gate area on PB.
+
 * bit 0
 xmu0_1   D0  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 

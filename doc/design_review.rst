@@ -200,8 +200,13 @@ shows it at every corner, and the crossed corners of doc/crossed_corners.md.
      - DAC DNL at the 31 to 32 carry reached -0.309 LSB at 3 sigma at
        ss_cold, where the row ran at tt only.
      - serious
-     - See doc/notes/dac-*.md.
-     - ``dac_dnl`` at every corner, 30 samples.
+     - The two high bits switch three segments of 16 units, so the carry at
+       31 to 32 swaps 15 units for 16 instead of 31 for 32. The unit size is
+       kept, because it is tied to the PB reference units and the PB
+       settling. Resizing was tried and is recorded in
+       doc/notes/dac-dnl-carry.md.
+     - ``dac_dnl`` at every corner, 30 samples, from operating points into
+       the real TIA dummy input.
    * - F4
      - The TIA's 1.128 V output at ss_hot left the LA's first tail at V_DS
        0.200 V against V_DSAT 0.213 V, while la_ac drove 1.35 V.

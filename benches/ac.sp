@@ -37,7 +37,7 @@ Cloadn  outn   0      100f
 * at NB and at a tail's drain voltage gives their V_DSAT. The copies only
 * probe, and load nothing in the receiver.
 Bnb     nbcopy 0      v = v(xdut.nb)
-Btail   tailcopy 0    v = v(xdut.xla.xstage1.tail1)
+Btail   tailcopy 0    v = v(xdut.xla.xstage1_tail1)
 Xdsat   tailcopy nbcopy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
@@ -51,10 +51,10 @@ echo "supply_ma = $&supply"
 * Tail V_DS above V_DSAT, least of the four LA tails
 let vdsat = @m.xdsat.msky130_fd_pr__nfet_01v8[vdsat]
 let tails = vector(4)
-let tails[0] = v(xdut.xla.xstage1.tail1)
-let tails[1] = v(xdut.xla.xstage1.tail2)
-let tails[2] = v(xdut.xla.xstage2.tail1)
-let tails[3] = v(xdut.xla.xstage2.tail2)
+let tails[0] = v(xdut.xla.xstage1_tail1)
+let tails[1] = v(xdut.xla.xstage1_tail2)
+let tails[2] = v(xdut.xla.xstage2_tail1)
+let tails[3] = v(xdut.xla.xstage2_tail2)
 let la_tail_margin_mv = (vecmin(tails) - vdsat) * 1000
 let vdsat_mv = vdsat * 1000
 echo "tail_vdsat_mv = $&vdsat_mv"

@@ -6,7 +6,6 @@ la_ac: limiting amplifier gain, bandwidth, levels and current
 .include cells/ch_stage.spice
 .include cells/limiting_amp.spice
 
-.param cn_scale=1
 .param in_cm=1.35
 
 * ----------------------------------------------------------------------------
@@ -43,7 +42,7 @@ rsn  srn inn 4k
 * ----------------------------------------------------------------------------
 * Amplifier and load
 * ----------------------------------------------------------------------------
-xla vdd_la 0 nb inp inn outp outn limiting_amp cn_scale={cn_scale}
+xla vdd_la 0 nb inp inn outp outn limiting_amp
 
 * Next stage: buffer into 100 fF, the stopped comparator and the wires
 xbuf   vdd 0 nb outp outn bufp bufn output_buffer

@@ -5,7 +5,6 @@ la_loop: Cherry-Hooper local loop margins, differential Tian probe
 
 .include cells/ch_stage.spice
 
-.param cn_scale=1
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -31,8 +30,8 @@ cwtn  inn  0    5f
 * ----------------------------------------------------------------------------
 * Stages, strapped through the probes
 * ----------------------------------------------------------------------------
-xstage1 vdd 0 nb inp  inn  midp midn x1p x1n g1p g1n ch_stage cn_scale={cn_scale}
-xstage2 vdd 0 nb midp midn outp outn x2p x2n g2p g2n ch_stage cn_scale={cn_scale}
+xstage1 vdd 0 nb inp  inn  midp midn x1p x1n g1p g1n ch_stage
+xstage2 vdd 0 nb midp midn outp outn x2p x2n g2p g2n ch_stage
 
 * Wire estimates, as in limiting_amp
 cwx1p  x1p  0 3f

@@ -53,8 +53,10 @@ xcnn  XN    OUTN sky130_fd_pr__cap_mim_m3_1 w={1.5*cn_scale} l=1.5
 * Tails
 * ----------------------------------------------------------------------------
 * Fingers of 1 um at L = 0.5 um, the NB diode's unit, so the ratio holds at
-* every corner: 1 mA and 2 mA for 10 uA/um.
-xmt1  TAIL1 NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5  nf=100 ad=14.5  as=14.79 pd=129    ps=131.58
-xmt2  TAIL2 NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5  nf=200 ad=29    as=29.29 pd=258    ps=260.58
+* every corner: 0.96 mA and 1.92 mA for 10 uA/um. 4% under the round ratio
+* keeps the drawn LA under 6 mA at ff_hot, where the drawn fingers carry 6%
+* more than this nf form.
+xmt1  TAIL1 NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=96  l=0.5  nf=96  ad=13.92 as=14.21 pd=123.8  ps=126.4
+xmt2  TAIL2 NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=192 l=0.5  nf=192 ad=27.84 as=28.13 pd=247.7  ps=250.2
 
 .ends ch_stage

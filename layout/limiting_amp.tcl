@@ -16,9 +16,9 @@ set PAIR_L        0.15
 set PAIR_UNITS    6        ;# two-finger units a side
 set TAIL_W        1.0      ;# tail finger, the NB diode's unit
 set TAIL_L        0.5
-set TAIL1_FINGERS 100
-set TAIL2_FINGERS 200
-set TAIL_ROWS     10
+set TAIL1_FINGERS 96
+set TAIL2_FINGERS 192
+set TAIL_ROWS     8
 set RX_W          1.41     ;# X loads
 set RX_L          3.0
 set RL_W          2.85     ;# output loads
@@ -45,7 +45,7 @@ set X_CN          13.5
 set X_NB          1.3      ;# metal2 supply trunks at the cell sides
 set X_VDD         32.7
 
-set Y_TAIL        1.7      ;# first tail row
+set Y_TAIL        5.75     ;# first tail row
 set Y_PAIR        23.0     ;# second pair diffusion
 set Y_IN          30.1     ;# input pair diffusion
 set Y_CN          37.0     ;# capacitor bottom edge

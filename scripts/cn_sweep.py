@@ -4,11 +4,13 @@
 # ============================================================================
 """Scale both C_N of every ch_stage and print loop and peaking figures.
 
-Runs la_loop and la_ac through signoff at each corner and scale, then reads
-each run's log. Run it from the project's root.
+The drawn stage has no parameters, so each scale runs in a copy of the
+project whose ch_stage schematic defaults cn_scale to that scale, with
+la_loop and la_ac on the schematic. Run it from the project's root.
 """
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +19,8 @@ CONFIG = "signoff/receiver.toml"
 CORNERS = ["ss_cold", "ff_cold"]
 SCALES = [0.8, 0.9, 1.0, 1.1, 1.25]
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+STAGE = "cells/ch_stage.spice"
+DEFAULT = re.compile(r"^(\.subckt ch_stage .*\bcn_scale=)1(\s*)$", re.M)
 
 
 def figures(log):
@@ -41,21 +45,49 @@ def device_share(net_low, net_high, low, high):
     return device, net_high / device
 
 
-def main():
+def scale_stage(text, scale):
+    """ch_stage schematic text with its cn_scale default set to scale."""
+    scaled, count = DEFAULT.subn(rf"\g<1>{scale:g}\g<2>", text)
+    if count != 1:
+        raise ValueError("the ch_stage schematic has no single '.subckt ch_stage ... cn_scale=1' line")
+    return scaled
+
+
+def scaled_copy(root, folder, scale):
+    """Copy the tracked files of root into folder with C_N scaled."""
+    listed = subprocess.run(["git", "ls-files"], cwd=root, capture_output=True, text=True, check=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    for name in listed.stdout.split():
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / name, target)
+    stage = folder / STAGE
+    stage.write_text(scale_stage(stage.read_text(), scale))
+
+
+def run_scale(root, scale):
+    folder = root / "build" / "cn_sweep" / f"scale_{scale:g}"
+    scaled_copy(root, folder, scale)
     command = ["signoff", "sim", "-j", "2", CONFIG, "la_loop", "la_ac",
-               "--corner", ",".join(CORNERS), "--at", "cn_scale=" + ",".join(map(str, SCALES))]
-    result = subprocess.run(command, capture_output=True, text=True)
+               "--corner", ",".join(CORNERS), "--schematic"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     place = re.search(r"runs in (\S+)", result.stdout)
     if not place:
         sys.exit("signoff sim printed no run folder:\n" + result.stdout + result.stderr)
-    runs = Path(place.group(1))
+    return folder / place.group(1)
+
+
+def main():
+    root = Path.cwd()
+    runs = {scale: run_scale(root, scale) for scale in SCALES}
 
     # Collect each run's figures
     table = {}
     for corner in CORNERS:
         for scale in SCALES:
-            loop = runs / "la_loop" / f"{corner}_cn_scale_{scale}" / "run.log"
-            ac = runs / "la_ac" / f"{corner}_cn_scale_{scale}" / "run.log"
+            loop = runs[scale] / "la_loop" / corner / "run.log"
+            ac = runs[scale] / "la_ac" / corner / "run.log"
             if not loop.exists() or not ac.exists():
                 sys.exit(f"missing run log for {corner} at cn_scale {scale}")
             one = figures(loop) | figures(ac)
@@ -85,7 +117,7 @@ def main():
     for (corner, stage), (device, fraction) in share.items():
         print(f"x_device_ff = {device:.1f} ({corner}, stage {stage + 1}); "
               f"net share at cn_scale {SCALES[-1]:g} = {fraction:.2f}")
-    print(f"runs: {runs}")
+    print(f"runs: {root / 'build' / 'cn_sweep'}")
 
 
 if __name__ == "__main__":

@@ -32,3 +32,18 @@ def test_figures_keep_each_printed_value(tmp_path):
     assert found["pm_deg"] == [61.5, 58.25]
     assert found["x_net_ff"] == [80.0]
     assert "row" not in found
+
+
+def test_scale_sets_the_stage_default():
+    text = ".subckt ch_stage VDD VSS NB INP INN OUTP OUTN XP XN GP GN cn_scale=1\nxcnp XP OUTP cap w={1.5*cn_scale} l=1.5\n"
+    scaled = cn_sweep.scale_stage(text, 0.8)
+    assert ".subckt ch_stage VDD VSS NB INP INN OUTP OUTN XP XN GP GN cn_scale=0.8\n" in scaled
+    assert "w={1.5*cn_scale}" in scaled
+    assert cn_sweep.scale_stage(text, 1.25).splitlines()[0].endswith("cn_scale=1.25")
+
+
+def test_scale_without_the_default_fails():
+    with pytest.raises(ValueError):
+        cn_sweep.scale_stage(".subckt ch_stage VDD VSS NB INP INN OUTP OUTN\n", 0.8)
+    with pytest.raises(ValueError):
+        cn_sweep.scale_stage(".subckt ch_stage A cn_scale=2\n", 0.8)

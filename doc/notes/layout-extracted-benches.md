@@ -16,4 +16,4 @@ la_ac and la_loop pass cn_scale to limiting_amp and ch_stage, and the extracted 
 
 ## Fix
 
-Not made here, because the benches are not part of the layout. The instances need no cn_scale when the layout is used (the C_N sweep can keep it with `--schematic`), and the tail probes take the extracted names xstage1_tail1, xstage1_tail2, xstage2_tail1 and xstage2_tail2. Copies with exactly these changes, kept in build/ and not committed, run at all five corners, and their figures are in section 5 of doc/notes/layout-drawing.md.
+la_ac and la_loop pass no cn_scale, so the stage's own default of 1 holds. scripts/cn_sweep.py runs each scale in a copy of the project whose ch_stage schematic defaults cn_scale to that scale, with `--schematic`. ac probes the tails by their extracted names xstage1_tail1, xstage1_tail2, xstage2_tail1 and xstage2_tail2.

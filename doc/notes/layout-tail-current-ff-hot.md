@@ -10,4 +10,4 @@ The schematic writes each tail as one device of nf 100 or 200 at W = nf, and the
 
 ## Fix
 
-Not fixed in the layout, which draws the schematic's sizes. The tail sizing belongs to the stage's design. Writing each tail as its separate 1 um fingers in the schematic would make schematic runs agree with the extraction at every corner.
+The tails are 96 and 192 fingers instead of 100 and 200, drawn in eight rows of 18 two-finger units, and the first tail row moved up by one row pitch to keep the input pair within 15 um of a substrate tap (LU.2). The LA draws 5.92 mA at ff_hot on the extraction (la_ac), and the least tail margin in the chain is 86 mV at ss_hot (ac, extracted LA).

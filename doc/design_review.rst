@@ -67,8 +67,8 @@ Runs named ``signoff`` are rows of ``signoff/receiver.toml`` that every
      - ch_stage is the drawn leaf, with X and G as labelled pins that
        limiting_amp straps.
      - ``la_loop`` breaks each stage at its X and G pins, so it reaches the
-       extracted stage unchanged. The stage is not drawn yet, which
-       signoff/pending lists.
+       extracted stage unchanged. ch_stage is drawn and extracted, and
+       ``la_loop`` runs on its extraction in every ``signoff run``.
    * - R6
      - At ss_cold with L = 0.5 um the booster load was left 0 to 0.2 V.
      - moderate
@@ -142,7 +142,11 @@ the design as built.
        straps and interstage wiring, with its own DRC and LVS, and its
        extraction goes into the chain. ch_stage stays a separately extracted
        cell for la_loop.
-     - Not built yet. The layout is on signoff/pending with this rule.
+     - limiting_amp is drawn with both stages, the straps and the
+       interstage wiring, and passes DRC and LVS in signoff/limiting_amp.toml.
+       Its extraction is the LA in every chain row of
+       signoff/receiver.toml. The fault ``layout_strap_break`` leaves one
+       strap out and is caught by LVS.
    * - S3
      - A helper follower between the IBIAS pin and NB puts the pin two V_GS
        up, about 1.7 V at ss_cold, where a real 20 uA source from VDD

@@ -94,6 +94,8 @@ The project needs these tools on the PATH.
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending. |
 | ngspice 45 | Every bench, with XSPICE d_cosim for the logic |
 | Icarus Verilog | Compiles rtl/ for d_cosim (`ivlng`) |
+| Magic | Draws ch_stage and limiting_amp from layout/limiting_amp.tcl with the kit's device generators, and extracts them for signoff |
+| Netgen and KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module also draws the layout pictures (`make pictures`) |
 | Python 3.11 with numpy and pytest | gm/ID tables, stimulus, eye and offset measurements, tests |
 | SKY130 (sky130A under PDK_ROOT) | Device models |
 
@@ -102,6 +104,7 @@ The project needs these tools on the PATH.
 | Folder | Content |
 |---|---|
 | cells/ | One SPICE subcircuit a block |
+| layout/ | The Magic script that draws ch_stage and limiting_amp, and their pictures with the script that made them |
 | benches/ | ngspice decks, named as the locked limits name them, and block benches |
 | rtl/ | offset_cal and its d_cosim wrapper |
 | tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye and offset measurements |

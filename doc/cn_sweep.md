@@ -34,4 +34,4 @@ The script also printed the extrapolated device capacitance and the net share at
 
 ## 3. Reading
 
-The net share stays far above the floor of 0.30 at every scale, because C_N is now set by the loop's return difference rather than by the share (doc/notes/la-return-difference.md). The least |1 + T| falls from 0.858 to 0.813 at ss_cold for stage 2 over the sweep, and stays above 0.765 at cn_scale 1.25. The local loop stays below 0 dB at every scale, so la_loop prints 180 deg for it, and no scale gives peaking in the LA response. The cancellation is about 4 fF of the 113 fF at X in stage 2 at ss_cold, which buys the LA about 2% of bandwidth per 10% of C_N.
+The net share stays far above the floor of 0.30 at every scale, because C_N is now set by the loop's return difference rather than by the share (doc/notes/la-return-difference.md). The least |1 + T| falls from 0.858 to 0.813 at ss_cold for stage 2 over the sweep, and stays above 0.765 at cn_scale 1.25. The local loop stays below 0 dB at every scale, so la_loop prints 180 deg for it, and no scale gives peaking in the LA response. At cn_scale 1 the cancellation is about 15 fF of the 113 fF at X in stage 2 at ss_cold, and the LA gains about 1% of bandwidth for each 10% of C_N.

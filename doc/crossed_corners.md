@@ -18,7 +18,7 @@ The locked corners pair slow transistors with high passives and low supply, and 
 
 ## 2. Results
 
-The table gives the least and greatest figure of every row over the nine crossings, from `make crossed` on 2026-12-20 on the cells of commit 7bcc761. The limiting amplifier is its extraction, every other block its schematic, and no mismatch was drawn. tia_startup ran with IBIAS on time and 300 ns late.
+The table gives the least and greatest figure of every row over the nine crossings, read from each run's spec/values.csv of `make crossed` on 2026-12-20 on the cells of commit 7bcc761. The limiting amplifier is its extraction, every other block its schematic, and no mismatch was drawn. tia_startup ran with IBIAS on time and 300 ns late.
 
 | Bench | Row | Least | Greatest | Unit |
 |---|---|---|---|---|

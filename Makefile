@@ -14,9 +14,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout pictures test signoff check cn-sweep offset-worst crossed clean
+.PHONY: all rtl stimulus gmid layout extract pictures test signoff check cn-sweep offset-worst crossed clean
 
-all: rtl stimulus gmid layout
+all: rtl stimulus gmid layout extract
 
 rtl: build/rtl/offset_cal.vvp
 
@@ -42,6 +42,14 @@ build/gds/%.gds: layout/limiting_amp.tcl
 	mkdir -p $(dir $@)
 	LAYOUT_CELL=$* $(MAGIC) $< </dev/null >build/gds/$*.log 2>&1
 	test -s $@
+
+# The chain simulates the LA with its NB mirror fingers merged into m copies,
+# because 576 single fingers made the receiver's transients four times slower.
+extract: build/extracted/limiting_amp_merged.spice
+
+build/extracted/limiting_amp_merged.spice: build/gds/limiting_amp.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/limiting_amp.toml limiting_amp
+	$(PYTHON) tools/merge_fingers.py build/extracted/limiting_amp.spice $@ --gate NB
 
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/ch_stage.gds layout/ch_stage.png

@@ -1,0 +1,82 @@
+# ============================================================================
+# test_merge_fingers.py  Mirror fingers merged from a small extraction
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+TOOLS = Path(__file__).resolve().parent.parent / "tools"
+sys.path.insert(0, str(TOOLS))
+import merge_fingers  # noqa: E402
+
+FET = "sky130_fd_pr__nfet_01v8"
+NETLIST = f"""* cell, extracted by Magic
+.subckt cell VDD VSS NB IN OUT
+X0 TAIL NB VSS VSS {FET} ad=0.1 pd=1 as=0.3 ps=3 w=1 l=0.5
+X1 VSS NB TAIL VSS {FET} ad=0.5 pd=5 as=0.1 ps=1 w=1 l=0.5
+X2 TAIL NB VSS VSS {FET} ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.5
+X3 OUT NB VSS VSS {FET} ad=0.1 pd=1 as=0.1 ps=1 w=1 l=0.5
+X4 TAIL NB VSS VSS {FET} ad=0.1 pd=1 as=0.1 ps=1 w=2 l=0.5
+X5 OUT IN TAIL VSS {FET} ad=0.2 pd=2 as=0.2 ps=2 w=3 l=0.15
+X6 OUT IN TAIL VSS {FET} ad=0.2 pd=2 as=0.2 ps=2 w=3 l=0.15
+X7 VSS VSS VSS VSS {FET} ad=0.1 pd=1 as=9 ps=90 w=1 l=0.5
+C0 OUT VSS 1.5f
+.ends cell
+"""
+
+
+def devices(text):
+    return [line for line in text.splitlines() if line.startswith("X")]
+
+
+def test_parallel_fingers_become_copies():
+    merged = merge_fingers.merge(NETLIST, {"NB"})
+    lines = devices(merged)
+    tail = [line for line in lines if "m=3" in line]
+    assert len(tail) == 1
+    # X1 is turned round, so its 0.5 um2 on VSS adds to the source side: 1.0 over 3
+    assert tail[0].startswith(f"X0 TAIL NB VSS VSS {FET} ad=0.1 as=0.333333 pd=1 ps=3.33333 ")
+    assert "w=1 l=0.5 m=3" in tail[0]
+
+
+def test_other_nets_sizes_and_gates_stay_apart():
+    lines = devices(merge_fingers.merge(NETLIST, {"NB"}))
+    assert any(line.startswith("X3 OUT NB VSS") and line.endswith("m=1") for line in lines)
+    assert any(line.startswith("X4 TAIL NB VSS") and "w=2" in line and line.endswith("m=1") for line in lines)
+    # Signal devices keep a mismatch draw each
+    assert [line.split()[0] for line in lines if " IN " in line] == ["X5", "X6"]
+    assert not any("m=" in line for line in lines if " IN " in line)
+
+
+def test_shorted_dummies_drop_and_capacitors_stay():
+    merged = merge_fingers.merge(NETLIST, {"NB"})
+    assert "X7" not in merged
+    assert "C0 OUT VSS 1.5f" in merged
+    assert merged.index("m=3") < merged.index(".ends cell")
+
+
+def test_no_named_gate_merges_nothing():
+    lines = devices(merge_fingers.merge(NETLIST, {"PB"}))
+    assert len(lines) == 7
+    assert not any("m=" in line for line in lines)
+
+
+@pytest.mark.parametrize("text", [
+    "X0 A B C D sky130_fd_pr__nfet_01v8 w=1 l=0.5\n.ends x\n",
+    f".subckt x A\nX0 A NB C D {FET} w=1\n.ends x\n",
+    f".subckt x A\nX0 A NB C D {FET} w=1 l=0.5 m=2\n.ends x\n",
+    f".subckt x A\nX0 A NB C D {FET} w=1\n+ l=0.5\n.ends x\n",
+])
+def test_garbled_extraction_fails(text):
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(text, {"NB"})
+
+
+def test_command_fails_without_its_input(tmp_path):
+    result = subprocess.run([sys.executable, str(TOOLS / "merge_fingers.py"), str(tmp_path / "none.spice"),
+                             str(tmp_path / "out.spice"), "--gate", "NB"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.spice").exists()

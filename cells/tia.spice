@@ -87,7 +87,7 @@ XMD   NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=7.3 l=2 nf=2
 * Start-up hold line
 * A weak pull-up and a MIM to VDD hold ST high through the supply ramp. Once
 * NS is up, MSD pulls ST to VSS and the holds of both halves turn off. The
-* pull-up draws 2 to 6 uA.
+* pull-up draws 1.6 to 4.9 uA (ss_cold to ff_cold), and ST sits under 25 mV.
 XMPU  ST VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCST  ST VDD        sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -16,3 +16,6 @@ The figures below are from the run of 2026-12-20 on the cells of commit c38050a,
 | Samples ending at code 0 or 63 | 0 | 0 |
 
 The worst sample of the 100 is 0.354 uA against the 0.75 uA limit. No search ran out of trim. The nearest code to an end of the range was 12, and at 3 sigma the untrimmed offset (6.3 uA at ff_hot) stays inside the DAC's 7 uA below code 28.
+
+The schematic's input pair is written as devices of two fingers, which the kit's mismatch model gives less spread than the drawn single fingers. On the extracted LA the untrimmed offset sigma over 8 samples a corner is 2.72 to 3.55 uA in the sign-off run of README.md, so these figures understate the drawn circuit's spread (doc/notes/la-offset-on-the-extraction.md).
+

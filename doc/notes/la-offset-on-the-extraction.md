@@ -1,0 +1,13 @@
+# LA offset larger on the extraction than on the schematic
+
+## Failure
+
+The first whole sign-off with the drawn LA gave an untrimmed offset sigma of 2.72 to 3.55 uA over the five corners (offset, 8 samples a corner), where the schematic had given 1.50 uA at tt and 2.11 uA at ff_hot over 50 samples (doc/offset_worst.md). At 3 sigma that passes the DAC's 7 uA below code 28. The offset after the search still met its row, 0.192 uA at worst, and every searched code kept 13 or more codes from an end.
+
+## Cause
+
+An operating-point bench of the LA at the TIA's common mode gave an input offset sigma of 2.09 mV on the schematic and 3.95 mV on Magic's extraction (30 samples at tt). The merged extraction gave 3.86 mV, so the merge of the tail fingers is not the cause. Writing the schematic's input pair as eight single fingers of 3 um, as drawn, gave 5.93 mV, and splitting the second pair into single fingers gave 2.34 mV. The kit's mismatch model gives a device of two fingers less spread than two single fingers of the same total area, so the schematic's nf form understates the input pair's offset, and the extraction is the figure to trust. The TIA's R_D of 2.97 kOhm also refers the LA's offset to the input 1.33 times more strongly than the 3.96 kOhm it replaced.
+
+## Status
+
+Open, on signoff/pending. A larger input pair would lower the spread but raise the LA's input capacitance past its 25 fF row (21.8 fF now on the extraction), so the remedy needs the DAC range, the input pair's area and the TIA's output pole traded together. Not attempted yet.

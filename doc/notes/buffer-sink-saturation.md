@@ -22,4 +22,4 @@ The table below gives the low output less the sink's V_DSAT for the sizes tried 
 
 ## Fix
 
-The followers are nfet_01v8_lvt at 80 um and L = 0.5 um, and the sinks carry 0.6 mA each. The buffer draws 1.17 mA, keeps a gain of 0.86 and 4.75 GHz into 100 fF at ss_hot (buffer_ac), and its offset sigma is 1.40 mV over 30 samples at tt (buffer_offset). The row buffer_sink_saturation holds the lowest output during data above the sinks' V_DSAT in the eye record.
+The followers are nfet_01v8_lvt at 80 um and L = 0.5 um, and the sinks carry 0.6 mA each. In the sign-off run of README.md the buffer draws 1.19 mA at most, keeps a gain of 0.86 and 4.90 GHz into 100 fF at ss_hot (buffer_ac), its offset sigma is 1.60 mV over 30 samples at tt (buffer_offset), and the lowest output stays 119 mV above the sinks' V_DSAT at ss_hot (schematic buffer, extracted LA). The row buffer_sink_saturation holds the lowest output during data above the sinks' V_DSAT in the eye record.

@@ -10,4 +10,4 @@ Until NS is up the two sinks are off, and nothing but the well diode to VDD carr
 
 ## Fix
 
-Each half has a start-up hold (MH, 1 um by 1 um) from IN to VSS, gated by a line ST that a weak PMOS and a MIM to VDD keep high until NS pulls it down. While ST is high, MH stands in for the sink, so the RGC loop holds IN near its normal level with the photocurrent flowing. Once NS is up, ST falls to VSS and MH is off, on both halves alike. The bench tia_startup powers the receiver up with 7 uA of light and IBIAS with the supply or 300 ns late. IN is back 0.5 V below VDD within 9.2 ns of the end of the supply ramp at every corner, and within 5 mV of its final level 32 ns after IBIAS arrives at worst (ss_hot, schematic). Before VDD passes the thresholds IN still rides a diode above it, because the bench's photodiode is an ideal current source.
+Each half has a start-up hold (MH, 1 um by 1 um) from IN to VSS, gated by a line ST that a weak PMOS and a MIM to VDD keep high until NS pulls it down. While ST is high, MH stands in for the sink, so the RGC loop holds IN near its normal level with the photocurrent flowing. Once NS is up, ST falls to VSS and MH is off, on both halves alike. The bench tia_startup powers the receiver up with 7 uA of light and IBIAS with the supply or 300 ns late. In the sign-off run of README.md IN is back 0.5 V below VDD within 9.2 ns of the end of the supply ramp at every corner, and within 5 mV of its final level 28.5 ns after IBIAS arrives at worst (ss_hot, schematic TIA, extracted LA). Before VDD passes the thresholds IN still rides a diode above it, because the bench's photodiode is an ideal current source.

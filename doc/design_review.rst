@@ -167,6 +167,8 @@ The first whole receiver was read as netlists, benches and waveforms, and the
 suspect cases were simulated one bench at one corner on the schematic. The
 cases below were met by no row. Each repair comes with the row or run that
 shows it at every corner, and the crossed corners of doc/crossed_corners.md.
+The figures in the table are from single benches on the schematic, and the
+sign-off run of README.md gives the same rows with the LA extracted.
 
 .. list-table::
    :header-rows: 1

@@ -14,4 +14,4 @@ The first input pair as nfet_01v8_lvt at the same size lifted TAIL1 by about 80 
 
 ## Fix
 
-R_D is 2.97 kOhm instead of 3.96 kOhm, so the TIA's outputs sit about 100 mV higher. The least V_DS above V_DSAT of the four tails was then 71 mV at ss_hot and 105 mV at fs_hot, the worst crossing (ac, schematic). With the drawn LA and its tails at 96 and 192 fingers it is 86 mV at ss_hot in the sign-off run of README.md, held by the row la_tail_margin at 50 mV. The transimpedance falls by 2.5 dB to 92.2 dBOhm at ff_hot, still 4 dB above the limit. la_ac now takes its source common mode from the TIA's own outputs at each corner.
+R_D is 2.97 kOhm instead of 3.96 kOhm, so the TIA's outputs sit about 100 mV higher. The least V_DS above V_DSAT of the four tails was then 71 mV at ss_hot and 105 mV at fs_hot, the worst crossing (ac, schematic). With the drawn LA extracted and its tails at 96 and 192 fingers it is 86 mV at ss_hot in the sign-off run of README.md, held by the row la_tail_margin at 50 mV. The transimpedance falls by 2.5 dB to 92.2 dBOhm at ff_hot, still 4 dB above the limit. la_ac now takes its source common mode from the TIA's own outputs at each corner.

@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout extract pictures test signoff check cn-sweep offset-worst crossed clean
+.PHONY: all rtl stimulus gmid layout extract pictures plots test signoff check cn-sweep offset-worst crossed clean
 
 all: rtl stimulus gmid layout extract
 
@@ -54,6 +54,10 @@ build/extracted/limiting_amp_merged.spice: build/gds/limiting_amp.gds tools/merg
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/ch_stage.gds layout/ch_stage.png
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/limiting_amp.gds layout/limiting_amp.png
+
+# Datasheet curves, from the last `make signoff`
+plots:
+	$(PYTHON) tools/datasheet_plots.py --run build/signoff/receiver/spec --out doc/plots
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -62,6 +62,10 @@ echo "la_tail_margin_mv = $&la_tail_margin_mv"
 
 ac dec 40 1e6 20e9
 let zt = vdb(outp, outn)
+
+* Response for the datasheet's plot
+set wr_singlescale
+wrdata zt.txt zt
 meas ac zt_low find zt at=1e6
 meas ac zt_peak max zt
 let level = zt_low - 3

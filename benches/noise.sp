@@ -47,6 +47,11 @@ let zt_ohm = zt_low
 
 * A linear grid ends exactly at 500 MHz, where a log grid stops at 473 MHz
 noise v(outp, outn) ipd lin 2000 1e6 500e6
+
+* Input-referred density for the datasheet's plot
+setplot noise1
+set wr_singlescale
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let irn_ua = onoise_total / ac1.zt_ohm * 1e6
 let noise_out_mv = onoise_total * 1000

@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout extract pictures test signoff check cn-sweep offset-worst crossed clean
+.PHONY: all rtl stimulus gmid layout extract pictures test logic-sim signoff check cn-sweep offset-worst crossed clean
 
 all: rtl stimulus gmid layout extract
 
@@ -61,6 +61,9 @@ pictures: layout
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+logic-sim:
+	$(PYTHON) tools/logic_sim.py build/logic_sim
 
 signoff: all
 	@status=0; for config in $(RUNS); do \

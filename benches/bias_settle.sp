@@ -4,6 +4,7 @@ bias_settle: NB and PB settling from power-up
 * ============================================================================
 
 .include cells/bias.spice
+.include cells/trim_dac.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, ramped from zero in 20 ns
@@ -31,11 +32,17 @@ vsink   sink  0  0.6
 xnbload sink nb 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
 xnbg    sink nbg 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
 
-* PB: the 64 DAC unit gates as one dummy of the same gate area, drain at the
-* dummy input level and source on the bench supply
+* PB: the trim DAC itself at code 28 with DONE low, on a supply of its own so
+* that the bias block's current is read alone. Its output is held at the
+* dummy input's level.
+vddd    vddd  0  pwl(0 0 20n {vdd})
+vcode   hi    0  pwl(0 0 20n {vdd})
 vdac    dac   0  0.65
-xpbload dac pb vddb vddb sky130_fd_pr__pfet_01v8 w=48 l=15 nf=64 ad=14 as=14 pd=133 ps=133
-xpbg    dac pbg vddb vddb sky130_fd_pr__pfet_01v8 w=72 l=15 nf=64 ad=21 as=21 pd=199 ps=199
+xdac    vddd 0 pb 0 0 hi hi hi 0 0 dac trim_dac
+
+* The grown copy: a second DAC and half its unit gate area again as a dummy
+xdacg   vddd 0 pbg 0 0 hi hi hi 0 0 dac trim_dac
+xpbg    dac pbg vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=15 nf=32 ad=7 as=7 pd=66 ps=66
 
 * ----------------------------------------------------------------------------
 * Measurements

@@ -4,6 +4,7 @@ bias_startup: IBIAS late and IBIAS absent
 * ============================================================================
 
 .include cells/bias.spice
+.include cells/trim_dac.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, ramped from zero in 20 ns
@@ -41,9 +42,12 @@ vsink   sink  0  0.6
 xnbl    sink nbl 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
 xnba    sink nba 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
 
+* PB: the trim DAC at code 28, on the bench supply, output at the dummy
+* input's level
+vcode   hi    0  pwl(0 0 20n {vdd})
 vdac    dac   0  0.65
-xpbl    dac pbl vddb vddb sky130_fd_pr__pfet_01v8 w=48 l=15 nf=64 ad=14 as=14 pd=133 ps=133
-xpba    dac pba vddb vddb sky130_fd_pr__pfet_01v8 w=48 l=15 nf=64 ad=14 as=14 pd=133 ps=133
+xdacl   vddb 0 pbl 0 0 hi hi hi 0 0 dac trim_dac
+xdaca   vddb 0 pba 0 0 hi hi hi 0 0 dac trim_dac
 
 * ----------------------------------------------------------------------------
 * Measurements

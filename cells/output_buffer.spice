@@ -11,16 +11,44 @@
 * tt). Low-VT devices at 7.5 uA/um hold the low output of a limited bit
 * 0.27 V above VSS at ss, so the sinks stay above V_DSAT through the swing,
 * where standard devices at W = 40 um fell to 0.09 V.
-xmn_fp    VDD INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=86 ps=86
-xmn_fn    VDD INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=86 ps=86
+xmn_fp    VDD INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=107 ps=107
+xmn_fn    VDD INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=107 ps=107
 
 * ----------------------------------------------------------------------------
 * Sinks, 0.6 mA each from NB
 * ----------------------------------------------------------------------------
-* Fingers of 1 um as in the NB diode. With 10 um fingers the pair drew 2.47 mA
-* at tt instead of 1.92 mA. 0.6 mA still slews 100 fF through a limited bit
-* in about 0.1 ns and lowers the followers' V_GS.
-xmn_sp    OUTP NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=60 ad=8.7 as=8.7 pd=155 ps=155
-xmn_sn    OUTN NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=60 ad=8.7 as=8.7 pd=155 ps=155
+* Single fingers of 1 um, each its own device as in the NB diode, so the sink
+* current follows the diode over the corners. One device of nf = 60 drifted
+* by -6% to +7.6% against it. 0.6 mA still slews 100 fF through a limited
+* bit in about 0.1 ns and lowers the followers' V_GS.
+xsink_p1  OUTP NB VSS buffer_sink_row
+xsink_p2  OUTP NB VSS buffer_sink_row
+xsink_p3  OUTP NB VSS buffer_sink_row
+xsink_p4  OUTP NB VSS buffer_sink_row
+xsink_p5  OUTP NB VSS buffer_sink_row
+xsink_p6  OUTP NB VSS buffer_sink_row
+
+xsink_n1  OUTN NB VSS buffer_sink_row
+xsink_n2  OUTN NB VSS buffer_sink_row
+xsink_n3  OUTN NB VSS buffer_sink_row
+xsink_n4  OUTN NB VSS buffer_sink_row
+xsink_n5  OUTN NB VSS buffer_sink_row
+xsink_n6  OUTN NB VSS buffer_sink_row
 
 .ends output_buffer
+
+* ----------------------------------------------------------------------------
+* Ten sink fingers
+* ----------------------------------------------------------------------------
+.subckt buffer_sink_row D G S
+xmn1    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn5    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn6    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn7    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn8    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn9    D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn10   D G S S sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends buffer_sink_row

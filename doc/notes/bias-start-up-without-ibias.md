@@ -40,3 +40,7 @@ bias_late_pb_settle misses its 195 ns at ss_cold (205.2 ns) and ff_hot (196.8 ns
 | Self-timed kick (kept) | 192.6 ns (ss_hot) | 205.2 ns (ss_cold) |
 
 An NB-gated kick starts only once NB is up, about 35 ns after the supply, and it pulls PB down while the follower is off, so the follower's gate-source capacitance and xmn_pbs drag X 0.3 to 0.4 V below its final level. The loop then needs the same tail as before. A start-up that lands X within a few tens of mV of its final level is the remaining remedy. A shorter auxiliary replica with a faster loop for the start-up alone is one way, at the cost of its V_GS error against the long units.
+
+## 6. The real DAC as PB's load
+
+bias_settle and bias_startup loaded PB with one lumped PMOS of the DAC units' gate area. Both now load it with the trim DAC itself at code 28 (doc/notes/bias-settle-dac-load.md). With the real DAC, late PB settling is 209.7 ns at ss_cold, 203.8 ns at ss_hot, 194.3 ns at ff_hot, 180.6 ns at ff_cold and 178.9 ns at tt (bias_startup, schematic, one run a corner), so the row still misses at the slow corners.

@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout extract pictures test signoff check cn-sweep offset-worst crossed clean
+.PHONY: all rtl stimulus gmid layout extract pictures flow test signoff check cn-sweep offset-worst crossed clean
 
 all: rtl stimulus gmid layout extract
 
@@ -54,6 +54,9 @@ build/extracted/limiting_amp_merged.spice: build/gds/limiting_amp.gds tools/merg
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/ch_stage.gds layout/ch_stage.png
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/limiting_amp.gds layout/limiting_amp.png
+
+flow:
+	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout extract pictures plots test logic-sim signoff check cn-sweep offset-worst crossed clean
+.PHONY: all rtl stimulus gmid layout extract pictures plots flow test logic-sim signoff check cn-sweep offset-worst crossed clean
 
 all: rtl stimulus gmid layout extract
 
@@ -58,6 +58,9 @@ pictures: layout
 # Datasheet curves, from the last `make signoff`
 plots:
 	$(PYTHON) tools/datasheet_plots.py --run build/signoff/receiver/spec --out doc/plots
+
+flow:
+	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -124,15 +124,16 @@ the design as built.
      - offset_cal gives each trial two cycles and discards the first
        decision. The eye and offset benches give d_cosim an output delay of
        1.5 ns, an estimate of the routed logic at the slow corner. The
-       logic flow, not built yet, must hold CODE's clock-to-output delay
-       under that figure at the slow corner.
+       logic flow holds CODE's clock-to-output delay under that figure at
+       the slow corner, with reset flip-flops only and no output buffers.
      - ``dac_msb_share``, ``final_code`` and ``la_settle_lsb`` in the eye
        and offset benches. An offset run at ss_hot with one-cycle trials
        and the 1.5 ns delay (schematic, no mismatch) gave 0.049 LSB of LA
        settling error and the same code, because the DAC settles faster
        than the plan budgets. With two-cycle trials the error is 0.023 LSB
-       or less at every corner over 8 samples (row ``la_settle``). The
-       flow's output-delay constraint is on signoff/pending with the flow.
+       or less at every corner over 8 samples (row ``la_settle``). Row
+       ``code_clock_to_output`` of the routed flow: 1.45 ns at the slow
+       Liberty corner with a 5% derate (``signoff sim`` of logic_flow).
    * - S2
      - Only ch_stage is drawn, so the straps and interstage wiring of the LA
        are never checked by DRC or LVS and stay estimates in every extracted

@@ -112,11 +112,13 @@ The project needs these tools on the PATH.
 |---|---|
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending. |
 | ngspice 45 | Every bench, with XSPICE d_cosim for the logic |
-| Icarus Verilog | Compiles rtl/ for d_cosim (`ivlng`) |
+| Icarus Verilog | Compiles rtl/ for d_cosim (`ivlng`), the logic bench and the reset test (`make logic-sim`) |
+| OpenVAF | Compiles the Verilog-A model in model/ for ngspice (`make model`) |
+| OpenROAD-flow-scripts with Yosys and OpenROAD (FLOW_HOME) | The stock flow of offset_cal on sky130hd and its routed timing (`make flow`) |
 | Magic | Draws ch_stage and limiting_amp from layout/limiting_amp.tcl with the kit's device generators, and extracts them for signoff |
 | Netgen and KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module also draws the layout pictures (`make pictures`) |
-| Python 3.11 with numpy and pytest | gm/ID tables, stimulus, eye and offset measurements, the merged extraction, tests |
-| SKY130 (sky130A under PDK_ROOT) | Device models |
+| Python 3.11 with numpy, pytest and matplotlib | gm/ID tables, stimulus, eye and offset measurements, the model's fit, the merged extraction, the flow's figures, tests and the datasheet's curves (`make plots`) |
+| SKY130 (sky130A and sky130_fd_sc_hd under PDK_ROOT) | Device models and the standard cells of the flow |
 
 ## 4. Layout of the repository
 
@@ -124,11 +126,13 @@ The project needs these tools on the PATH.
 |---|---|
 | cells/ | One SPICE subcircuit a block |
 | layout/ | The Magic script that draws ch_stage and limiting_amp, and their pictures with the script that made them |
-| benches/ | ngspice decks, named as the locked limits name them, and block benches |
+| benches/ | ngspice decks, named as the locked limits name them, block benches, and the logic bench and reset test (logic/) |
 | rtl/ | offset_cal and its d_cosim wrapper |
-| tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye and offset measurements |
+| model/ | The Verilog-A model of the chain and the decks of the model bench |
+| flow/ | The ORFS configuration, constraints and script of offset_cal, and its timing script |
+| tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye and offset measurements, the model bench and its fit, the logic bench's runner, the flow's figures, the datasheet's curves |
 | scripts/ | The recorded C_N sweep |
 | corners/ | The crossed corners, run outside CI |
-| tests/ | Tests of the Python measurements and tables |
+| tests/ | Tests of the Python measurements and tables, their cases (cases/) and the planted faults (faults/) |
 | signoff/ | The locked limits, the project's configuration and the pending list |
-| doc/ | Design review table (design_review.rst), notes on design failures (notes/), recorded sweeps |
+| doc/ | The datasheet (datasheet.md) and its curves (plots/), design review table (design_review.rst), notes on design failures (notes/), recorded sweeps |

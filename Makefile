@@ -14,9 +14,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout extract pictures test signoff check cn-sweep offset-worst crossed clean
+.PHONY: all rtl stimulus gmid layout extract model pictures test signoff check cn-sweep offset-worst crossed clean
 
-all: rtl stimulus gmid layout extract
+all: rtl stimulus gmid layout extract model
 
 rtl: build/rtl/offset_cal.vvp
 
@@ -50,6 +50,12 @@ extract: build/extracted/limiting_amp_merged.spice
 build/extracted/limiting_amp_merged.spice: build/gds/limiting_amp.gds tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/limiting_amp.toml limiting_amp
 	$(PYTHON) tools/merge_fingers.py build/extracted/limiting_amp.spice $@ --gate NB
+
+model: $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+build/model/%.osdi: model/%.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds/ch_stage.gds layout/ch_stage.png

@@ -54,3 +54,19 @@ def test_values_grouped_by_corner(tmp_path):
     path.write_text("row,value\noffset,0.1\n")
     with pytest.raises(plots.PlotError):
         plots.read_values(path)
+
+
+def test_offset_samples_read_signed(tmp_path):
+    for index, (before, after) in enumerate([(2.07, -0.015), (-3.5, 0.12)], start=1):
+        folder = tmp_path / "offset" / f"ss_hot_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"offset_ua = {abs(after)}\n"
+                                         f"offset_signed_ua = {after}\nuntrimmed_ua = {before}\n")
+    before, after = plots.offset_samples(tmp_path, "ss_hot")
+    assert before == [2.07, -3.5]
+    assert after == [-0.015, 0.12]
+    with pytest.raises(plots.PlotError):
+        plots.offset_samples(tmp_path, "tt")
+    (tmp_path / "offset" / "ss_hot_sample_2" / "post.log").write_text("offset_ua = 0.12\n")
+    with pytest.raises(plots.PlotError):
+        plots.offset_samples(tmp_path, "ss_hot")

@@ -98,7 +98,7 @@ def plot_transimpedance(run, out, plt):
         axis.semilogx(frequency / 1e6, zt, label=corner)
     axis.axhline(88, color="grey", linestyle=":", linewidth=1)
     axis.set_xlim(1, 20e3)
-    axis.set_ylim(40, 100)
+    axis.set_ylim(40, 110)
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("Transimpedance (dBOhm)")
     axis.grid(True, which="both", linewidth=0.3)
@@ -146,18 +146,45 @@ def plot_noise(run, out, plt):
     plt.close(figure)
 
 
-def plot_offset(records, out, plt):
-    after = by_corner(records, "offset")
-    before = by_corner(records, "offset_untrimmed")
+def read_printed(path, names):
+    """Figures printed as name = number in a post script's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no log {path}")
+    printed = {}
+    for line in path.read_text().splitlines():
+        name, sign, value = line.partition("=")
+        if sign:
+            try:
+                printed[name.strip()] = float(value)
+            except ValueError:
+                raise PlotError(f"{path}: unparsed line {line.strip()!r}") from None
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise PlotError(f"{path} lacks {', '.join(missing)}")
+    return [printed[name] for name in names]
+
+
+def offset_samples(run, corner):
+    """Untrimmed and searched offsets, signed, of each sample at a corner."""
+    folders = sorted((run / "offset").glob(f"{corner}_sample_*"))
+    if not folders:
+        raise PlotError(f"no offset samples at {corner}")
+    samples = [read_printed(folder / "post.log", ["untrimmed_ua", "offset_signed_ua"])
+               for folder in folders]
+    return [sample[0] for sample in samples], [sample[1] for sample in samples]
+
+
+def plot_offset(run, out, plt):
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
     for position, corner in enumerate(CORNERS):
-        if corner not in after or corner not in before:
-            raise PlotError(f"no offset samples at {corner}")
-        axis.plot([position - 0.12] * len(before[corner]), before[corner], "o", color="tab:orange",
+        before, after = offset_samples(run, corner)
+        axis.plot([position - 0.12] * len(before), before, "o", color="tab:orange",
                   markersize=4, label="before search" if position == 0 else None)
-        axis.plot([position + 0.12] * len(after[corner]), after[corner], "s", color="tab:blue",
+        axis.plot([position + 0.12] * len(after), after, "s", color="tab:blue",
                   markersize=4, label="after search" if position == 0 else None)
-    axis.axhline(0.75, color="grey", linestyle=":", linewidth=1)
+    for limit in (0.75, -0.75):
+        axis.axhline(limit, color="grey", linestyle=":", linewidth=1)
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("Input-referred offset (uA)")
     axis.grid(True, linewidth=0.3)
@@ -185,7 +212,7 @@ def main():
         plot_transimpedance(run, out, plt)
         plot_eye(run, records, out, plt)
         plot_noise(run, out, plt)
-        plot_offset(records, out, plt)
+        plot_offset(run, out, plt)
     except (PlotError, EyeError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -74,7 +74,9 @@ The blocks' own figures come from their benches in the same run.
 
 ### 4.3 Model
 
-The Verilog-A model in model/ is a transimpedance with its input impedance and poles for the TIA, a gain with its poles and a tanh limit for each Cherry-Hooper stage, and a gain with an output resistance into the load for the buffer. The model bench fits these parameters at each corner from block simulations of the TIA, the extracted LA and the buffer, and compares the model's transimpedance with that of the transistor receiver at the same corner. It then runs a PRBS15 record, which is too long for the transistors.
+The Verilog-A model in model/ (tia.va, ch_stage.va and output_buffer.va, compiled by OpenVAF) has three parts. The TIA is an input admittance (the RGC's low-frequency input resistance, its rise towards a high-frequency value above the booster's pole, and the input capacitance) and a transimpedance with one output pole. Each Cherry-Hooper stage is a gain with a tanh limit at the LA's measured limiting level, followed by a pole pair given by its natural frequency and Q. The buffer is a gain with an output resistance into the 100 fF load. The photodiode (300 fF behind 50 Ohm) and the loads are elements of the model's deck, as in the transistor benches.
+
+The model bench fits these parameters at each corner from block simulations of the TIA, the extracted LA and the buffer, each driven and loaded by its real neighbours, and compares the model's transimpedance with that of the transistor receiver at the same corner from 1 MHz up to the receiver's -3 dB frequency. It then runs a PRBS15 record (32767 bits at 500 Mb/s, 2 and 12 uA), which is too long for the transistors.
 
 «MODEL_TABLE»
 

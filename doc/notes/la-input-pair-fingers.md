@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The LA's input offset sigma was 8.06 mV on the extraction and 4.26 mV on the schematic (30 samples at tt, the operating-point offset bench of doc/notes/la-offset-on-the-extraction.md). The input pair was drawn as one ABBA row of eight 3 um fingers, two to a device, while the schematic wrote each device as w = 6, nf = 2. The LA's offset is the largest part of the receiver's untrimmed offset.
+The LA's input offset sigma was 8.06 mV on the extraction and 4.26 mV on the schematic (30 samples at tt, benches/la_offset.sp). The input pair was drawn as one ABBA row of eight 3 um fingers, two to a device, while the schematic wrote each device as w = 6, nf = 2. The LA's offset is the largest part of the receiver's untrimmed offset.
 
 ## 2. Cause
 

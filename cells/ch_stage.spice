@@ -7,17 +7,14 @@
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* One 6 um finger a device, drawn A B B A with each drain on its own
-* diffusion and each source shared with its neighbour. Fingers of 3 um, two
-* a device, gave the LA 8.9 mV of offset sigma on the extraction against
-* 6.3 mV now (120 samples, tt). 0.235 mA a device at gm/ID 8.2 keeps the
-* input at 20.4 fF a side (schematic, tt). Low-VT devices would lift TAIL1
-* by 80 mV but raised the LA's offset sigma from 2.7 to 4.5 mV (30 samples,
-* tt), so the TIA's output sits higher instead.
-xm1pa XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1   ad=1.74  as=0.87  pd=12.58  ps=6.29
-xm1pb XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1   ad=1.74  as=0.87  pd=12.58  ps=6.29
-xm1na XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1   ad=1.74  as=0.87  pd=12.58  ps=6.29
-xm1nb XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1   ad=1.74  as=0.87  pd=12.58  ps=6.29
+* Each side is split in two halves for ABBA placement. 0.235 mA a half at
+* gm/ID 8.2 keeps the input at 20.5 fF a side (schematic, tt). Low-VT devices
+* would lift TAIL1 by 80 mV but raised the LA's offset sigma from 2.7 to
+* 4.5 mV (30 samples, tt), so the TIA's output sits higher instead.
+xm1pa XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1pb XN    INP  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1na XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
+xm1nb XP    INN  TAIL1 VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=2   ad=0.87  as=1.74  pd=6.58   ps=13.16
 
 * X loads
 * 0.97 kOhm carries most of the input pair's current, so X sits at 1.37 V

@@ -8,7 +8,7 @@
 # ----------------------------------------------------------------------------
 # Device sizes, from cells/ch_stage.spice
 # ----------------------------------------------------------------------------
-set IN_W          6.0      ;# input pair, one finger a device
+set IN_W          3.0      ;# input pair finger (W 6, nf 2, four halves)
 set IN_L          0.15
 set IN_GATE       nfet     ;# Magic type of nfet_01v8
 set PAIR_W        5.0      ;# second pair finger (W 60, nf 12 a side)
@@ -31,7 +31,6 @@ set CN_SIDE       1.5      ;# negative Miller capacitor, square
 # Floorplan
 # ----------------------------------------------------------------------------
 set SD            0.29     ;# source and drain length, as the schematic's ad and as assume
-set BREAK         0.3      ;# gap between diffusions cut in a row
 set CELL_W        34.0
 set AXIS          17.0
 set RING          0.5      ;# substrate tap ring
@@ -49,7 +48,7 @@ set X_VDD         32.7
 set Y_TAIL        5.75     ;# first tail row
 set Y_PAIR        23.0     ;# second pair diffusion
 set Y_IN          30.1     ;# input pair diffusion
-set Y_CN          40.0     ;# capacitor bottom edge
+set Y_CN          37.0     ;# capacitor bottom edge
 set Y_RFP         43.5     ;# feedback resistor centres
 set Y_RFN         45.5
 set Y_RTOP        54.16    ;# top of the load resistor heads
@@ -117,54 +116,22 @@ proc via3_at {x y} {
 # ----------------------------------------------------------------------------
 # Transistor row
 # ----------------------------------------------------------------------------
-# Row length, breaks included
-proc row_length {gates l} {
-    set length $::SD
-    foreach gate $gates {
-        if {$gate eq "break"} {
-            set length [expr {$length + $::BREAK + $::SD}]
-        } else {
-            set length [expr {$length + $l + $::SD}]
-        }
-    }
-    return $length
-}
-
-# A poly finger per entry of gates and a source or drain per entry of nets.
-# A gate named "break" cuts the diffusion there instead of drawing a finger,
-# and the contacts on either side of the cut are separate entries of nets. A
-# gate named in bars joins a contacted poly bar on that side (top = far side
-# of v). A gate named "dummy" is tied by local interconnect to the outer
-# diffusion beside it. Returns the x centres of the diffusion contacts, and
-# for each gate bar its x span and the y of its metal1.
+# One diffusion with a poly finger per entry of gates and a source or drain
+# per entry of nets. A gate named in bars joins a contacted poly bar on that
+# side (top = far side of v). A gate named "dummy" is tied by local
+# interconnect to the outer diffusion beside it. Returns the x centres of the
+# diffusion contacts, and for each gate bar its x span and the y of its metal1.
 proc mos_row {x0 w l gate_type gates nets bars} {
+    set pitch [expr {$l + $::SD}]
     set count [llength $gates]
-
-    # Diffusions, and the left edge of each finger
-    set start $x0
-    set x [expr {$x0 + $::SD}]
-    set lefts {}
-    set centres [list [expr {$x0 + $::SD / 2.0}]]
-    foreach gate $gates {
-        if {$gate eq "break"} {
-            rrect ndiff $start 0 $x $w
-            set start [expr {$x + $::BREAK}]
-            set x [expr {$start + $::SD}]
-            lappend lefts {}
-        } else {
-            lappend lefts $x
-            set x [expr {$x + $l + $::SD}]
-        }
-        lappend centres [expr {$x - $::SD / 2.0}]
-    }
-    rrect ndiff $start 0 $x $w
+    set length [expr {$count * $l + ($count + 1) * $::SD}]
+    rrect ndiff $x0 0 [expr {$x0 + $length}] $w
 
     # Fingers
     set spans [dict create]
     for {set i 0} {$i < $count} {incr i} {
         set gate [lindex $gates $i]
-        if {$gate eq "break"} continue
-        set left [lindex $lefts $i]
+        set left [expr {$x0 + $::SD + $i * $pitch}]
         set right [expr {$left + $l}]
         set top [expr {$w + 0.13}]
         set bottom -0.13
@@ -197,7 +164,10 @@ proc mos_row {x0 w l gate_type gates nets bars} {
     }
 
     # Source and drain contacts
-    foreach x $centres {
+    set centres {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [expr {$x0 + $i * $pitch + $::SD / 2.0}]
+        lappend centres $x
         rrect ndc [expr {$x - 0.085}] 0.06 [expr {$x + 0.085}] [expr {$w - 0.06}]
         rrect li [expr {$x - 0.085}] -0.02 [expr {$x + 0.085}] [expr {$w + 0.02}]
         rrect mcon [expr {$x - 0.085}] 0.06 [expr {$x + 0.085}] [expr {$w - 0.06}]
@@ -349,7 +319,8 @@ for {set unit 0} {$unit < $row_units} {incr unit} {
 lappend tail_gates dummy
 lappend tail_nets VSS
 set tail_count [llength $tail_gates]
-set tail_x0 [expr {$AXIS - [row_length $tail_gates $TAIL_L] / 2.0}]
+set tail_length [expr {$tail_count * $TAIL_L + ($tail_count + 1) * $SD}]
+set tail_x0 [expr {$AXIS - $tail_length / 2.0}]
 
 set pair_pitch [expr {2 * $TAIL_W + 2.05}]
 for {set row 0} {$row < $TAIL_ROWS} {incr row} {
@@ -399,7 +370,8 @@ foreach unit [lrepeat [expr {$PAIR_UNITS / 2}] A B B A] {
 }
 lappend pair_gates dummy
 lappend pair_nets TAIL2
-set pair_x0 [expr {$AXIS - [row_length $pair_gates $PAIR_L] / 2.0}]
+set count [llength $pair_gates]
+set pair_x0 [expr {$AXIS - ($count * $PAIR_L + ($count + 1) * $SD) / 2.0}]
 
 frame $Y_PAIR 1
 lassign [mos_row $pair_x0 $PAIR_W $PAIR_L nfet $pair_gates $pair_nets {GP top GN bottom}] centres ends
@@ -423,26 +395,24 @@ label_at GP m3 [expr {$X_GP - 0.4}] [expr {$y_gp - 0.3}] [expr {$X_GP + 0.4}] [e
 label_at GN m3 [expr {[mirror $X_GP] - 0.4}] [expr {$y_gn - 0.3}] [expr {[mirror $X_GP] + 0.4}] [expr {$y_gn + 0.3}]
 
 # ----------------------------------------------------------------------------
-# Input pair, single fingers ABBA with dummies
+# Input pair, ABBA with dummies
 # ----------------------------------------------------------------------------
 # A is xm1pa and xm1pb (gate INP, drain XN), B is xm1na and xm1nb (gate INN,
-# drain XP). Each drain is cut off from the diffusion beside it, so XP and XN
-# get the same unshared drain area and each faces the other across a cut. The
-# A sources are shared with the dummies, which sit wholly on TAIL1, and the B
-# sources with each other.
-set in_gates {dummy INP break INN INN break INP dummy}
-set in_nets {TAIL1 TAIL1 XN XP TAIL1 XP XN TAIL1 TAIL1}
-set in_x0 [expr {$AXIS - [row_length $in_gates $IN_L] / 2.0}]
+# drain XP). The dummies sit on TAIL1.
+set in_gates {dummy INP INP INN INN INN INN INP INP dummy}
+set in_nets {TAIL1 TAIL1 XN TAIL1 XP TAIL1 XP TAIL1 XN TAIL1 TAIL1}
+set count [llength $in_gates]
+set in_x0 [expr {$AXIS - ($count * $IN_L + ($count + 1) * $SD) / 2.0}]
 
 frame $Y_IN 1
 lassign [mos_row $in_x0 $IN_W $IN_L $IN_GATE $in_gates $in_nets {INP top INN bottom}] centres ends
-row_line $centres $in_nets XP 0.65 1.35 [expr {$X_XP - 0.4}] [lindex $centres end]
-row_line $centres $in_nets TAIL1 2.65 3.35 [expr {$X_TAIL1 - 0.3}] [expr {[mirror $X_TAIL1] + 0.3}]
-row_line $centres $in_nets XN 4.65 5.35 [lindex $centres 0] [expr {[mirror $X_XP] + 0.4}]
-via2_at $X_XP [y_of 1.0]
-via2_at [mirror $X_XP] [y_of 5.0]
-foreach x [list $X_TAIL1 [mirror $X_TAIL1]] {via2_at $x [y_of 3.0]}
-set y_tail1_top [y_of 3.35]
+row_line $centres $in_nets XP 0.15 0.85 [expr {$X_XP - 0.4}] [lindex $centres end]
+row_line $centres $in_nets TAIL1 1.15 1.85 [expr {$X_TAIL1 - 0.3}] [expr {[mirror $X_TAIL1] + 0.3}]
+row_line $centres $in_nets XN 2.15 2.85 [lindex $centres 0] [expr {[mirror $X_XP] + 0.4}]
+via2_at $X_XP [y_of 0.5]
+via2_at [mirror $X_XP] [y_of 2.5]
+foreach x [list $X_TAIL1 [mirror $X_TAIL1]] {via2_at $x [y_of 1.5]}
+set y_tail1_top [y_of 1.85]
 set y_tail2_top [expr {$Y_PAIR + 3.25}]
 
 # Gate bars out to the input pins on metal4
@@ -476,9 +446,7 @@ label_at TAIL2 m3 [expr {$X_TAIL2 - $half}] [expr {$Y_PAIR - 0.4}] [expr {$X_TAI
 # Negative Miller capacitors, side by side on the axis
 # ----------------------------------------------------------------------------
 # Identical cells: bottom plate (metal3) on the same-phase output, top
-# plate (metal4) on the X node, each lead led straight off the plate. The
-# output lead passes 1.2 um above the INP gate wire. Closer, it couples INP
-# to the in-phase output and hides input capacitance on that side only.
+# plate (metal4) on the X node, each lead led straight off the plate.
 set y_cn_out [expr {$Y_CN - 1.75}]
 set y_cn_x [expr {$Y_CN + $CN_SIDE + 1.75}]
 foreach {xc out_trunk x_trunk} [list $X_CN $X_OUTP $X_XP [mirror $X_CN] [mirror $X_OUTP] [mirror $X_XP]] {
@@ -539,9 +507,8 @@ foreach {x name} [list $X_OUTP OUTP [mirror $X_OUTP] OUTN] {
     via3_at $x $y_out_pin
     label_at $name m4 [expr {$x - 0.25}] [expr {$y_out_pin - 0.25}] [expr {$x + 0.25}] [expr {$y_out_pin + 0.25}]
 }
-set y_x_pin [expr {$Y_IN + $IN_W + 1.5}]
-label_at XP m3 [expr {$X_XP - $half}] [expr {$y_x_pin - 0.4}] [expr {$X_XP + $half}] [expr {$y_x_pin + 0.4}]
-label_at XN m3 [expr {[mirror $X_XP] - $half}] [expr {$y_x_pin - 0.4}] [expr {[mirror $X_XP] + $half}] [expr {$y_x_pin + 0.4}]
+label_at XP m3 [expr {$X_XP - $half}] [expr {$Y_IN + 4.5}] [expr {$X_XP + $half}] [expr {$Y_IN + 5.3}]
+label_at XN m3 [expr {[mirror $X_XP] - $half}] [expr {$Y_IN + 4.5}] [expr {[mirror $X_XP] + $half}] [expr {$Y_IN + 5.3}]
 
 # Supply labels
 label_at VSS m1 [expr {$AXIS - 1.0}] 0 [expr {$AXIS + 1.0}] $RING

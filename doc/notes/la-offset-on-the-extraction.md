@@ -10,4 +10,4 @@ An operating-point bench of the LA at the TIA's common mode gave an input offset
 
 ## Status
 
-Open, on signoff/pending. A larger input pair would lower the spread but raise the LA's input capacitance past its 25 fF row (21.2 fF now on the extraction), so the remedy needs the DAC range, the input pair's area and the TIA's output pole traded together. Not attempted yet. The input pair is now drawn as single 6 um fingers, and over 120 samples the extraction's LA offset sigma matches the schematic's (doc/notes/la-input-pair-fingers.md). At tt the receiver's untrimmed offset sigma fell from 3.09 uA to 2.37 uA (offset, 8 samples), and the other corners have not been rerun.
+Open, on signoff/pending. A larger input pair would lower the spread but raise the LA's input capacitance past its 25 fF row (21.8 fF now on the extraction), so the remedy needs the DAC range, the input pair's area and the TIA's output pole traded together. Not attempted yet.

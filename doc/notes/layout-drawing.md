@@ -14,7 +14,7 @@ The matched groups are placed as follows.
 
 | Group | Placement | Dummies |
 |---|---|---|
-| Input pair (four nfet_01v8 of one 6 um finger) | A B B A, the diffusion cut beside each drain | one finger at each end, gate and both diffusions on TAIL1 |
+| Input pair (four nfet_01v8 halves, nf 2) | one diffusion, A A B B B B A A (ABBA by halves) | one finger at each end, gate and outer diffusion on TAIL1 |
 | Second pair (nf 12 a side) | one diffusion, two-finger units ABBA ABBA ABBA | one finger at each end, on TAIL2 |
 | Tails (100 and 200 fingers of 1 um by 0.5 um) | ten rows of 15 two-finger units, TAIL2 TAIL1 TAIL2 repeated | one finger at each row end, on VSS |
 | C_N (1.5 um square each) | side by side on the axis, one drawing translated, leads straight off each plate | none |

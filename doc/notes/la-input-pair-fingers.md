@@ -1,4 +1,4 @@
-# LA input pair drawn as single 6 um fingers
+# LA input pair drawn as single 6 um fingers, tried and reverted
 
 ## 1. Failure
 
@@ -10,7 +10,7 @@ The kit draws one threshold shift for each device instance. Its sigma is 3.356 m
 
 Most of the gap between 8.06 and 4.26 mV was sampling. A sigma of 30 samples moves by tens of percent with the draw, because a few samples lie far out. Over 120 samples the schematic gives 6.34 mV, and rewriting its devices as nf = 1 scales the samples by about 0.97.
 
-## 3. Fix
+## 3. Change tried
 
 Each input device is one 6 um finger (w = 6, nf = 1), drawn as A B B A between two dummies. The diffusion is cut beside every drain, so the four drains are unshared diffusions of the same size, and each X node faces the other across a cut. The A sources are shared with the dummies, whose gate and both diffusions are on TAIL1, and the B sources are shared with each other. The schematic's ad, as, pd and ps follow the drawing.
 
@@ -49,3 +49,9 @@ The loop rows on the extracted ch_stage are given below (la_loop, worse stage).
 | ff_cold | -9.30 | 0.873 | 0.917 |
 
 Both loops stay below 0 dB, so their phase margins read 180 deg. At tt the receiver's untrimmed offset sigma fell from 3.09 uA to 2.37 uA, and the offset after the search is at most 0.25 uA (0.14 uA before) against its 0.75 uA row (offset, 8 samples, LA extracted). The other corners of the offset bench have not been rerun. At ff_hot the chain's transimpedance is 90.2 dBOhm against 92.3 dBOhm before (ac), and the eye after calibration is 315 mV against 396 mV (eye), both with the LA extracted. signoff/ch_stage.toml and signoff/limiting_amp.toml pass DRC in KLayout and Magic, LVS and their own rows, and LVS still catches tests/faults/layout_strap_break.patch.
+
+## 5. Result in the whole sign-off, and why it was reverted
+
+The whole `.ci/run` in a fresh clone on commit 4ea4135, with this drawing, met every binding row, but the offset after the search rose to 0.674 uA at ff_hot (sample 3) against 0.125 uA for the same sample with the 3 um fingers, and 0.75 uA is the limit. That sample's search ended at code 31 where the other corners end at 33 or 34, so its MSB decision went the wrong way. The lower LA gain at ff_hot (22.7 dB against 24.8 dB) leaves 9.2 mV at the LA output for one LSB, so the comparator's offset (2.9 mV sigma) reaches about one LSB at 3 sigma there. The untrimmed sigma in the same run was 2.11 to 2.71 uA over the corners (3.55 uA worst before), and the worst code was 10 from an end.
+
+A schematic check of the gain at ff_hot with single fingers of 4.99 um and 5.5 um gave 21.4 and 21.6 dB (la_ac, schematic), so the loss follows the single wide finger and not one model bin. The binding offset row matters more than the untrimmed spread, so the 3 um fingers were restored. This is the first recorded attempt on the LA's extracted offset (doc/notes/la-offset-on-the-extraction.md).

@@ -10,4 +10,4 @@ An operating-point bench of the LA at the TIA's common mode gave an input offset
 
 ## Status
 
-Open, on signoff/pending. A larger input pair would lower the spread but raise the LA's input capacitance past its 25 fF row (21.8 fF now on the extraction), so the remedy needs the DAC range, the input pair's area and the TIA's output pole traded together. Not attempted yet.
+Open, on signoff/pending. A larger input pair would lower the spread but raise the LA's input capacitance past its 25 fF row (21.8 fF now on the extraction), so the remedy needs the DAC range, the input pair's area and the TIA's output pole traded together. One attempt is recorded: drawing the pair as four single 6 um fingers lowered the untrimmed sigma to 2.11 to 2.71 uA but cost 2.1 dB of LA gain at ff_hot, where one search then ended 0.674 uA off, so it was reverted (doc/notes/la-input-pair-fingers.md). benches/la_offset.sp gives the LA's input offset from operating points (`signoff sim signoff/receiver.toml la_offset --corner tt --samples 30`).

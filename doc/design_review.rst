@@ -226,7 +226,9 @@ sign-off run of README.md gives the same rows with the LA extracted.
      - The buffer outputs fell to 0.08 V on low bits at ss, under the sinks'
        V_DSAT.
      - serious
-     - Low-VT followers at 80 um and 0.6 mA sinks.
+     - Low-VT followers and 0.6 mA sinks. The followers are now 100 um,
+       because the sinks became single 1 um fingers that track the NB
+       diode and spread more (doc/notes/buffer-sink-single-fingers.md).
      - Row ``buffer_sink_saturation`` on the eye record.
    * - F6
      - rgc_loop used a kit MIM photodiode and no wire loads. With the fixed

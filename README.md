@@ -13,33 +13,33 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
 
 ## 1. Results
 
-The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml`, run by `.ci/run` in a fresh clone with an empty HOME on 2026-12-20 (8 cores), on the cells and benches of commit 6237055. The whole of `.ci/run` took 15 min 59 s of wall time and 116.6 CPU minutes. A second whole run on commit 90a7135, which changed only documents, the pending list and a comment, gave the same table in 15 min 17 s. Every bench that holds the limiting amplifier simulates the extraction of its drawn layout (capacitance only, with the NB mirror fingers merged by `make extract`), and la_loop simulates the extraction of the drawn ch_stage. Every other block is its schematic, which is why signoff marks each row "on the schematic". The offset rows are over 8 fixed-seed mismatch samples at each corner.
+The receiver's figures are collected in the datasheet, doc/datasheet.md, with its curves. The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml`, run by `.ci/run` in a fresh clone with an empty HOME on 2026-12-20 (8 cores), on commit 6f3954b. The whole of `.ci/run` took 22 min 12 s of wall time and 143 CPU minutes. Every bench that holds the limiting amplifier simulates the extraction of its drawn layout (capacitance only, with the NB mirror fingers merged by `make extract`), and la_loop simulates the extraction of the drawn ch_stage. Every other block is its schematic, which is why signoff marks each row "on the schematic". The offset rows are over 8 fixed-seed mismatch samples at each corner. The model rows come from the Verilog-A model, fitted at each corner to block runs of the same sign-off, and the logic rows from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, photodiode current to buffer output | at least 88 | 92.294 | dBOhm | ff_hot | 92.294 | 103.08 | met on the schematic |
-| -3 dB bandwidth of the transimpedance | at least 350 | 1095.1 | MHz | ss_hot | 1095.1 | 1453.5 | met on the schematic |
-| Peaking of the transimpedance above its low-frequency value | at most 1.5 | 0.0359 | dB | ss_cold | 2e-05 | 0.0359 | met on the schematic |
-| Input-referred noise current, 1 MHz to 500 MHz, rms (estimate from .noise) | at most 0.8 | 0.2249 | uA | ss_hot | 0.19437 | 0.2249 | met on the schematic |
+| Differential transimpedance, photodiode current to buffer output | at least 88 | 92.305 | dBOhm | ff_hot | 92.305 | 103.09 | met on the schematic |
+| -3 dB bandwidth of the transimpedance | at least 350 | 1095.1 | MHz | ss_hot | 1095.1 | 1457.1 | met on the schematic |
+| Peaking of the transimpedance above its low-frequency value | at most 1.5 | 0.0377 | dB | ss_cold | 2e-05 | 0.0377 | met on the schematic |
+| Input-referred noise current, 1 MHz to 500 MHz, rms (estimate from .noise) | at most 0.8 | 0.22495 | uA | ss_hot | 0.19439 | 0.22495 | met on the schematic |
 | Phase margin of the RGC local loop, both halves | at least 50 | 58.685 | deg | tt | 58.685 | 63.805 | met on the schematic |
 | Phase margin of each Cherry-Hooper local loop, negative Miller capacitors in place | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
-| Vertical eye, differential, PRBS7 at 500 Mb/s after start-up calibration, typical | at least 150 | 697.67 | mV | tt | 697.67 | 697.67 | met on the schematic |
-| Vertical eye, differential, PRBS7 at 500 Mb/s after start-up calibration | at least 150 | 395.96 | mV | ff_hot | 395.96 | 903.05 | met on the schematic |
-| Supply power while receiving data | at most 25 | 13.487 | mW | tt | 13.487 | 13.487 | met on the schematic |
-| Input-referred offset after the start-up search, magnitude | at most 0.75 | 0.192 | uA | ff_hot sample 8 | 0.0141 | 0.192 | met on the schematic |
-| Input-referred offset before trim, one sigma (reported beside the offset row) | no limit | 3.0861 | uA | tt, sigma of 8 samples | 2.7199 | 3.5512 | measured on the schematic (stretch) |
-| Verilog-A model against the transistors, transimpedance | at most 1 |  | dB |  |  |  | not measured |
-| Failed checks in the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| -3 dB bandwidth, stretch | at least 450 | 1095.1 | MHz | ss_hot | 1095.1 | 1453.5 | met on the schematic (stretch) |
-| Vertical eye, PRBS15 at 500 Mb/s, from the Verilog-A model | at least 150 |  | mV |  |  |  | not measured (stretch) |
+| Vertical eye, differential, PRBS7 at 500 Mb/s after start-up calibration, typical | at least 150 | 698.77 | mV | tt | 698.77 | 698.77 | met on the schematic |
+| Vertical eye, differential, PRBS7 at 500 Mb/s after start-up calibration | at least 150 | 396.49 | mV | ff_hot | 396.49 | 904.81 | met on the schematic |
+| Supply power while receiving data | at most 25 | 13.491 | mW | tt | 13.491 | 13.491 | met on the schematic |
+| Input-referred offset after the start-up search, magnitude | at most 0.75 | 0.1724 | uA | ff_hot sample 4 | 0.004 | 0.1724 | met on the schematic |
+| Input-referred offset before trim, one sigma (reported beside the offset row) | no limit | 3.0907 | uA | tt, sigma of 8 samples | 2.7238 | 3.5585 | measured on the schematic (stretch) |
+| Verilog-A model against the transistors, transimpedance | at most 1 | 0.20361 | dB | ss_cold | 0.029218 | 0.20361 | met on the schematic |
+| Failed checks in the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.0486 | ns | tt | 0.0486 | 0.0486 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.2106 | ns | tt | 0.2106 | 0.2106 | met |
+| Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| -3 dB bandwidth, stretch | at least 450 | 1095.1 | MHz | ss_hot | 1095.1 | 1457.1 | met on the schematic (stretch) |
+| Vertical eye, PRBS15 at 500 Mb/s, from the Verilog-A model | at least 150 | 384.16 | mV | ff_hot | 384.16 | 836.68 | met on the schematic (stretch) |
 
-The receiver meets every binding row at all five corners with the LA extracted. The Verilog-A model, the logic's bench and its flow are not built yet, and signoff/pending lists them with every other open item. The LA's local loops never reach 0 dB, so la_loop prints 180 deg for them, and own rows hold each loop's least |1 + T| at 0.765 or more and its peak at -3 dB or less. The untrimmed offset is larger on the extraction than on the schematic, enough to pass the DAC's range at 3 sigma, and is on signoff/pending (doc/notes/la-offset-on-the-extraction.md).
+The receiver meets every binding row at all five corners with the LA extracted, and the model agrees with the transistors within 0.21 dB. The LA's local loops never reach 0 dB, so la_loop prints 180 deg for them, and own rows hold each loop's least |1 + T| at 0.765 or more and its peak at -3 dB or less. The untrimmed offset is larger on the extraction than on the schematic, enough to pass the DAC's range at 3 sigma, and is on signoff/pending (doc/notes/la-offset-on-the-extraction.md).
 
-The project's own rows, from the same run, hold the design-review checks and the blocks alone.
+The project's own rows, from the same run, hold the design-review checks, the blocks alone, the model's transimpedance and the logic's clock-to-output delay.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,50 +48,52 @@ The project's own rows, from the same run, hold the design-review checks and the
 | VDD less the highest IBIAS pin voltage while receiving data | at least 450 | 875.42 | mV | ss_cold | 875.42 | 1327.5 | met on the schematic |
 | VDD less the highest IBIAS pin voltage, offset bench | at least 450 | 874.09 | mV | ss_cold sample 7 | 874.09 | 1328.5 | met on the schematic |
 | Monitor DAC current at the MSB decision over its final value, after power-up | at least 0.995, at most 1.005 | 1.0014 |  | ss_hot | 0.99963 | 1.0014 | met on the schematic |
-| Codes between the searched code and the nearer end of the DAC range | at least 1 | 13 |  | ff_cold sample 8 | 13 | 29 | met on the schematic |
-| LA output at each counted decision against 4 ns later, in LSB | at most 0.1 | 0.01119 |  | ss_cold sample 1 | 0.0026182 | 0.01119 | met on the schematic |
+| Codes between the searched code and the nearer end of the DAC range | at least 1 | 12 |  | ff_hot sample 8 | 12 | 29 | met on the schematic |
+| LA output at each counted decision against 4 ns later, in LSB | at most 0.1 | 0.011256 |  | ss_cold sample 1 | 0.0025564 | 0.011256 | met on the schematic |
 | Least V_DS above V_DSAT of the four LA tails, at the TIA's own output common mode | at least 50 | 86.344 | mV | ss_hot | 86.344 | 606.87 | met on the schematic |
-| Lowest buffer output during data less the sinks' V_DSAT | at least 0 | 119.46 | mV | ss_hot | 119.46 | 640.85 | met on the schematic |
+| Lowest buffer output during data less the sinks' V_DSAT | at least 0 | 138.68 | mV | ss_hot | 138.68 | 654.46 | met on the schematic |
 | Time from the end of the supply ramp until IN stays 0.5 V below VDD | at most 100 | 9.186 | ns | ss_hot ibias_delay=0 | 0.99146 | 9.186 | met on the schematic |
-| Time from the end of the IBIAS ramp until IN stays within 5 mV of its final level | at most 150 | 28.493 | ns | ss_hot ibias_delay=0 | 0 | 28.493 | met on the schematic |
+| Time from the end of the IBIAS ramp until IN stays within 5 mV of its final level | at most 150 | 28.485 | ns | ss_hot ibias_delay=0 | 0 | 28.485 | met on the schematic |
 | Limiting amplifier low-frequency gain | at least 26 | 29.516 | dB | tt | 29.516 | 29.516 | met on the schematic |
-| Limiting amplifier -3 dB bandwidth | at least 1000 | 1076.9 | MHz | ss_hot | 1076.9 | 1236.4 | met on the schematic |
+| Limiting amplifier -3 dB bandwidth | at least 1000 | 1083.4 | MHz | ss_hot | 1083.4 | 1238.1 | met on the schematic |
 | Limiting amplifier peaking | at most 1.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | Limiting amplifier supply current | at most 6 | 5.9197 | mA | ff_hot | 4.8649 | 5.9197 | met on the schematic |
 | Limiting amplifier output common mode below VDD | at least 0.25, at most 0.35 | 0.26003 | V | ff_cold | 0.26003 | 0.31437 | met on the schematic |
 | Limiting amplifier input capacitance a side | at most 25 | 21.827 | fF | ff_hot | 20.801 | 21.827 | met on the schematic |
 | Limiting amplifier output, differential peak to peak, at 300 mV differential input | at least 300 | 921.09 | mV | ff_cold | 921.09 | 1154 | met on the schematic |
 | Peak of each Cherry-Hooper local loop gain, which bounds the margin where the loop has no unity crossing | at most -3 | -7.5538 | dB | ss_cold | -10.823 | -7.5538 | met on the schematic |
-| Least \|1 + T\| of each Cherry-Hooper differential loop, what 45 deg gives at a unity crossing | at least 0.765 | 0.82097 |  | ss_cold | 0.82097 | 0.90368 | met on the schematic |
+| Least \|1 + T\| of each Cherry-Hooper differential loop, what 45 deg gives at a unity crossing | at least 0.765 | 0.82302 |  | ss_cold | 0.82302 | 0.90373 | met on the schematic |
 | Phase margin of each Cherry-Hooper common-mode loop, 180 where it has no unity crossing | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
-| Least \|1 + T\| of each Cherry-Hooper common-mode loop | at least 0.765 | 0.92423 |  | ff_cold | 0.92423 | 0.97639 | met on the schematic |
+| Least \|1 + T\| of each Cherry-Hooper common-mode loop | at least 0.765 | 0.91692 |  | ff_cold | 0.91692 | 0.97726 | met on the schematic |
 | Trim DAC DNL at the 31 to 32 carry, 3 sigma | at least -0.25, at most 0.25 | 0.18612 | LSB | ff_cold, 3sigma of 30 samples | -0.1741 | 0.18612 | met on the schematic |
 | Comparator input offset, one sigma | at most 3 | 2.942 | mV | tt, sigma of 30 samples | 2.942 | 2.942 | met on the schematic |
-| Output buffer input-referred offset, one sigma | at most 2 | 1.6029 | mV | tt, sigma of 30 samples | 1.6029 | 1.6029 | met on the schematic |
-| NB within 0.1% of final before the first trial, 195 ns after the supply starts to rise (rst_n at 40 ns, then 16 cycles) | at most 195 | 48.497 | ns | ss_hot | 44.914 | 48.497 | met on the schematic |
-| PB within 0.1% of final before the first trial, 195 ns after the supply starts to rise (rst_n at 40 ns, then 16 cycles) | at most 195 | 192.56 | ns | ss_hot | 132.67 | 192.56 | met on the schematic |
+| Output buffer input-referred offset, one sigma | at most 2 | 1.8936 | mV | tt, sigma of 30 samples | 1.8936 | 1.8936 | met on the schematic |
+| NB within 0.1% of final before the first trial, 195 ns after the supply starts to rise (rst_n at 40 ns, then 16 cycles) | at most 195 | 48.509 | ns | ss_hot | 44.914 | 48.509 | met on the schematic |
+| PB within 0.1% of final before the first trial, 195 ns after the supply starts to rise (rst_n at 40 ns, then 16 cycles) | at most 195 | 192 | ns | ss_hot | 133.57 | 192 | met on the schematic |
 | VDD minus V(IBIAS), room for a cascoded PMOS source | at least 450 | 875.42 | mV | ss_cold | 875.42 | 1327.4 | met on the schematic |
 | Bias block supply current | at most 0.3 | 0.28038 | mA | ff_hot | 0.25015 | 0.28038 | met on the schematic |
-| PB within 0.1% of final before the first trial with 1.5 times the DAC gate area on PB | at most 195 | 193.01 | ns | ff_cold | 164.14 | 193.01 | met on the schematic (stretch) |
-| Bias supply current averaged from the end of the supply ramp until a late IBIAS arrives 500 ns later | at most 300 | 106.27 | uA | ff_cold | 52.012 | 106.27 | met on the schematic |
-| Bias supply current averaged over the first microsecond with IBIAS absent | at most 300 | 54.258 | uA | ff_cold | 26.622 | 54.258 | met on the schematic |
-| Bias supply current from 900 ns to 1 us with IBIAS absent, once the power-up kick has ended | at most 1 | 0.14744 | uA | ss_hot | 0.0485 | 0.14744 | met on the schematic |
-| NB within 0.1% of final, counted from the start of a late IBIAS edge, the same window as at power-up | at most 195 | 56.119 | ns | ss_hot | 52.528 | 56.119 | met on the schematic |
-| PB within 0.1% of final, counted from the start of a late IBIAS edge, the same window as at power-up | at most 195 | 205.24 | ns | ss_cold | 175.91 | 205.24 | missed on the schematic |
+| PB within 0.1% of final before the first trial with 1.5 times the DAC gate area on PB | at most 195 | 193.4 | ns | ff_cold | 165.15 | 193.4 | met on the schematic (stretch) |
+| Bias supply current averaged from the end of the supply ramp until a late IBIAS arrives 500 ns later | at most 300 | 106.25 | uA | ff_cold | 51.956 | 106.25 | met on the schematic |
+| Bias supply current averaged over the first microsecond with IBIAS absent | at most 300 | 54.251 | uA | ff_cold | 26.595 | 54.251 | met on the schematic |
+| Bias supply current from 900 ns to 1 us with IBIAS absent, once the power-up kick has ended | at most 1 | 0.15253 | uA | ss_hot | 0.052677 | 0.15253 | met on the schematic |
+| NB within 0.1% of final, counted from the start of a late IBIAS edge, the same window as at power-up | at most 195 | 56.12 | ns | ss_hot | 52.528 | 56.12 | met on the schematic |
+| PB within 0.1% of final, counted from the start of a late IBIAS edge, the same window as at power-up | at most 195 | 209.75 | ns | ss_cold | 178.93 | 209.75 | missed on the schematic |
 | VDD minus V(IBIAS) with IBIAS from a PMOS mirror | at least 450 | 875.97 | mV | ss_cold | 875.97 | 1327.4 | met on the schematic |
 | PB replica loop phase margin, Tian probe at the follower gate inside the receiver | at least 45 | 52.63 | deg | ff_cold | 52.63 | 64.057 | met on the schematic |
-| PB overshoot past its final value after a 1 uA step drawn from PB, percent of the dip | at most 20 | 5.5544 |  | ff_cold | 1.3385 | 5.5544 | met on the schematic |
+| PB overshoot past its final value after a 1 uA step drawn from PB, percent of the dip | at most 20 | 5.5641 |  | ff_cold | 1.3385 | 5.5641 | met on the schematic |
 | PB overshoot after a 20 nA step drawn from X, percent of the PB step | at most 20 | 5.6622 |  | ff_cold | 0 | 5.6622 | met on the schematic |
 | DAC current within 25 nA after the 31 to 32 code edge | at most 1.5 | 0.7089 | ns | ss_cold | 0.33141 | 0.7089 | met on the schematic |
 | DAC current within 25 nA after the 0 to 1 code edge | at most 1.5 | 0.42683 | ns | ss_cold | 0.06569 | 0.42683 | met on the schematic |
 | DAC current at code 28, 7 uA within 5% | at least 6.65, at most 7.35 | 6.7047 | uA | ss_cold | 6.7047 | 7.0945 | met on the schematic |
 | Comparator decision after the falling CLK edge, 1 mV input | at most 1 | 1.0375 | ns | ss_cold | 0.38525 | 1.0375 | missed on the schematic |
 | Comparator input capacitance in reset, the state held while EN is low | at most 15 | 13.451 | fF | ss_hot | 12.035 | 13.451 | met on the schematic |
-| Output buffer low-frequency gain, pin to pin | at least 0.75 | 0.86157 |  | ss_hot | 0.86157 | 0.88345 | met on the schematic |
-| Output buffer -3 dB bandwidth into 100 fF | at least 2500 | 4896.2 | MHz | ss_hot | 4896.2 | 7119.7 | met on the schematic |
-| Output buffer supply current | at most 2 | 1.192 | mA | ff_hot | 1.1286 | 1.192 | met on the schematic |
+| Output buffer low-frequency gain, pin to pin | at least 0.75 | 0.86405 |  | ss_hot | 0.86405 | 0.88415 | met on the schematic |
+| Output buffer -3 dB bandwidth into 100 fF | at least 2500 | 4757.3 | MHz | ss_hot | 4757.3 | 7650.3 | met on the schematic |
+| Output buffer supply current | at most 2 | 1.2573 | mA | ff_hot | 1.0635 | 1.2573 | met on the schematic |
+| Largest clock-to-output delay of CODE, routed, slow corner, 5% derate | at most 1.5 | 1.4514 | ns | tt | 1.4514 | 1.4514 | met |
+| Transimpedance of the model, the specification's limit | at least 88 | 92.305 | dBOhm | ff_hot | 92.305 | 103.12 | met on the schematic |
 
-The two drawn cells have configurations of their own, run in the same `.ci/run`. signoff/ch_stage.toml (stage gain at tt, DRC in KLayout and Magic, LVS, extraction) and signoff/limiting_amp.toml (LA gain and bandwidth on the extraction, DRC, LVS, and the planted strap break, which LVS catches) both end in SIGNOFF PASS. The cells measure 1933 um2 and 3858 um2. Their pictures are layout/ch_stage.png and layout/limiting_amp.png. The crossed corners of corners/crossed.toml, the C_N sweep and a 50-sample offset run at ff_hot and ss_cold are recorded in doc/crossed_corners.md, doc/cn_sweep.md and doc/offset_worst.md, each naming its own run.
+Two own rows miss and stand in signoff/pending with their recorded attempts: the comparator's decision at ss_cold and PB's settling after a late IBIAS. The faults check passes: the positive Miller capacitor, the model slip and the inverted logic decision are each caught by their rows. The two drawn cells have configurations of their own, run in the same `.ci/run`. signoff/ch_stage.toml (stage gain at tt, DRC in KLayout and Magic, LVS, extraction) and signoff/limiting_amp.toml (LA gain and bandwidth on the extraction, DRC, LVS, and the planted strap break, which LVS catches) both end in SIGNOFF PASS. The cells measure 1933 um2 and 3858 um2. Their pictures are layout/ch_stage.png and layout/limiting_amp.png. The crossed corners of corners/crossed.toml, the C_N sweep and a 50-sample offset run at ff_hot and ss_cold are recorded in doc/crossed_corners.md, doc/cn_sweep.md and doc/offset_worst.md, each naming its own run.
 
 ## 2. Set-up and tests
 
@@ -102,7 +104,7 @@ make signoff
 make check
 ```
 
-`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. Three longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md), `make offset-worst` (doc/offset_worst.md) and `make crossed`, which runs each block's shortest bench and the eye at the crossed corners of corners/crossed.toml (doc/crossed_corners.md).
+`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. `make model`, `make logic-sim` and `make flow` build or run the model, the logic bench and the flow alone, and `make plots` draws the datasheet's curves from the last `make signoff`. Three longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md), `make offset-worst` (doc/offset_worst.md) and `make crossed`, which runs each block's shortest bench and the eye at the crossed corners of corners/crossed.toml (doc/crossed_corners.md).
 
 ## 3. Tools
 

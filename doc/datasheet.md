@@ -13,7 +13,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
  bias: IBIAS 20 uA -> NB, PB
 ```
 
-The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit «COMMIT» (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.
+The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit 6f3954b (2026-12-20, 8 cores) (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.
 
 ## 2. Pins
 
@@ -64,13 +64,43 @@ The receiver is specified over the conditions below. The five sign-off corners p
 
 The table gives the least, the typical (tt) and the greatest value over the five corners of the sign-off run, with the LA extracted.
 
-«CHAIN_TABLE»
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| Differential transimpedance | IN to OUTP - OUTN, 1 MHz | 92.3 (ff_hot) | 98.0 | 103.1 (ss_cold) | dBOhm | at least 88 |
+| -3 dB bandwidth | | 1095 (ss_hot) | 1303 | 1457 (ff_cold) | MHz | at least 350 |
+| Peaking | | 0.00 | 0.00 | 0.04 (ss_cold) | dB | at most 1.5 |
+| Input-referred noise current | 1 to 500 MHz, estimate from .noise | 0.194 | 0.204 | 0.225 (ss_hot) | uA rms | at most 0.8 |
+| RGC local loop phase margin | both halves | 58.7 (tt) | 58.7 | 63.8 | deg | at least 50 |
+| Cherry-Hooper local loop, least \|1 + T\| | no unity crossing, so the margin reads 180 deg | 0.823 (ss_cold) | | 0.904 | | at least 0.765 |
+| Vertical eye | PRBS7 at 500 Mb/s after the search, noiseless | 396 (ff_hot) | 699 | 905 (ss_cold) | mV | at least 150 |
+| Supply power | while receiving data | | 13.5 | | mW | at most 25 at tt |
+| Offset after the search | magnitude, 8 samples a corner | 0.004 | | 0.172 (ff_hot) | uA | at most 0.75 |
+| Offset before the trim | one sigma of 8 samples | 2.72 (ss_cold) | 3.09 | 3.56 (ff_hot) | uA | none |
+| Searched code from the nearer end of the range | 8 samples a corner | 12 (ff_hot) | | 29 | codes | at least 1 |
 
 ### 4.2 Blocks
 
 The blocks' own figures come from their benches in the same run.
 
-«BLOCK_TABLE»
+| Block | Parameter | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| LA | Low-frequency gain | | 29.5 | | dB | at least 26 at tt |
+| LA | -3 dB bandwidth, loaded by buffer and comparator | 1083 (ss_hot) | 1140 | 1238 | MHz | at least 1000 |
+| LA | Input capacitance a side | 20.8 | 21.4 | 21.8 (ff_hot) | fF | at most 25 |
+| LA | Limited output, 300 mV differential input | 921 (ff_cold) | 1044 | 1154 | mVpp | at least 300 |
+| LA | Supply current | 4.86 | 5.45 | 5.92 (ff_hot) | mA | at most 6 |
+| LA | Output common mode below VDD | 0.260 (ff_cold) | 0.292 | 0.314 | V | 0.25 to 0.35 |
+| Comparator | Decision after the falling CLK edge, 1 mV | 0.385 | 0.550 | 1.038 (ss_cold) | ns | at most 1, missed |
+| Comparator | Input offset, one sigma of 30 samples | | 2.94 | | mV | at most 3 |
+| Buffer | Gain, pin to pin | 0.864 (ss_hot) | 0.874 | 0.884 | | at least 0.75 |
+| Buffer | -3 dB bandwidth into 100 fF | 4757 (ss_hot) | 5862 | 7650 | MHz | at least 2500 |
+| Buffer | Input offset, one sigma of 30 samples | | 1.89 | | mV | at most 2 |
+| Buffer | Supply current | 1.06 | 1.17 | 1.26 (ff_hot) | mA | at most 2 |
+| Trim DAC | Current at code 28 | 6.70 (ss_cold) | 6.91 | 7.09 | uA | 6.65 to 7.35 |
+| Trim DAC | DNL at the 31 to 32 carry, 3 sigma of 30 samples | -0.174 | | 0.186 (ff_cold) | LSB | within 0.25 |
+| Bias | Supply current | 0.250 | 0.268 | 0.280 (ff_hot) | mA | at most 0.3 |
+
+The LA figures are of its extraction, the others of schematics.
 
 ### 4.3 Model
 
@@ -78,9 +108,21 @@ The Verilog-A model in model/ (tia.va, ch_stage.va and output_buffer.va, compile
 
 The model bench fits these parameters at each corner from block simulations of the TIA, the extracted LA and the buffer, each driven and loaded by its real neighbours, and compares the model's transimpedance with that of the transistor receiver at the same corner from 1 MHz up to the receiver's -3 dB frequency. It then runs a PRBS15 record (32767 bits at 500 Mb/s, 2 and 12 uA), which is too long for the transistors.
 
-«MODEL_TABLE»
+The model's figures at each corner of the sign-off run are given below, with some of the fitted parameters. The transistor receiver's own bandwidth is beside the model's.
+
+| Corner | Gain error | Model transimpedance | Model bandwidth | Receiver bandwidth | PRBS15 eye | TIA transimpedance | Stage gains | Stage limit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.10 dB | 98.0 dBOhm | 1316 MHz | 1303 MHz | 641 mV | 3040 Ohm | 5.48, 5.45 | 529 mV |
+| ss_cold | 0.20 dB | 103.1 dBOhm | 1161 MHz | 1155 MHz | 837 mV | 3339 Ohm | 7.03, 7.02 | 528 mV |
+| ss_hot | 0.14 dB | 99.8 dBOhm | 1100 MHz | 1095 MHz | 750 mV | 3536 Ohm | 5.66, 5.64 | 584 mV |
+| ff_cold | 0.03 dB | 97.1 dBOhm | 1463 MHz | 1457 MHz | 577 mV | 2548 Ohm | 5.66, 5.63 | 466 mV |
+| ff_hot | 0.03 dB | 92.3 dBOhm | 1326 MHz | 1320 MHz | 384 mV | 2697 Ohm | 4.19, 4.16 | 510 mV |
+
+The gain error is at most 1 dB (model_agreement), and the PRBS15 eye is a stretch row of at least 150 mV. The PRBS15 eye is noiseless, as the transistor eye is.
 
 ### 4.4 Curves
+
+The curves are drawn by tools/datasheet_plots.py (`make plots`) from the sign-off run's folders.
 
 Transimpedance against frequency at the five corners (sign-off run, LA extracted):
 
@@ -100,17 +142,28 @@ Input-referred offset of the eight mismatch samples at each corner, before the t
 
 ## 5. Start-up and calibration
 
-The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled; after a late IBIAS this takes up to «PB_LATE» ns for PB (section 8).
+The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled; after a late IBIAS this takes up to 210 ns for PB (section 8).
 
 While rst_n is low the code is 28, the nominal average photocurrent of 7 uA, and EN and DONE are low. After rst_n rises the logic waits 16 cycles and raises EN. Each of the six trials takes two cycles. The code changes on a rising clock edge, the comparator decides on the falling edge, and the first decision after a change is discarded, so the DAC and the chain have 13.5 ns to settle. The second decision keeps the trial bit when COMP is 1 and clears it when COMP is 0. After the sixth trial EN falls, DONE rises at the 28th clock edge after rst_n and adds a half-LSB source, and the code is held until the next reset. The DAC spans 0 to 15.75 uA, so the search cancels an average photocurrent plus offset from -7 to +8.75 uA about the nominal code.
 
 The logic bench checks the search in Icarus around a behavioural DAC, chain and comparator at 201 thresholds from below code 0 to above code 63, each with a settled comparator, one that settles after the discarded decision and one that disagrees on it, a reset at every point of a search, and the code held after DONE. The reset test fails on any unknown output after rst_n is released.
 
-«LOGIC_TABLE»
+The logic's figures from the same run are given below. The flow's figures are of the routed block on sky130_fd_sc_hd, timed with OpenRCX parasitics at ss_n40C_1v60 and ff_n40C_1v95, each alone, with a 5% derate on cells and nets and a 100 MHz clock.
+
+| Parameter | Value | Unit | Limit |
+|---|---|---|---|
+| Failed checks of the logic bench | 0 | | 0 |
+| Unknown outputs after reset | 0 | | 0 |
+| Worst setup slack, slow and fast | 0.049 | ns | at least 0 |
+| Worst hold slack, slow and fast | 0.211 | ns | at least 0 |
+| Violations after detailed routing | 0 | | 0 |
+| CODE clock to output, slow corner | 1.451 | ns | at most 1.5 |
+
+The eye and offset benches give the logic's d_cosim instance an output delay of 1.5 ns, which the routed clock-to-output delay stays under.
 
 ## 6. Layout
 
-The two Cherry-Hooper stages (ch_stage) and the limiting amplifier (limiting_amp) are drawn by layout/limiting_amp.tcl with Magic's device generators of the kit. Each input pair is common-centroid (ABBA with dummies), the second pair and the tails are interdigitated, and the two negative Miller capacitors are identical and placed side by side on the stage's axis. limiting_amp places two stages and draws the X-to-G straps and the interstage wiring. Both cells pass the kit's DRC in KLayout and Magic and LVS in Netgen, in their own sign-off configurations (signoff/ch_stage.toml and signoff/limiting_amp.toml). ch_stage measures «CH_AREA» um2 and limiting_amp «LA_AREA» um2. The other blocks are not drawn.
+The two Cherry-Hooper stages (ch_stage) and the limiting amplifier (limiting_amp) are drawn by layout/limiting_amp.tcl with Magic's device generators of the kit. Each input pair is common-centroid (ABBA with dummies), the second pair and the tails are interdigitated, and the two negative Miller capacitors are identical and placed side by side on the stage's axis. limiting_amp places two stages and draws the X-to-G straps and the interstage wiring. Both cells pass the kit's DRC in KLayout and Magic and LVS in Netgen, in their own sign-off configurations (signoff/ch_stage.toml and signoff/limiting_amp.toml). ch_stage measures 1933 um2 and limiting_amp 3858 um2 (sign-off run). The other blocks are not drawn.
 
 ![Layout of limiting_amp](../layout/limiting_amp.png)
 
@@ -129,10 +182,17 @@ The chain follows the inductorless receiver of "An inductorless fully differenti
 | Equaliser | Degenerated stage with peaking | None | At 500 Mb/s the chain has 1 GHz of bandwidth without peaking |
 | Output buffer | fT doubler into 50 Ohm, 20 mA tail | NMOS source followers into 100 fF, 0.6 mA each | The load is an on-chip stage, not a 50 Ohm instrument |
 | Offset and average photocurrent | Not treated | 6-bit trim DAC into the dummy input, set by a start-up search | A pseudo-differential input must cancel the average photocurrent at DC |
-| Power | 132 mW | «POWER» mW at tt | Rate and load |
+| Power | 132 mW | 13.5 mW at tt | Rate and load |
 
 ## 8. Known limitations
 
 The figures below miss their limits or are not covered, and stand in signoff/pending with their best figure and the attempts recorded in doc/notes/.
 
-«LIMITATIONS»
+| Item | Figure | Limit | Note |
+|---|---|---|---|
+| Comparator decision at ss_cold | 1.038 ns | 1 ns | Three attempts recorded. The logic reads COMP 5 ns after the decision, so the search is not affected |
+| PB settling after a late IBIAS | 209.7 ns at ss_cold, 203.8 ns at ss_hot | 195 ns | Six attempts recorded. After a late IBIAS, rst_n must be held low until PB has settled |
+| LA output level at the low-resistance crossings (outside the sign-off corners) | 0.224 V at ss lowrc cold | 0.25 V | Three attempts recorded. The level follows the poly resistance, and a low level adds headroom downstream |
+| Untrimmed offset on the extracted LA | one sigma 2.72 to 3.56 uA | 3 sigma within the DAC's 7 uA below code 28 | One attempt recorded. In the sign-off samples the searched code stays 12 or more codes from an end |
+
+The noise of the clocked comparator is not simulated, every eye is noiseless because ngspice's devices are silent in transient, and only the limiting amplifier is drawn. The TIA, DAC, comparator, buffer and bias are simulated from their schematics with estimated wire loads.

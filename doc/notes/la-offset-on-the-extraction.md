@@ -10,7 +10,7 @@ An operating-point bench of the LA at the TIA's common mode gave an input offset
 
 ## Status
 
-Open, on signoff/pending. A larger input pair would lower the spread but raise the LA's input capacitance past its 25 fF row (21.8 fF now on the extraction), so the remedy needs the DAC range, the input pair's area and the TIA's output pole traded together. Three attempts are recorded below. The first drew the pair as four single 6 um fingers lowered the untrimmed sigma to 2.11 to 2.71 uA but cost 2.1 dB of LA gain at ff_hot, where one search then ended 0.674 uA off, so it was reverted (doc/notes/la-input-pair-fingers.md). benches/la_offset.sp gives the LA's input offset from operating points (`signoff sim signoff/receiver.toml la_offset --corner tt --samples 30`).
+Open, on signoff/pending, after three recorded attempts. A larger input pair would lower the spread but raise the LA's input capacitance past its 25 fF row (21.8 fF now on the extraction), so the remedy needs the DAC range, the input pair's area and the TIA's output pole traded together. Three attempts are recorded below. The first drew the pair as four single 6 um fingers lowered the untrimmed sigma to 2.11 to 2.71 uA but cost 2.1 dB of LA gain at ff_hot, where one search then ended 0.674 uA off, so it was reverted (doc/notes/la-input-pair-fingers.md). benches/la_offset.sp gives the LA's input offset from operating points (`signoff sim signoff/receiver.toml la_offset --corner tt --samples 30`).
 
 ## Attempts
 
@@ -23,4 +23,4 @@ Each attempt changed the input pair in the schematic and the drawing alike and r
 | 2 | eight 3 um fingers, L 0.2 um | 5.71 mV | 25.5 fF | 23.3 dB | misses the 25 fF input capacitance row, and the bandwidth falls to 1025 MHz at tt |
 | 3 | eight 4 um fingers, L 0.15 um | 7.28 mV | 26.0 fF | 26.9 dB | misses the 25 fF input capacitance row |
 
-The untrimmed sigma would have to fall by about 35%, from 3.56 uA to 2.33 uA at ff_hot, for 3 sigma to fit the DAC's 7 uA below code 28. The LA's share of it scales as one over the square root of the input pair's area, so the area would have to grow about 2.3 times, while 20% more width or length already passes the input capacitance row. The DAC's range and step are fixed by the specification. The row stays open, out of reach with the LA's input capacitance held, and the offset row and the code-range row pass in CI.
+The untrimmed sigma would have to fall by about 35%, from 3.56 uA to 2.33 uA at ff_hot, for 3 sigma to fit the DAC's 7 uA below code 28. The LA's share of it scales as one over the square root of the input pair's area, so the area would have to grow about 2.3 times, while 20% more width or length already exceeds the 25 fF of the input capacitance row. The DAC's range and step are fixed by the specification. The row stays open, out of reach with the LA's input capacitance held, and the offset row and the code-range row pass in CI.

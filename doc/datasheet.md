@@ -193,6 +193,6 @@ The figures below miss their limits or are not covered, and stand in signoff/pen
 | Comparator decision at ss_cold | 1.038 ns | 1 ns | Three attempts recorded. The logic reads COMP 5 ns after the decision, so the search is not affected |
 | PB settling after a late IBIAS | 209.7 ns at ss_cold, 203.8 ns at ss_hot | 195 ns | Six attempts recorded. After a late IBIAS, rst_n must be held low until PB has settled |
 | LA output level at the low-resistance crossings (outside the sign-off corners) | 0.224 V at ss lowrc cold | 0.25 V | Three attempts recorded. The level follows the poly resistance, and a low level adds headroom downstream |
-| Untrimmed offset on the extracted LA | one sigma 2.72 to 3.56 uA | 3 sigma within the DAC's 7 uA below code 28 | One attempt recorded. In the sign-off samples the searched code stays 12 or more codes from an end |
+| Untrimmed offset on the extracted LA | one sigma 2.72 to 3.56 uA | 3 sigma within the DAC's 7 uA below code 28 | Three attempts recorded. A larger input pair exceeds the LA's 25 fF input capacitance. In the sign-off samples the searched code stays 12 or more codes from an end |
 
 The noise of the clocked comparator is not simulated, every eye is noiseless because ngspice's devices are silent in transient, and only the limiting amplifier is drawn. The TIA, DAC, comparator, buffer and bias are simulated from their schematics with estimated wire loads.

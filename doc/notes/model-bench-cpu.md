@@ -10,4 +10,4 @@ Three things cost the time. The PRBS15 record of 32767 bits as a PWL source slow
 
 ## 3. Fix and result
 
-The record feeds an XSPICE filesource from the same points (tools/prbs.py), with the 7 uA average in a separate DC source. The LA's DC sweep runs in a small deck of its own (model/limit.sp, about 6 s). Each stage is fitted with a pole pair given by its natural frequency and Q. The bench then takes 57 to 97 s of CPU a corner, and the model agrees with the transistors within 0.204 dB at every corner (model, sign-off run on commit 6f3954b).
+The record feeds an XSPICE filesource from the same points (tools/prbs.py), with the 7 uA average in a separate DC source. The LA's DC sweep runs in a small deck of its own (model/limit.sp, about 6 s). Each stage is fitted with a pole pair given by its natural frequency and Q. The bench then takes 57 to 97 s of CPU a corner (`signoff sim` of model, one corner a run), and the model agrees with the transistors within 0.204 dB at every corner (model, sign-off run on commit 6f3954b, LA extracted).

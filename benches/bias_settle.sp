@@ -18,10 +18,10 @@ vddb    vddb  0  pwl(0 0 20n {vdd})
 ibias   vddb  ibias  pwl(0 0 20n 20u)
 ibiasg  vddb  ibiasg pwl(0 0 20n 20u)
 
-xbias   vdd 0 ibias nb pb bias
+xbias   vdd 0 ibias 0 nb pb bias
 
 * Second copy for DAC units of up to 1.5 times the present gate area
-xbiasg  vddg 0 ibiasg nbg pbg bias
+xbiasg  vddg 0 ibiasg 0 nbg pbg bias
 
 * ----------------------------------------------------------------------------
 * Gate loads

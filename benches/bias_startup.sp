@@ -32,8 +32,8 @@ xmoa    ibiasa refa vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.
 * ----------------------------------------------------------------------------
 * Bias copies
 * ----------------------------------------------------------------------------
-xlate   vddl 0 ibiasl nbl pbl bias
-xabsent vdda 0 ibiasa nba pba bias
+xlate   vddl 0 ibiasl 0 nbl pbl bias
+xabsent vdda 0 ibiasa 0 nba pba bias
 
 * ----------------------------------------------------------------------------
 * Gate loads, as in bias_settle

@@ -14,7 +14,7 @@ vdd     vdd   0  {vdd}
 * Bias
 * ----------------------------------------------------------------------------
 ibias   vdd   ibias  20u
-xbias   vdd 0 ibias nb pb bias
+xbias   vdd 0 ibias 0 nb pb bias
 
 * ----------------------------------------------------------------------------
 * Inputs

@@ -11,7 +11,7 @@ buffer_offset: output buffer input-referred offset under mismatch
 vdd     vdd   0  {vdd}
 
 ibias   vdd   ibias  20u
-xbias   vdd 0 ibias nb pb bias
+xbias   vdd 0 ibias 0 nb pb bias
 
 vinp    inp   0  {vcm}
 vinn    inn   0  {vcm}

@@ -14,7 +14,7 @@ vdd     vdd   0  {vdd}
 * Bias
 * ----------------------------------------------------------------------------
 ibias   vdd   ibias  20u
-xbias   vdd 0 ibias nb pb bias
+xbias   vdd 0 ibias 0 nb pb bias
 
 * ----------------------------------------------------------------------------
 * DAC
@@ -37,7 +37,7 @@ vmeas   out   ind  0
 * ----------------------------------------------------------------------------
 ipd     vdd   pd   7u
 rpd     pd    in   50
-xtia    vdd 0 nb in ind tiap tian tia
+xtia    vdd 0 nb 0 in ind tiap tian tia
 xla     vdd 0 nb tiap tian lap lan limiting_amp
 
 * ----------------------------------------------------------------------------

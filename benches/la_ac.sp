@@ -15,7 +15,7 @@ vdd   vdd    0      {vdd}
 vmeas vdd    vdd_la 0
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias nb pb bias
+xbias vdd 0 ibias 0 nb pb bias
 
 * ----------------------------------------------------------------------------
 * TIA for the common mode
@@ -28,7 +28,7 @@ rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
 xdac  vdd 0 pb low low high high high low low ind trim_dac
-xtia  vdd 0 nb in ind tiap tian tia
+xtia  vdd 0 nb 0 in ind tiap tian tia
 
 * ----------------------------------------------------------------------------
 * Source, TIA output resistance at the TIA's common mode

@@ -18,7 +18,7 @@ la_chain_ac: limiting amplifier gain and bandwidth between the TIA and the buffe
 vdd   vdd    0      {vdd}
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias nb pb bias
+xbias vdd 0 ibias 0 nb pb bias
 
 * ----------------------------------------------------------------------------
 * Source: the TIA with its photodiode and the DAC at code 28
@@ -29,7 +29,7 @@ rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
 xdac  vdd 0 pb low low high high high low low ind trim_dac
-xtia  vdd 0 nb in ind inp inn tia
+xtia  vdd 0 nb 0 in ind inp inn tia
 
 * ----------------------------------------------------------------------------
 * Amplifier, loaded by the buffer into 100 fF and the stopped comparator

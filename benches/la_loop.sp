@@ -12,7 +12,7 @@ la_loop: Cherry-Hooper local loop margins, differential Tian probe
 vdd   vdd    0      {vdd}
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias nb pb bias
+xbias vdd 0 ibias 0 nb pb bias
 
 * ----------------------------------------------------------------------------
 * Source: the TIA with its photodiode and the DAC at code 28
@@ -23,7 +23,7 @@ rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
 xdac  vdd 0 pb low low high high high low low ind trim_dac
-xtia  vdd 0 nb in ind inp inn tia
+xtia  vdd 0 nb 0 in ind inp inn tia
 cwtp  inp  0    5f
 cwtn  inn  0    5f
 

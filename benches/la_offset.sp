@@ -7,14 +7,14 @@ la_offset: limiting amplifier input offset under mismatch
 .include cells/limiting_amp.spice
 vdd   vdd    0      {vdd}
 ibias vdd ibias 20u
-xbias vdd 0 ibias nb pb bias
+xbias vdd 0 ibias 0 nb pb bias
 ipd   vdd  pd   dc 7u
 cpd   vdd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
 xdac  vdd 0 pb low low high high high low low ind trim_dac
-xtia  vdd 0 nb in ind tiap tian tia
+xtia  vdd 0 nb 0 in ind tiap tian tia
 bcm   cm 0 v = (v(tiap) + v(tian))/2
 vinp  inp cm dc 0
 einn  inn cm inp cm -1

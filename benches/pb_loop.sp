@@ -12,7 +12,7 @@ pb_loop: PB line loop gain by double injection at the follower gate
 * ----------------------------------------------------------------------------
 Vdd     vdd    0      {vdd}
 Ibias   vdd    ibias  20u
-Xbias   vdd 0 ibias nb pb x fg bias_core
+Xbias   vdd 0 ibias 0 nb pb x fg bias_core
 
 * Tian probe: series voltage and shunt current injection at the break
 Vpr     fg     x      dc 0 ac 0
@@ -29,7 +29,7 @@ XCpd    pd vdd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * Trim DAC at code 28 with the comparator idle, as while the code is held
 Vlow    low    0      0
 Vhigh   high   0      {vdd}
-Xtia    vdd 0 nb in ind tiap tian tia
+Xtia    vdd 0 nb 0 in ind tiap tian tia
 Xdac    vdd 0 pb low low high high high low high ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
 Xcomp   vdd 0 low low lap lan comp comparator

@@ -17,11 +17,11 @@ Ibias   vdd    ibias  20u
 * ----------------------------------------------------------------------------
 * Same blocks, nets and wire estimates as receiver.spice, with the tia cell
 * written out so that the probes can sit in its straps.
-Xbias   vdd 0 ibias nb pb bias
+Xbias   vdd 0 ibias 0 nb pb bias
 
 Xline   vdd 0 nb ns st tia_sink_line
-Xsig    vdd 0 ns in  tiap lbp lgp st rgc_half
-Xdum    vdd 0 ns ind tian lbn lgn st rgc_half
+Xsig    vdd 0 ns in  tiap lbp lgp st 0 rgc_half
+Xdum    vdd 0 ns ind tian lbn lgn st 0 rgc_half
 Cwgp    lbp    0      2f
 Cwgn    lbn    0      2f
 XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02

@@ -17,7 +17,7 @@ stage_ac: gain of one Cherry-Hooper stage between the TIA and the next stage
 vdd   vdd    0      {vdd}
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias nb pb bias
+xbias vdd 0 ibias 0 nb pb bias
 
 * ----------------------------------------------------------------------------
 * Source: the TIA with its photodiode and the DAC at code 28
@@ -28,7 +28,7 @@ rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
 xdac  vdd 0 pb low low high high high low low ind trim_dac
-xtia  vdd 0 nb in ind inp inn tia
+xtia  vdd 0 nb 0 in ind inp inn tia
 
 * ----------------------------------------------------------------------------
 * Stage under test, loaded by the second stage and its own loads

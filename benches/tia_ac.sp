@@ -37,7 +37,7 @@ XB20    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58
 * TIA on its own supply branch
 * ----------------------------------------------------------------------------
 Vitia   vdd    vdd_tia 0
-Xdut    vdd_tia 0 nb in ind outp outn tia
+Xdut    vdd_tia 0 nb 0 in ind outp outn tia
 
 * ----------------------------------------------------------------------------
 * Sources and loads

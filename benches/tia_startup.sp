@@ -29,7 +29,7 @@ Vdone   done   0      0
 Ven     en     0      0
 Vclk    clk    0      0
 
-Xdut vdd 0 in ibias clk en done code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn receiver
 
 * Next-stage load
 Cloadp  outp   0      100f

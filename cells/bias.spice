@@ -2,7 +2,7 @@
 * bias.spice        NB and PB gate lines from IBIAS
 * ============================================================================
 
-.subckt bias_core VDD VSS IBIAS NB PB X FG
+.subckt bias_core VDD VSS IBIAS PD NB PB X FG
 
 * ----------------------------------------------------------------------------
 * IBIAS diode
@@ -128,6 +128,6 @@ xmn_kick  PB P VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd
 * ----------------------------------------------------------------------------
 * bias_core brings out X and the follower gate FG as the loop-break pair of
 * the PB loop. Every user instantiates bias.
-.subckt bias VDD VSS IBIAS NB PB
-xcore     VDD VSS IBIAS NB PB X X bias_core
+.subckt bias VDD VSS IBIAS PD NB PB
+xcore     VDD VSS IBIAS PD NB PB X X bias_core
 .ends bias

@@ -2,14 +2,14 @@
 * receiver.spice        Receiver top level with estimated wire loads
 * ============================================================================
 
-.subckt receiver VDD VSS IN IBIAS CLK EN DONE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-+ COMP OUTP OUTN
+.subckt receiver VDD VSS IN IBIAS CLK EN DONE PD CODE0 CODE1 CODE2 CODE3 CODE4
++ CODE5 COMP OUTP OUTN
 
 * Bias
-Xbias   VDD VSS IBIAS NB PB bias
+Xbias   VDD VSS IBIAS PD NB PB bias
 
 * Front end
-Xtia    VDD VSS NB IN IND TIAP TIAN tia
+Xtia    VDD VSS NB PD IN IND TIAP TIAN tia
 Xdac    VDD VSS PB CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE IND trim_dac
 
 * Limiting chain

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * One RGC half, loop open between LB and LG
 * ----------------------------------------------------------------------------
-.subckt rgc_half VDD VSS NB IN OUT LB LG ST
+.subckt rgc_half VDD VSS NB IN OUT LB LG ST PDH
 
 * Common-gate input
 * M1: 114 uA at 5.7 uA/um, gm/ID 16.7, fT 17 GHz. L = 0.18 keeps its ro up
@@ -15,10 +15,8 @@
 XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um. The kit's
-* 1 nOhm series resistance is set to zero, because its 1e9 S branch left
-* 1.3 uA of KCL error at IN.
-XDW   IN VDD        sky130_fd_pr__diode_pw2nd_05v5 area=56 perim=30 rs_int=0
+* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um
+XDW   IN VDD        sky130_fd_pr__model__parasitic__diode_pw2dn area=56 perim=30
 
 * Load, 2.97 kOhm. w = 1.41 holds the pair's mismatch near 0.7% for little
 * parasitic capacitance at OUT. The drop of 0.39 V at ss_hot leaves the LA's
@@ -34,7 +32,16 @@ XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 * RB: 3.1 kOhm, loop gain 15.9 dB at tt (11.2 dB at ss_cold) for R_in of
 * 82 Ohm. The low RB lifts the LB pole, so the loop keeps 56.5 deg or more in
 * the chain at every corner and crossing, where 5.0 kOhm gave 52 deg at tt.
-XRB   VDD LB VSS    sky130_fd_pr__res_high_po w=0.69 l=5.9
+XRB   RBT LB VSS    sky130_fd_pr__res_high_po w=0.69 l=5.9
+
+* Power-down
+* MPH opens RB, so the booster draws nothing, and MLG holds LG and M1 off.
+* MH then clamps IN with the photocurrent. MPH drops under 10 mV at the
+* booster's current, so it costs the booster's load no headroom.
+XMPH  RBT PDH VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
++     ad=5.8 as=6.96 pd=46.64 ps=55.97
+XMLG  LG PDH VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Input sink
 * MS: 122 uA at 5.3 uA/um, V_DS 0.60 V (0.55 V at ff_hot). W x L = 46 um2
@@ -99,14 +106,24 @@ XMSD  ST NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
 * ----------------------------------------------------------------------------
 * Signal and dummy halves with the replica photodiode
 * ----------------------------------------------------------------------------
-.subckt tia VDD VSS NB IN IND OUTP OUTN
+.subckt tia VDD VSS NB PD IN IND OUTP OUTN
+
+* Power-down input
+XMNI1 PDN PD VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPI1 PDN PD VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++     ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNI2 PDH PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI2 PDH PDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Local sink gate line, shared by both halves
 Xline VDD VSS NB NS ST tia_sink_line
 
 * Halves
-Xsig  VDD VSS NS IN  OUTP GP GP ST rgc_half
-Xdum  VDD VSS NS IND OUTN GN GN ST rgc_half
+Xsig  VDD VSS NS IN  OUTP GP GP ST PDH rgc_half
+Xdum  VDD VSS NS IND OUTN GN GN ST PDH rgc_half
 
 * Wire estimates, LB-LG straps
 CwGP  GP VSS 2f

@@ -47,6 +47,11 @@ xla     vdd 0 nb tiap tian lap lan limiting_amp
 * currents carry no settling error.
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xtia.xsig.xdw:diodeint rs=0
+altermod xtia.xdum.xdw:diodeint rs=0
+
 save vmeas#branch vdd
 
 * Results are kept in shell variables, because each op starts a new plot.

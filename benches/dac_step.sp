@@ -43,6 +43,11 @@ xla     vdd 0 nb tiap tian lap lan limiting_amp
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xtia.xsig.xdw:diodeint rs=0
+altermod xtia.xdum.xdw:diodeint rs=0
+
 option method=gear
 save i(vmeas) v(xdac.dump)
 tran 5p 55n 0 5p

@@ -25,6 +25,11 @@ cbufn  bufn 0 100f
 xcomp  vdd 0 low low outp outn comp comparator
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xtia.xsig.xdw:diodeint rs=0
+altermod xtia.xdum.xdw:diodeint rs=0
+
 op
 let vod0 = v(outp) - v(outn)
 alter vinp dc = 0.002

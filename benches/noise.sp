@@ -37,6 +37,11 @@ Cloadn  outn   0      100f
 
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xdut.xtia.xsig.xdw:diodeint rs=0
+altermod xdut.xtia.xdum.xdw:diodeint rs=0
+
 op
 let headroom = (v(vdd) - v(ibias)) * 1000
 echo "ibias_headroom_mv = $&headroom"
@@ -46,13 +51,14 @@ let zt_low = mag(v(outp) - v(outn))
 let zt_ohm = zt_low
 
 * A linear grid ends exactly at 500 MHz, where a log grid stops at 473 MHz
-noise v(outp, outn) ipd lin 2000 1e6 500e6
+noise v(outp, outn) ipd lin 2000 1e6 500e6 1
 
 * Input-referred density for the datasheet's plot
 setplot noise1
 set wr_singlescale
 wrdata noise_density.txt inoise_spectrum
 setplot noise2
+print all > noise_devices.txt
 let irn_ua = onoise_total / ac1.zt_ohm * 1e6
 let noise_out_mv = onoise_total * 1000
 echo "irn_ua = $&irn_ua"

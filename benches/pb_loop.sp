@@ -52,6 +52,11 @@ Cloadn  outn   0      100f
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xtia.xsig.xdw:diodeint rs=0
+altermod xtia.xdum.xdw:diodeint rs=0
+
 op
 let pb_v = v(pb)
 let x_v = v(x)

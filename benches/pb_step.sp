@@ -54,6 +54,11 @@ Cloadn  outn   0      100f
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xtia.xsig.xdw:diodeint rs=0
+altermod xtia.xdum.xdw:diodeint rs=0
+
 save v(pb)
 tran 0.05n 600n 0 0.5n
 

@@ -66,6 +66,10 @@ Cloadn  outn   0      100f
 .control
 set num_threads=1
 
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xsig.xdw:diodeint rs=0
+altermod xdum.xdw:diodeint rs=0
+
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------

@@ -58,6 +58,10 @@ Iout    0      outp   dc 0 ac 0
 .control
 set num_threads=1
 
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xdut.xsig.xdw:diodeint rs=0
+altermod xdut.xdum.xdw:diodeint rs=0
+
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------

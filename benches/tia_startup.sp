@@ -37,34 +37,60 @@ Cloadn  outn   0      100f
 
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xdut.xtia.xsig.xdw:diodeint rs=0
+altermod xdut.xtia.xdum.xdw:diodeint rs=0
+
 save v(vdd) v(in) i(vdd)
+
 let stop = ibias_delay + 200e-9
 tran 10p $&stop 0 200p
 
 * IN back in its range after the supply is up
 * Before VDD passes the thresholds nothing can sink the photocurrent, so IN
 * rides up to a diode above VDD. The figure is the time from the end of the
-* supply ramp until IN stays 0.5 V below VDD for good.
+* supply ramp until IN stays 0.5 V below VDD for good, zero where IN is below
+* that line all the time after the ramp. A record that ends with IN still
+* above it prints no figure.
 let high = v(in) - (v(vdd) - 0.5)
-meas tran t_high when high=0 fall=last
-let in_recover_ns = (t_high - 20e-9) * 1e9
-if in_recover_ns < 0
-  let in_recover_ns = 0
+meas tran high_after max high from=20n
+meas tran high_end find high at=$&stop
+if high_end > 0
+  echo "IN is still within 0.5 V of VDD at the end of the record"
+else
+  if high_after > 0
+    meas tran t_high when high=0 fall=last from=20n
+    let in_recover_ns = (t_high - 20e-9) * 1e9
+  else
+    let in_recover_ns = 0
+  end
+  echo "in_recover_ns = $&in_recover_ns"
 end
-echo "in_recover_ns = $&in_recover_ns"
 
 * IN within 5 mV of its final level, counted from the end of the IBIAS ramp,
-* so that the hand-over from the start-up hold to the sinks shows. Zero means
-* that IN had settled before IBIAS came and did not move at the hand-over.
-let in_final = v(in)[length(v(in)) - 1]
+* so that the hand-over from the start-up hold to the sinks shows. The final
+* level is the mean of the last 20 ns, over which IN must stay within 1 mV,
+* or the record has not settled and prints no figure. Zero means that IN
+* stayed within 5 mV of it from the end of the IBIAS ramp on.
+let window = stop - 20e-9
+let ramp_end = ibias_delay + 20e-9
+meas tran in_final avg v(in) from=$&window to=$&stop
 let in_error = abs(v(in) - in_final)
-meas tran t_in when in_error=5e-3 cross=last
-let in_settle_ns = (t_in - ibias_delay - 20e-9) * 1e9
-if in_settle_ns < 0
-  let in_settle_ns = 0
-end
+meas tran window_error max in_error from=$&window to=$&stop
+meas tran error_after max in_error from=$&ramp_end to=$&stop
 echo "in_final_v = $&in_final"
-echo "in_settle_ns = $&in_settle_ns"
+if window_error > 1e-3
+  echo "IN moves by more than 1 mV over the last 20 ns"
+else
+  if error_after > 5e-3
+    meas tran t_in when in_error=5e-3 cross=last from=$&ramp_end
+    let in_settle_ns = (t_in - ramp_end) * 1e9
+  else
+    let in_settle_ns = 0
+  end
+  echo "in_settle_ns = $&in_settle_ns"
+end
 
 * Supply current before IBIAS arrives, with the start-up hold standing in
 let before = ibias_delay - 10e-9

@@ -5,23 +5,18 @@
 .subckt comparator VDD VSS CLK EN INP INN OUT
 
 * ----------------------------------------------------------------------------
-* Input inverters and clock gate
+* Enable inverter and clock gate
 * ----------------------------------------------------------------------------
-xmn_clk   clk_n  CLK    VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmp_clk   clk_n  CLK    VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmn_en1   en_n   EN     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp_en1   en_n   EN     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmn_en2   en_b   en_n   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp_en2   en_b   en_n   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn_en    en_n   EN     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_en    en_n   EN     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* evaluate = CLK low and EN high, three stages from CLK to the tail
-xmn_nd1   eval_n clk_n  nd_m VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmn_nd2   nd_m   en_b   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmp_nd1   eval_n clk_n  VDD  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmp_nd2   eval_n en_b   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-
-xmn_ev    eval   eval_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_ev    eval   eval_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* evaluate = NOR(CLK, en_n), so CLK is gated by EN at its first gate and
+* nothing toggles while EN is low. en_n's PMOS sits at VDD, so the stack's
+* middle node is not charged from VDD on each clock while EN is low.
+xmn_gc    eval   CLK    VSS    VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ge    eval   en_n   VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_ge    gate_m en_n   VDD    VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmp_gc    eval   CLK    gate_m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ----------------------------------------------------------------------------
 * StrongARM latch

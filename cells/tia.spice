@@ -15,7 +15,10 @@
 XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um
+* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um. Every
+* bench sets the kit's series resistance of 900 pOhm um2 to zero with
+* altermod, because its branch of 6e10 S leaves 1.9 uA of KCL error at IN
+* and stops the power-up transients once the junction conducts.
 XDW   IN VDD        sky130_fd_pr__model__parasitic__diode_pw2dn area=56 perim=30
 
 * Load, 2.97 kOhm. w = 1.41 holds the pair's mismatch near 0.7% for little

@@ -127,3 +127,47 @@ def test_command_fails_without_a_record(tmp_path):
                             cwd=tmp_path, capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "eye_mv" not in result.stdout
+
+
+def timing(time, value):
+    _, offset = measure(time, value)
+    return eye.edge_timing(time, value, prbs(7, 127), START, UNIT, offset)
+
+
+def test_clean_record_has_no_distortion_or_spread():
+    distortion, spread = timing(*record(0.1))
+    assert distortion == pytest.approx(0, abs=1e-12)
+    assert spread == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.02])
+def test_offset_splits_rising_and_falling_crossings(shift):
+    # Edges of 0.3 ns over 0.2 V: an offset of 0.02 V moves each crossing by 30 ps, rising and falling apart
+    time, value = record(0.1)
+    distortion, spread = timing(time, value + shift)
+    assert distortion == pytest.approx(60e-12, rel=0.02)
+    assert spread == pytest.approx(60e-12, rel=0.02)
+
+
+def test_post_cursor_spreads_crossings_without_distortion():
+    # Crossings at 0.5 and 0.6 of the 0.3 ns edge, by the level the edge starts from
+    distortion, spread = timing(*record(0.1, post=0.02))
+    assert distortion == pytest.approx(0, abs=1e-12)
+    assert spread == pytest.approx(30e-12, rel=0.02)
+
+
+def test_extra_crossing_fails():
+    time, value = record(0.1)
+    middle = (time > START + 20.45 * UNIT) & (time < START + 20.55 * UNIT)
+    value[middle] = -value[middle]
+    with pytest.raises(eye.EyeError, match="zero crossings"):
+        eye.edge_timing(time, value, prbs(7, 127), START, UNIT, 0.7 + 0.5)
+
+
+def test_command_prints_the_edge_figures(tmp_path):
+    time, value = record(0.1)
+    write(tmp_path / "eye.txt", time, value + 0.02)
+    result = subprocess.run([sys.executable, str(TOOLS / "eye.py"), "--start", str(START)],
+                            cwd=tmp_path, capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert "dcd_ps = 60.0" in result.stdout

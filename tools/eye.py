@@ -87,6 +87,42 @@ def eye(time, value, bits, start, unit, latency_units=4.0, phases=40):
     return best, best_offset
 
 
+def crossings(time, value, first, last):
+    """Interpolated zero crossings between first and last, with their sense (True rising)."""
+    inside = (time >= first) & (time <= last)
+    t, v = time[inside], value[inside]
+    if len(t) < 2:
+        raise EyeError(f"no record between {first:.3e} and {last:.3e} s")
+    negative = v < 0
+    index = np.nonzero(negative[:-1] != negative[1:])[0]
+    when = t[index] + (t[index + 1] - t[index]) * (-v[index]) / (v[index + 1] - v[index])
+    return when, v[index + 1] > v[index]
+
+
+def edge_timing(time, value, bits, start, unit, offset):
+    """Duty-cycle distortion and zero-crossing spread of the pattern, in seconds.
+
+    The crossings are taken between the first and last sampling instants of
+    the eye, where the record must cross zero once for each change of bit.
+    The distortion is the distance between the mean rising and the mean
+    falling crossing, the spread the range of every crossing, both about the
+    bit grid.
+    """
+    bits = np.asarray(bits, dtype=bool)
+    changes = int(np.count_nonzero(bits[1:] != bits[:-1]))
+    first = start + offset * unit
+    last = start + (len(bits) - 1 + offset) * unit
+    when, rising = crossings(time, value, first, last)
+    if len(when) != changes:
+        raise EyeError(f"{len(when)} zero crossings where the pattern changes {changes} times")
+    if rising.all() or not rising.any():
+        raise EyeError("the record needs rising and falling crossings")
+    reference = when[0]
+    phase = when - reference - np.round((when - reference) / unit) * unit
+    distortion = abs(phase[rising].mean() - phase[~rising].mean())
+    return distortion, phase.max() - phase.min()
+
+
 def main():
     parser = argparse.ArgumentParser(description="Vertical eye of a PRBS record")
     parser.add_argument("--file", default="eye.txt", help="wrdata file, in $SIGNOFF_DIR unless absolute")
@@ -101,13 +137,16 @@ def main():
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
     try:
         time, value = read_waveform(path)
-        height, offset = eye(time, value, prbs(args.order, args.bits), args.start, 1 / args.rate,
-                             args.latency)
+        bits = prbs(args.order, args.bits)
+        height, offset = eye(time, value, bits, args.start, 1 / args.rate, args.latency)
+        distortion, spread = edge_timing(time, value, bits, args.start, 1 / args.rate, offset)
     except EyeError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1
     print(f"eye_mv = {height * 1e3:.2f}")
     print(f"eye_sample_ps = {offset / args.rate * 1e12:.0f}")
+    print(f"dcd_ps = {distortion * 1e12:.2f}")
+    print(f"crossing_spread_ps = {spread * 1e12:.2f}")
     return 0
 
 

@@ -9,13 +9,19 @@ Magic extracts each 1 um tail finger of the drawn LA as a device of its own,
 slower. Fingers with the same model, size, gate, bulk and pair of
 source-drain nets are written as one device with m = their count, and their
 junction areas and perimeters are averaged so that the copies sum to the
-drawn total. Devices whose drain, gate and source are one net are dropped,
-because they carry no current and their junctions sit between one net and
-itself.
+drawn total. A device is dropped only when all four of its terminals are one
+net, because then its junctions too sit between one net and itself. A dummy
+whose drain, gate and source sit on a tail node keeps the junction area that
+Magic gives it there, and stays in the netlist.
 
 Only fingers whose gate is one of the named bias lines are merged. m copies
 share one mismatch draw, which overstates the spread of those mirror
-currents; every signal device keeps a draw of its own. Every other line,
+currents; every signal device keeps a draw of its own.
+
+Magic writes poly resistors as the kit's fixed-width models
+(sky130_fd_pr__res_high_po_1p41 and the others). They are rewritten to the
+generic model with the same w and l, because a fixed-width body that
+ngspice treats as noiseless would silence them in .noise. Every other line,
 parasitic capacitors among them, is kept as it is.
 """
 
@@ -26,6 +32,7 @@ import sys
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S*fet\S*)\s+(.*)$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 JUNCTION = ("ad", "as", "pd", "ps")
+FIXED_WIDTH = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+)sky130_fd_pr__res_(high|xhigh)_po_(\d+)p(\d+)(\s.*)?$")
 
 
 class MergeError(RuntimeError):
@@ -47,6 +54,18 @@ def parse_device(line):
             "model": model, "parameters": parameters}
 
 
+def generic_resistor(line):
+    """The line with a fixed-width poly resistor written as the generic model, or None."""
+    found = FIXED_WIDTH.match(line)
+    if not found:
+        return None
+    head, family, units, decimals, rest = found.groups()
+    parameters = dict(PARAMETER.findall(rest or ""))
+    if "w" in parameters or "l" not in parameters:
+        raise MergeError(f"fixed-width resistor without its length alone: {line}")
+    return f"{head}sky130_fd_pr__res_{family}_po w={int(units)}.{decimals}{rest}"
+
+
 def merge(text, gates):
     """Return the netlist text with the fingers on the named gates merged."""
     lines = text.splitlines()
@@ -59,11 +78,15 @@ def merge(text, gates):
     order = []
     kept = []
     for line in lines:
+        resistor = generic_resistor(line)
+        if resistor is not None:
+            kept.append(resistor)
+            continue
         device = parse_device(line)
         if device is None:
             kept.append(line)
             continue
-        if device["drain"] == device["gate"] == device["source"]:
+        if device["drain"] == device["gate"] == device["source"] == device["bulk"]:
             continue
         if device["gate"] not in gates:
             kept.append(line)

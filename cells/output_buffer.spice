@@ -8,32 +8,28 @@
 * Followers
 * ----------------------------------------------------------------------------
 * L = 0.5 for matching. At L = 0.15 the offset sigma was 3.3 mV (10 samples,
-* tt). Low-VT devices at 7.5 uA/um hold the low output of a limited bit
-* 0.27 V above VSS at ss, so the sinks stay above V_DSAT through the swing,
-* where standard devices at W = 40 um fell to 0.09 V.
-xmn_fp    VDD INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=107 ps=107
-xmn_fn    VDD INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=107 ps=107
+* tt). W = 160 um at 2.5 uA/um holds V_GS low enough that the low output of a
+* limited bit stays 91 mV above the sinks' V_DSAT at ss_hot, where 100 um at
+* 6 uA/um left 37 mV.
+xmn_fp    VDD INP OUTP VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=171.2 ps=171.2
+xmn_fn    VDD INN OUTN VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=171.2 ps=171.2
 
 * ----------------------------------------------------------------------------
-* Sinks, 0.6 mA each from NB
+* Sinks, 0.4 mA each from NB
 * ----------------------------------------------------------------------------
 * Single fingers of 1 um, each its own device as in the NB diode, so the sink
 * current follows the diode over the corners. One device of nf = 60 drifted
-* by -6% to +7.6% against it. 0.6 mA still slews 100 fF through a limited
-* bit in about 0.1 ns and lowers the followers' V_GS.
+* by -6% to +7.6% against it. 0.4 mA still slews 100 fF through a limited
+* bit in about 0.15 ns.
 xsink_p1  OUTP NB VSS buffer_sink_row
 xsink_p2  OUTP NB VSS buffer_sink_row
 xsink_p3  OUTP NB VSS buffer_sink_row
 xsink_p4  OUTP NB VSS buffer_sink_row
-xsink_p5  OUTP NB VSS buffer_sink_row
-xsink_p6  OUTP NB VSS buffer_sink_row
 
 xsink_n1  OUTN NB VSS buffer_sink_row
 xsink_n2  OUTN NB VSS buffer_sink_row
 xsink_n3  OUTN NB VSS buffer_sink_row
 xsink_n4  OUTN NB VSS buffer_sink_row
-xsink_n5  OUTN NB VSS buffer_sink_row
-xsink_n6  OUTN NB VSS buffer_sink_row
 
 .ends output_buffer
 

@@ -171,3 +171,13 @@ def test_command_prints_the_edge_figures(tmp_path):
                             cwd=tmp_path, capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert "dcd_ps = 60.0" in result.stdout
+
+
+def test_prefix_names_a_second_record(tmp_path):
+    write(tmp_path / "ripple.txt", *record(0.1))
+    result = subprocess.run([sys.executable, str(TOOLS / "eye.py"), "--start", str(START), "--file", "ripple.txt",
+                             "--prefix", "ripple_"],
+                            cwd=tmp_path, capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert "ripple_eye_mv = 200.00" in result.stdout
+    assert "\neye_mv" not in "\n" + result.stdout

@@ -63,10 +63,21 @@ def test_gm_id_falls_with_gate_voltage(tables):
 
 
 def test_delay_table(tables):
+    # 56.5 ps falling and 68.9 ps rising at tt (make gmid); half or twice either fails
     with open(tables / "delay.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert [row["corner"] for row in rows] == ["tt"]
-    assert 10 < float(rows[0]["fo4_fall_ps"]) < 200
+    fall, rise = float(rows[0]["fo4_fall_ps"]), float(rows[0]["fo4_rise_ps"])
+    assert 40 < fall < 80
+    assert 45 < rise < 100
+    # The PMOS at twice the NMOS width is still the weaker side
+    assert rise > fall
+
+
+def test_delay_parse_converts_seconds():
+    figures = gmid.parse_delay("fo4_fall_ps = 5.65e-11\nfo4_rise_ps = 6.89e-11\n")
+    assert figures["fo4_fall_ps"] == pytest.approx(56.5)
+    assert figures["fo4_rise_ps"] == pytest.approx(68.9)
 
 
 def test_missing_table_fails(tmp_path):

@@ -45,3 +45,10 @@ def test_steady_level_leads_into_the_data():
     assert points[:2] == [(0.0, 0.0), (20e-9, 7e-6)]
     assert points[2] == pytest.approx((100e-9 - 75e-12, 7e-6))
     assert points[3] == pytest.approx((100e-9 + 75e-12, 12e-6))
+
+
+def test_zero_ramp_holds_the_steady_level_from_the_start():
+    points = prbs.pwl_points([1, 0], 100e-9, 2e-9, 150e-12, 2e-6, 12e-6, steady=7e-6, ramp=0)
+    assert points[0] == (0.0, 7e-6)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))

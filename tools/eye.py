@@ -131,6 +131,7 @@ def main():
     parser.add_argument("--start", type=float, required=True, help="first pattern bit boundary at the input, s")
     parser.add_argument("--rate", type=float, default=500e6)
     parser.add_argument("--latency", type=float, default=4.0, help="latency searched, bit periods")
+    parser.add_argument("--prefix", default="", help="put before each printed name, for a second record")
     args = parser.parse_args()
     path = Path(args.file)
     if not path.is_absolute():
@@ -143,10 +144,10 @@ def main():
     except EyeError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1
-    print(f"eye_mv = {height * 1e3:.2f}")
-    print(f"eye_sample_ps = {offset / args.rate * 1e12:.0f}")
-    print(f"dcd_ps = {distortion * 1e12:.2f}")
-    print(f"crossing_spread_ps = {spread * 1e12:.2f}")
+    print(f"{args.prefix}eye_mv = {height * 1e3:.2f}")
+    print(f"{args.prefix}eye_sample_ps = {offset / args.rate * 1e12:.0f}")
+    print(f"{args.prefix}dcd_ps = {distortion * 1e12:.2f}")
+    print(f"{args.prefix}crossing_spread_ps = {spread * 1e12:.2f}")
     return 0
 
 

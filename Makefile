@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout extract model pictures plots flow test logic-sim signoff check cn-sweep offset-worst crossed clean
+.PHONY: all rtl stimulus gmid layout extract model pictures plots flow test logic-sim signoff check cn-sweep offset-worst crossed input-range clean
 
 all: rtl stimulus gmid layout extract model
 
@@ -29,7 +29,7 @@ stimulus: build/stim/eye_prbs7.spice build/stim/wake_prbs7.spice
 # Data start after the search: 16 lead-in bits from 330 ns, pattern from 362 ns
 build/stim/eye_prbs7.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --order 7 --bits 127 --lead 16 --start 330e-9 \
-	    --steady 7e-6 --name Ipd --nodes vdd pd --out $@
+	    --steady 7e-6 --params i_average i_swing --name Ipd --nodes vdd pd --out $@
 
 # Light held from the operating point through power-down and the search, then
 # two PRBS7 periods from 692 ns, the second with ripple on VDD
@@ -99,6 +99,10 @@ check: test signoff
 
 cn-sweep: all
 	$(PYTHON) scripts/cn_sweep.py
+
+# Eye and searched code at other light levels, tt and ff_hot
+input-range: all
+	$(PYTHON) scripts/input_range.py
 
 # Lowest transimpedance (ff_hot) and lowest DAC overdrive (ss_cold)
 offset-worst: all

@@ -11,7 +11,10 @@ eye bench
 Vdd     vdd    0      pwl(0 0 20n {vdd})
 Ibias   vdd    ibias  pwl(0 0 20n 20u)
 
-* Photodiode: steady 7 uA through the search, then data from 330 ns
+* Photodiode: steady 7 uA through the search, then data from 330 ns at
+* 2 and 12 uA
+.param i_average = 7u
+.param i_swing   = 10u
 Cpd     vdd    pd     300f
 Rpd     pd     in     50
 

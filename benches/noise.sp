@@ -63,5 +63,11 @@ let irn_ua = onoise_total / ac1.zt_ohm * 1e6
 let noise_out_mv = onoise_total * 1000
 echo "irn_ua = $&irn_ua"
 echo "noise_out_mv = $&noise_out_mv"
+
+* Over the chain's own noise bandwidth, for the sensitivity estimate
+noise v(outp, outn) ipd dec 20 1e6 20e9
+setplot noise4
+let irn_wide_ua = onoise_total / ac1.zt_ohm * 1e6
+echo "irn_wide_ua = $&irn_wide_ua"
 .endc
 .end

@@ -52,3 +52,11 @@ def test_zero_ramp_holds_the_steady_level_from_the_start():
     assert points[0] == (0.0, 7e-6)
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_parameter_levels_are_written_as_expressions():
+    points = prbs.pwl_points([1, 0], 100e-9, 2e-9, 150e-12, "avg-swing/2", "avg+swing/2", steady="avg")
+    line = prbs.source_line("Ipd", "vdd", "pd", points)
+    assert line.startswith("Ipd vdd pd pwl(0.000000e+00 0.000000e+00 2.000000e-08 {avg} ")
+    assert "{avg+swing/2}" in line and "{avg-swing/2}" in line
+    assert line.index("{avg+swing/2}") < line.index("{avg-swing/2}")

@@ -27,3 +27,18 @@ Three terms compete. The input pair needs area, but its gate capacitance must st
 The input pair is 10 / 0.5, the NMOS latch 3 / 0.3 and the PMOS latch 2 / 0.15. With matched 2 kOhm sources the offset sigma is 2.94 mV. The comparator_offset bench uses matched sources, because the LA's own load mismatch belongs to the chain's offset run, where it will show. With poly sources of the LA's kind the figure is 3.98 mV, which the offset row of the receiver must absorb.
 
 The input capacitance is 12.0 to 13.5 fF over the corners in reset, which is the state held while EN is low. While the comparator evaluates, the input devices are in strong inversion and the load on the LA output is higher. That case was not measured.
+
+## 4. The corner of least overdrive
+
+The row ran at tt alone. With the clock gated at a NOR (doc/notes/comparator-low-supply-regeneration.md), 30 samples gave 2.91 mV at ss_cold and 3.14 mV at ff_cold, where the input pair's overdrive is lowest, so the row now runs at tt and ff_cold and misses at ff_cold. Five changes were run at ff_cold (`signoff sim signoff/receiver.toml comparator_offset --corner ff_cold --samples 30`, schematic) with the input capacitance and the decision time from the comparator bench at ss_cold and ss_hot.
+
+| Attempt | Change | Offset sigma at ff_cold | Input capacitance | Decision at ss_cold |
+|---|---|---|---|---|
+| Present | input pair 10 / 0.5 | 3.14 mV | 13.45 fF | 0.946 ns |
+| 1 | input pair 10 / 0.7 | 2.85 mV | 16.70 fF | 0.958 ns |
+| 2 | input pair 14 / 0.5 | 2.73 mV | 17.64 fF | 0.918 ns |
+| 3 | input pair 12 / 0.6 | 2.62 mV | 17.51 fF | 0.935 ns |
+| 4 | NMOS latch 4.5 / 0.45 | 3.26 mV | 13.45 fF | 1.339 ns |
+| 5 | PMOS latch 4 / 0.15 | 3.34 mV | 13.45 fF | 0.962 ns |
+
+The input capacitance is the larger of ss_cold and ss_hot. The input pair carries about three quarters of the variance (attempt 1 lowered it by the area's share, attempts 4 and 5 did not help), so 3 mV at ff_cold needs about 20% more pair area, which takes the input capacitance in reset past its 15 fF. The larger latch devices slowed regeneration and raised the offset. The cell is kept at the present sizes and the row stands on signoff/pending at 3.14 mV. The comparator's offset reaches the input through the LA's transimpedance, so 3.14 mV is about 0.09 uA at ff_hot, inside the offset row's budget.

@@ -4,10 +4,14 @@
 
 At tt the sink carried 121.7 uA and M1 113.4 uA, so 1.3 uA into IN was not accounted for with 7 uA from the photodiode (tia_ac, schematic). Putting a 0 V source in series with the well diode moved the outputs by 5 mV, and the untrimmed input offset over 30 mismatch samples read 2.46 uA sigma where the sinks (0.20%) and the loads explained about 0.8 uA.
 
+The junction was then modelled as the N+ to p-well diode (sky130_fd_pr__diode_pw2nd_05v5, 50.6 fF at 0.62 V) where the isolated p-well's junction to its deep n-well is the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (23.3 fF at the same area). With the pw2dn model in place, a scratch operating-point deck of the receiver read 1.9 uA of KCL error at IN at tt and 1.8 uA at ff_hot (sink current against M1 and the photocurrent, schematic with the LA extracted), the same op with the LA schematic did not converge, and tia_startup stopped at its first time point at tt and ss_hot, because at power-up the photocurrent forward-biases the junction.
+
 ## Cause
 
-The kit's sky130_fd_pr__diode_pw2nd_05v5 carries a series resistance of 981 pOhm (the rs_int parameter). Its branch of about 1e9 S leaves current errors of microamps at normal voltage tolerances.
+Both kit diodes carry a series resistance of 900 to 981 pOhm um2, about 1.6e-11 Ohm at 56 um2. Its branch of about 6e10 S turns rounding errors of 1e-16 V into microamps. A forward bias sweep of the pw2dn junction alone gave currents in steps of 2^-17 A, and ngspice's operating point with 7 uA forced into the junction failed gmin and source stepping. The pw2nd diode took rs_int = 0, but the pw2dn subcircuit has no such parameter.
 
 ## Fix
 
-The instance sets rs_int = 0, as the kit's own ESD diode wrapper does. KCL at IN now closes (121.1 uA in the sink, 114.1 uA in M1), and the untrimmed offset is 0.78 uA sigma at tt and 0.80 uA at ff_hot over 30 samples.
+The TIA uses the kit's pw2dn subcircuit, and every deck that holds the TIA sets its series resistance to zero before the first analysis (`altermod <instance>:diodeint rs=0`, two lines a deck). A path that is wrong stops the run with an error. The kit's no-resistor model of the same junction, in its ngspice parasitics, was tried first, but the sign-off command writes every line that names a kit model as a subcircuit instance, so a D element cannot carry it.
+
+With rs = 0 the same scratch deck closes KCL at IN to within 1.3e-11 A at tt, ss_cold and ff_hot, tia_startup powers up at every corner (in_recover_ns 0.87 to 8.2 ns, in_settle_ns up to 12.8 ns at tt, ss_cold and ff_hot), and rgc_loop gives 58.7 to 64.0 deg (schematic TIA, extracted LA, `signoff sim signoff/receiver.toml rgc_loop`, five corners).

@@ -20,9 +20,13 @@ all: rtl stimulus gmid layout extract model
 
 rtl: build/rtl/offset_cal.vvp
 
+# The clock gate is simulated from the kit's own functional model
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_FLAGS  := -DFUNCTIONAL -DUNIT_DELAY=\#1 -l $(CELL_MODELS)/primitives.v -l $(CELL_MODELS)/sky130_fd_sc_hd.v
+
 build/rtl/offset_cal.vvp: rtl/offset_cal.sv rtl/offset_cal_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ -s offset_cal_cosim $^
+	iverilog -g2012 -Wall $(CELL_FLAGS) -o $@ -s offset_cal_cosim $^
 
 stimulus: build/stim/eye_prbs7.spice
 

@@ -19,8 +19,9 @@ Rpd     pd     in     50
 Vclk    clksrc 0      pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
 Rclk    clksrc clk    50
 Vrst    rstsrc 0      pwl(0 0 40n 0 40.05n {vdd})
+Vpd     pwrdn  0      0
 
-Xdut vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn receiver
 
 * Next-stage load
 Cloadp  outp   0      100f

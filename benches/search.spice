@@ -1,14 +1,14 @@
 * ============================================================================
 * search.spice          Offset search logic and DAC monitor for benches
 * ============================================================================
-* The including deck defines clk, rstsrc, comp and the monitor supply vddmon,
-* and instantiates the receiver as xdut.
+* The including deck defines clk, rstsrc, pwrdn, comp and the monitor supply
+* vddmon, and instantiates the receiver as xdut.
 
 * Offset search logic
 * The output delay of 1.5 ns stands for routed sky130hd logic at the slow
 * corner (clock tree, clock-to-Q and output buffer), not for the RTL.
-Aclk    [clk rstsrc comp] [dclk drst dcomp] bridge_in
-Asearch [dclk drst dcomp] [ddone den dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] search
+Aclk    [clk rstsrc pwrdn comp] [dclk drst dpd dcomp] bridge_in
+Asearch [dclk drst dpd dcomp] [ddone den dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] search
 Aout    [ddone den dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 +       [ldone len lcode5 lcode4 lcode3 lcode2 lcode1 lcode0] bridge_out
 .model bridge_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

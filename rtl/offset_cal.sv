@@ -7,14 +7,21 @@
 module offset_cal (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       comp,
     output logic [5:0] code,
     output logic       en,
     output logic       done
 );
 
-    localparam logic [5:0] RESET_CODE  = 6'd28;
-    localparam logic [3:0] WAIT_CYCLES = 4'd15;
+    localparam logic [5:0] RESET_CODE = 6'd28;
+    localparam int         RESET_WAIT = 16;
+
+    // Cycles from PD falling to the first trial. PB restarts from VDD after
+    // power-down and needs about 300 ns to settle at ss_cold.
+    localparam int         WAKE_WAIT  = 30;
+
+    localparam int         COUNT_BITS = $clog2(WAKE_WAIT);
 
     typedef enum logic [1:0] {
         WAIT,
@@ -23,17 +30,47 @@ module offset_cal (
         HOLD
     } state_t;
 
-    state_t     state;
-    logic [3:0] count;
-    logic [2:0] position;
+    state_t                state;
+    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] last_count;
+    logic [2:0]            position;
+    logic                  gated_clk;
+    logic                  reset_n;
+    logic                  long_wait;
+    logic                  start;
+
+    // Clock gate, off in power-down
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(!pd),
+        .GCLK(gated_clk)
+    );
+
+    // PD resets the search like rst_n, because its clock is stopped
+    assign reset_n = rst_n && !pd;
+
+    // Wait length
+    // PD arms the long wait and a clock edge that finds rst_n low disarms it,
+    // so the input released last picks the wait. rst_n clears the flag on a
+    // clock edge because a set-reset flip-flop is kept out of the flow, so
+    // rst_n must stay low over one rising edge of CLK at power-up.
+    assign last_count = long_wait ? COUNT_BITS'(WAKE_WAIT - 1) : COUNT_BITS'(RESET_WAIT - 1);
+    assign start      = state == WAIT && count == last_count;
+
+    always_ff @(posedge gated_clk or posedge pd) begin
+        if (pd)
+            long_wait <= 1'b1;
+        else if (!rst_n || start)
+            long_wait <= 1'b0;
+    end
 
     // Search
     // Each trial lasts two cycles. The decision taken on the first falling
     // edge after a code change is discarded, because routed logic at the slow
     // corner moves the code too late for the DAC and the chain to settle
     // within half a cycle. COMP is read after the second falling edge.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n) begin
             state    <= WAIT;
             count    <= '0;
             position <= 3'd5;
@@ -43,8 +80,8 @@ module offset_cal (
         end else begin
             case (state)
                 WAIT: begin
-                    count <= count + 4'd1;
-                    if (count == WAIT_CYCLES) begin
+                    count <= count + 1'b1;
+                    if (start) begin
                         state <= SETTLE;
                         code  <= 6'b100000;
                         en    <= 1'b1;

@@ -6,7 +6,7 @@
 
 // Single vectors keep the node order fixed in the ngspice instance line.
 module offset_cal_cosim (
-    input  logic [2:0] inputs,   // {clk, rst_n, comp}
+    input  logic [3:0] inputs,   // {clk, rst_n, pd, comp}
     output logic [7:0] outputs   // {done, en, code[5:0]}
 );
 
@@ -15,8 +15,9 @@ module offset_cal_cosim (
     logic       done;
 
     offset_cal search (
-        .clk  (inputs[2]),
-        .rst_n(inputs[1]),
+        .clk  (inputs[3]),
+        .rst_n(inputs[2]),
+        .pd   (inputs[1]),
         .comp (inputs[0]),
         .code (code),
         .en   (en),

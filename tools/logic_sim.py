@@ -15,6 +15,12 @@ RTL = ROOT / "rtl" / "offset_cal.sv"
 BENCHES = ROOT / "benches" / "logic"
 SHOWN_LINES = 20
 
+# The clock gate is simulated from the kit's own functional model
+CELL_MODELS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+               / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog")
+CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
+CELL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+
 BENCH_SUMMARY = re.compile(r"offset_cal_tb summary: failures (\d+) of (\d+) checks")
 RESET_SUMMARY = re.compile(
     r"offset_cal_reset_tb summary: unknown_outputs (\d+) of (\d+) samples, "
@@ -91,10 +97,13 @@ def simulate(top, out):
     """Compile and run one bench, and return what vvp printed."""
     image = out / f"{top}.vvp"
     source = BENCHES / f"{top}.sv"
-    for path in (RTL, source):
+    cells = [CELL_MODELS / name for name in CELL_FILES]
+    for path in (RTL, source, *cells):
         if not path.is_file():
             raise LogicSimError(f"missing {path}")
-    run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, str(RTL), str(source)],
+    libraries = [argument for path in cells for argument in ("-l", str(path))]
+    run(["iverilog", "-g2012", "-Wall", *CELL_DEFINES, *libraries, "-o", str(image), "-s", top,
+         str(RTL), str(source)],
         out / f"{top}.compile.log", out)
     return run(["vvp", "-n", str(image)], out / f"{top}.log", out)
 

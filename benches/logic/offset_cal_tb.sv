@@ -20,10 +20,15 @@ module offset_cal_tb;
 
     localparam logic [5:0] RESET_CODE = 6'd28;
 
-    localparam int EN_EDGE    = 16;
-    localparam int DONE_EDGE  = 28;
-    localparam int HOLD_EDGES = 8;
-    localparam int EDGE_LIMIT = 100000;
+    // EN rises on this rising edge after rst_n, or after PD, is released
+    localparam int RESET_EN_EDGE = 16;
+    localparam int WAKE_EN_EDGE  = 30;
+    localparam int TRIAL_EDGES   = 12;
+    localparam int DONE_EDGE     = RESET_EN_EDGE + TRIAL_EDGES;
+    localparam int WAKE_DONE     = WAKE_EN_EDGE + TRIAL_EDGES;
+    localparam int HOLD_EDGES    = 8;
+    localparam int PD_EDGES      = 4;
+    localparam int EDGE_LIMIT    = 200000;
 
     localparam int SETTLED  = 0;
     localparam int LATE     = 1;
@@ -40,6 +45,7 @@ module offset_cal_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       pd;
     logic       comp;
     logic [5:0] code;
     logic       en;
@@ -50,6 +56,7 @@ module offset_cal_tb;
     offset_cal dut (
         .clk  (clk),
         .rst_n(rst_n),
+        .pd   (pd),
         .comp (comp),
         .code (code),
         .en   (en),
@@ -109,21 +116,21 @@ module offset_cal_tb;
     // References
     // ------------------------------------------------------------------------
 
-    // Outputs after the given rising edge since rst_n rose
-    task automatic expect_at(input int n, input real input_ua,
+    // Outputs after the given rising edge since the release
+    task automatic expect_at(input int n, input real input_ua, input int en_edge,
                              output logic [5:0] want_code,
                              output logic want_en, output logic want_done);
         int decisions;
         int bit_index;
 
-        if (n < EN_EDGE) begin
+        if (n < en_edge) begin
             want_code = RESET_CODE;
             want_en   = 1'b0;
             want_done = 1'b0;
             return;
         end
 
-        decisions = (n - EN_EDGE) / 2;
+        decisions = (n - en_edge) / 2;
         if (decisions > 6)
             decisions = 6;
 
@@ -182,18 +189,36 @@ module offset_cal_tb;
     // Sequences
     // ------------------------------------------------------------------------
 
-    // rst_n is low on entry and rises on a falling edge
-    task automatic start(input real input_ua, input int mode);
+    task automatic prepare(input real input_ua, input int mode);
         offset_ua      = input_ua - PD_UA;
         settle_ns      = mode == LATE ? LATE_NS : SETTLED_NS;
         contrary_first = mode == CONTRARY;
         force_comp     = 1'b0;
+    endtask
+
+    // rst_n is low on entry and rises on a falling edge
+    task automatic start(input real input_ua, input int mode);
+        prepare(input_ua, mode);
         @(negedge clk);
         rst_n = 1'b1;
     endtask
 
+    // pd is high on entry and falls on a falling edge, or the given time
+    // after a rising edge
+    task automatic wake(input real input_ua, input int mode, input real delay_ns);
+        prepare(input_ua, mode);
+        if (delay_ns < 0.0)
+            @(negedge clk);
+        else begin
+            @(posedge clk);
+            #(delay_ns);
+        end
+        pd = 1'b0;
+    endtask
+
     // Outputs and the kept bit at each rising edge up to the last one given
-    task automatic follow(input string label, input real input_ua, input int last_edge);
+    task automatic follow(input string label, input real input_ua, input int en_edge,
+                          input int last_edge);
         logic [5:0] want_code;
         logic       want_en;
         logic       want_done;
@@ -204,11 +229,11 @@ module offset_cal_tb;
             @(posedge clk);
             comp_read = comp;
             #(CHECK_NS);
-            expect_at(n, input_ua, want_code, want_en, want_done);
+            expect_at(n, input_ua, en_edge, want_code, want_en, want_done);
             check_outputs(label, $sformatf("edge %0d", n), want_code, want_en, want_done);
 
-            if (n >= EN_EDGE + 2 && n <= DONE_EDGE && (n - EN_EDGE) % 2 == 0) begin
-                bit_index = 5 - ((n - EN_EDGE) / 2 - 1);
+            if (n >= en_edge + 2 && n <= en_edge + TRIAL_EDGES && (n - en_edge) % 2 == 0) begin
+                bit_index = 5 - ((n - en_edge) / 2 - 1);
                 checks++;
                 if (code[bit_index] !== comp_read)
                     fail($sformatf("%s, edge %0d: bit %0d kept as %b, comp read %b",
@@ -262,6 +287,44 @@ module offset_cal_tb;
         check_outputs(label, "edge in reset", RESET_CODE, 1'b0, 1'b0);
     endtask
 
+    // Outputs held in reset over the given number of rising edges
+    task automatic idle(input string label, input string moment, input int edges);
+        for (int n = 1; n <= edges; n++) begin
+            @(posedge clk);
+            #(CHECK_NS);
+            check_outputs(label, $sformatf("%s %0d", moment, n), RESET_CODE, 1'b0, 1'b0);
+        end
+    endtask
+
+    // pd rises between edges, the outputs must follow at once
+    task automatic power_down(input string label, input real delay_ns);
+        #(delay_ns);
+        pd = 1'b1;
+        #(CHECK_NS);
+        check_outputs(label, "at the power-down", RESET_CODE, 1'b0, 1'b0);
+        idle(label, "edge in power-down", PD_EDGES);
+    endtask
+
+    // rst_n and pd rise together between edges
+    task automatic both_now(input string label);
+        #(3.3);
+        rst_n = 1'b0;
+        pd    = 1'b1;
+        #(CHECK_NS);
+        check_outputs(label, "at the reset and power-down", RESET_CODE, 1'b0, 1'b0);
+        idle(label, "edge in reset and power-down", PD_EDGES);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Gated clock in power-down
+    // ------------------------------------------------------------------------
+
+    int gated_edges = 0;
+
+    always @(posedge dut.gated_clk)
+        if (pd === 1'b1)
+            gated_edges++;
+
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
@@ -269,12 +332,17 @@ module offset_cal_tb;
     initial begin
         real   input_ua;
         real   fractions [3];
+        int    steps [10];
         real   first_ua;
         real   second_ua;
         string label;
 
         fractions = '{0.02, 0.5, 0.98};
+        steps     = '{-1, 0, 1, 27, 28, 31, 32, 62, 63, 64};
+        first_ua  = (13 + 0.3) * LSB_UA;
+        second_ua = (44 + 0.6) * LSB_UA;
         rst_n     = 1'b0;
+        pd        = 1'b0;
         repeat (2) @(posedge clk);
 
         // Every threshold from below code 0 to above code 63
@@ -284,7 +352,7 @@ module offset_cal_tb;
                     input_ua = (step + fractions[index]) * LSB_UA;
                     label    = $sformatf("%s, input %0.4f uA", mode_name(mode), input_ua);
                     start(input_ua, mode);
-                    follow(label, input_ua, DONE_EDGE);
+                    follow(label, input_ua, RESET_EN_EDGE, DONE_EDGE);
                     check_result(label, input_ua);
                     hold(label, input_ua);
                     reset_now(label, 3.3);
@@ -295,19 +363,144 @@ module offset_cal_tb;
         // Reset at each edge of a search, then a fresh search
         for (int mode = SETTLED; mode <= CONTRARY; mode++) begin
             for (int stop = 1; stop <= DONE_EDGE + 2; stop++) begin
-                first_ua  = (13 + 0.3) * LSB_UA;
-                second_ua = (44 + 0.6) * LSB_UA;
-                label     = $sformatf("%s, reset after edge %0d", mode_name(mode), stop);
+                label = $sformatf("%s, reset after edge %0d", mode_name(mode), stop);
                 start(first_ua, mode);
-                follow(label, first_ua, stop);
+                follow(label, first_ua, RESET_EN_EDGE, stop);
                 reset_now(label, stop % 2 == 0 ? 3.3 : 7.7);
                 label = $sformatf("%s, search after the reset at edge %0d", mode_name(mode), stop);
                 start(second_ua, mode);
-                follow(label, second_ua, DONE_EDGE);
+                follow(label, second_ua, RESET_EN_EDGE, DONE_EDGE);
                 check_result(label, second_ua);
                 reset_now(label, 3.3);
             end
         end
+
+        // Power-down at each edge of a search, then a search after it
+        for (int mode = SETTLED; mode <= CONTRARY; mode++) begin
+            for (int stop = 1; stop <= DONE_EDGE + 2; stop++) begin
+                label = $sformatf("%s, power-down after edge %0d", mode_name(mode), stop);
+                start(first_ua, mode);
+                follow(label, first_ua, RESET_EN_EDGE, stop);
+                power_down(label, stop % 2 == 0 ? 3.3 : 7.7);
+                label = $sformatf("%s, search after the power-down at edge %0d", mode_name(mode), stop);
+                wake(second_ua, mode, stop % 3 == 0 ? -1.0 : (stop % 3 == 1 ? 2.2 : 6.6));
+                follow(label, second_ua, WAKE_EN_EDGE, WAKE_DONE);
+                check_result(label, second_ua);
+                reset_now(label, 3.3);
+            end
+        end
+
+        // Thresholds after a power-down, rst_n released first
+        for (int mode = SETTLED; mode <= CONTRARY; mode++) begin
+            foreach (steps[index]) begin
+                input_ua = (steps[index] + 0.5) * LSB_UA;
+                label    = $sformatf("%s, input %0.4f uA after a power-down", mode_name(mode), input_ua);
+                #(2.1);
+                pd = 1'b1;
+                @(negedge clk);
+                rst_n = 1'b1;
+                idle(label, "edge in power-down after rst_n", PD_EDGES);
+                wake(input_ua, mode, -1.0);
+                follow(label, input_ua, WAKE_EN_EDGE, WAKE_DONE);
+                check_result(label, input_ua);
+                hold(label, input_ua);
+                reset_now(label, 3.3);
+            end
+        end
+
+        // rst_n and pd released together
+        label = "rst_n and pd released together";
+        start(first_ua, SETTLED);
+        follow(label, first_ua, RESET_EN_EDGE, 21);
+        both_now(label);
+        prepare(second_ua, SETTLED);
+        @(posedge clk);
+        #(6.6);
+        rst_n = 1'b1;
+        pd    = 1'b0;
+        follow(label, second_ua, WAKE_EN_EDGE, WAKE_DONE);
+        check_result(label, second_ua);
+        reset_now(label, 3.3);
+
+        // A clock edge that finds rst_n low after pd falls gives the wait
+        // after rst_n
+        label = "pd released over an edge before rst_n";
+        start(first_ua, SETTLED);
+        follow(label, first_ua, RESET_EN_EDGE, 23);
+        both_now(label);
+        @(negedge clk);
+        pd = 1'b0;
+        idle(label, "edge in reset after the power-down", 2);
+        start(second_ua, SETTLED);
+        follow(label, second_ua, RESET_EN_EDGE, DONE_EDGE);
+        check_result(label, second_ua);
+        reset_now(label, 3.3);
+
+        label = "pd released just before rst_n";
+        start(first_ua, SETTLED);
+        follow(label, first_ua, RESET_EN_EDGE, 9);
+        both_now(label);
+        prepare(second_ua, SETTLED);
+        @(negedge clk);
+        pd = 1'b0;
+        #(3.0);
+        rst_n = 1'b1;
+        follow(label, second_ua, WAKE_EN_EDGE, WAKE_DONE);
+        check_result(label, second_ua);
+
+        // pd pulse between edges while the code is held
+        label = "pd pulse between edges";
+        prepare(first_ua, SETTLED);
+        @(posedge clk);
+        #(1.0);
+        pd = 1'b1;
+        #(CHECK_NS);
+        check_outputs(label, "in the pulse", RESET_CODE, 1'b0, 1'b0);
+        #(2.0);
+        pd = 1'b0;
+        follow(label, first_ua, WAKE_EN_EDGE, WAKE_DONE);
+        check_result(label, first_ua);
+
+        // rst_n pulse between edges after a search that followed pd
+        label = "rst_n pulse between edges after a power-down search";
+        prepare(second_ua, SETTLED);
+        @(posedge clk);
+        #(1.0);
+        rst_n = 1'b0;
+        #(CHECK_NS);
+        check_outputs(label, "in the pulse", RESET_CODE, 1'b0, 1'b0);
+        #(2.0);
+        rst_n = 1'b1;
+        follow(label, second_ua, RESET_EN_EDGE, DONE_EDGE);
+        check_result(label, second_ua);
+
+        // rst_n pulses in the wait after pd, without and with an edge
+        label = "rst_n pulse between edges in the wait after pd";
+        #(2.1);
+        pd = 1'b1;
+        prepare(first_ua, SETTLED);
+        wake(first_ua, SETTLED, -1.0);
+        follow(label, first_ua, WAKE_EN_EDGE, 10);
+        #(1.0);
+        rst_n = 1'b0;
+        #(2.0);
+        rst_n = 1'b1;
+        follow(label, first_ua, WAKE_EN_EDGE, WAKE_DONE);
+        check_result(label, first_ua);
+
+        label = "rst_n over an edge in the wait after pd";
+        #(2.1);
+        pd = 1'b1;
+        wake(second_ua, SETTLED, 2.2);
+        follow(label, second_ua, WAKE_EN_EDGE, 10);
+        reset_now(label, 3.3);
+        start(second_ua, SETTLED);
+        follow(label, second_ua, RESET_EN_EDGE, DONE_EDGE);
+        check_result(label, second_ua);
+
+        checks++;
+        if (gated_edges != 0)
+            fail($sformatf("%0d rising edges of the gated clock while pd was high", gated_edges));
 
         $display("offset_cal_tb summary: failures %0d of %0d checks", failures, checks);
         $finish;

@@ -34,16 +34,25 @@ module offset_cal (
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] last_count;
     logic [2:0]            position;
-    logic                  gated_clk;
+    logic                  output_clk;
+    logic                  control_clk;
     logic                  reset_n;
     logic                  long_wait;
     logic                  start;
 
-    // Clock gate, off in power-down
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    // Clock gates, off in power-down
+    // CODE, EN and DONE get a gate of their own, so their clock needs no
+    // buffer tree and CODE moves within 1.5 ns of CLK at the slow corner.
+    sky130_fd_sc_hd__dlclkp_4 output_gate (
         .CLK (clk),
         .GATE(!pd),
-        .GCLK(gated_clk)
+        .GCLK(output_clk)
+    );
+
+    sky130_fd_sc_hd__dlclkp_1 control_gate (
+        .CLK (clk),
+        .GATE(!pd),
+        .GCLK(control_clk)
     );
 
     // PD resets the search like rst_n, because its clock is stopped
@@ -57,54 +66,63 @@ module offset_cal (
     assign last_count = long_wait ? COUNT_BITS'(WAKE_WAIT - 1) : COUNT_BITS'(RESET_WAIT - 1);
     assign start      = state == WAIT && count == last_count;
 
-    always_ff @(posedge gated_clk or posedge pd) begin
+    always_ff @(posedge control_clk or posedge pd) begin
         if (pd)
             long_wait <= 1'b1;
         else if (!rst_n || start)
             long_wait <= 1'b0;
     end
 
-    // Search
+    // Search sequence
     // Each trial lasts two cycles. The decision taken on the first falling
     // edge after a code change is discarded, because routed logic at the slow
     // corner moves the code too late for the DAC and the chain to settle
     // within half a cycle. COMP is read after the second falling edge.
-    always_ff @(posedge gated_clk or negedge reset_n) begin
+    always_ff @(posedge control_clk or negedge reset_n) begin
         if (!reset_n) begin
             state    <= WAIT;
             count    <= '0;
             position <= 3'd5;
-            code     <= RESET_CODE;
-            en       <= 1'b0;
-            done     <= 1'b0;
         end else begin
             case (state)
                 WAIT: begin
                     count <= count + 1'b1;
-                    if (start) begin
+                    if (start)
                         state <= SETTLE;
-                        code  <= 6'b100000;
-                        en    <= 1'b1;
-                    end
                 end
 
                 SETTLE: state <= DECIDE;
 
                 DECIDE: begin
-                    code[position] <= comp;
-                    if (position == 3'd0) begin
+                    if (position == 3'd0)
                         state <= HOLD;
-                        en    <= 1'b0;
-                        done  <= 1'b1;
-                    end else begin
-                        code[position-3'd1] <= 1'b1;
-                        position            <= position - 3'd1;
-                        state               <= SETTLE;
+                    else begin
+                        position <= position - 3'd1;
+                        state    <= SETTLE;
                     end
                 end
 
                 default: state <= HOLD;
             endcase
+        end
+    end
+
+    // Code, enable and done
+    always_ff @(posedge output_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            code <= RESET_CODE;
+            en   <= 1'b0;
+            done <= 1'b0;
+        end else if (start) begin
+            code <= 6'b100000;
+            en   <= 1'b1;
+        end else if (state == DECIDE) begin
+            code[position] <= comp;
+            if (position == 3'd0) begin
+                en   <= 1'b0;
+                done <= 1'b1;
+            end else
+                code[position-3'd1] <= 1'b1;
         end
     end
 

@@ -321,7 +321,11 @@ module offset_cal_tb;
 
     int gated_edges = 0;
 
-    always @(posedge dut.gated_clk)
+    always @(posedge dut.output_clk)
+        if (pd === 1'b1)
+            gated_edges++;
+
+    always @(posedge dut.control_clk)
         if (pd === 1'b1)
             gated_edges++;
 
@@ -500,7 +504,7 @@ module offset_cal_tb;
 
         checks++;
         if (gated_edges != 0)
-            fail($sformatf("%0d rising edges of the gated clock while pd was high", gated_edges));
+            fail($sformatf("%0d rising edges of the gated clocks while pd was high", gated_edges));
 
         $display("offset_cal_tb summary: failures %0d of %0d checks", failures, checks);
         $finish;

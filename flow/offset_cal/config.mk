@@ -37,13 +37,18 @@ export HOLD_SLACK_MARGIN  = 0.1
 # CODE must move within 1.5 ns of the clock at the slow corner. Set flip-flops
 # are kept out because they take about 0.5 ns longer from clock to Q than reset
 # ones there, so synthesis builds the three set bits of the reset code from
-# reset flip-flops and inverters. Outputs get no port buffer, and the clock
-# tree uses only the strongest clock buffer.
+# reset flip-flops and inverters. Outputs get no port buffer.
+#
+# The clock tree is built on the control flip-flops' gated clock alone, with
+# the strongest clock buffer. The outputs' clock gate (dlclkp_4) drives its
+# eight flip-flops directly, because a buffer tree ahead of or behind it added
+# 0.4 to 0.8 ns to CODE's clock to output.
 
 export DONT_USE_CELLS     = sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* \
                             sky130_fd_sc_hd__dfbbp_* sky130_fd_sc_hd__dfbbn_*
 export BUFFER_PORTS_ARGS  = -inputs
-export CTS_BUF_LIST       = sky130_fd_sc_hd__clkbuf_16
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -buf_list sky130_fd_sc_hd__clkbuf_16 -clk_nets control_clk
 
 # ----------------------------------------------------------------------------
 # Floorplan

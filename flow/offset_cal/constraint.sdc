@@ -15,7 +15,7 @@ set analog_load      0.004
 # ----------------------------------------------------------------------------
 
 create_clock -name clk -period $period [get_ports clk]
-set_input_transition 0.05 [get_ports {clk rst_n}]
+set_input_transition 0.05 [get_ports {clk rst_n pd}]
 
 # ----------------------------------------------------------------------------
 # Derate
@@ -50,13 +50,14 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_load $analog_load [all_outputs]
 
 # ----------------------------------------------------------------------------
-# Asynchronous reset
+# Asynchronous reset and power-down
 # ----------------------------------------------------------------------------
-# rst_n comes from the bench with no relation to CLK. Its input delay only
-# keeps every input constrained. The path is bounded by one period instead of
-# a recovery check, and the release may fall anywhere in the cycle, so there
-# is no removal check.
+# rst_n and pd come from the host with no relation to CLK. Their input delay
+# only keeps every input constrained. Each path, to the clock gate's enable as
+# well as to the flip-flops, is bounded by one period instead of a recovery or
+# gating check, and the release may fall anywhere in the cycle, so there is no
+# removal or hold check.
 
-set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay $period -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+set_input_delay -clock clk 0.0 [get_ports {rst_n pd}]
+set_max_delay $period -ignore_clock_latency -from [get_ports {rst_n pd}]
+set_false_path -hold -from [get_ports {rst_n pd}]

@@ -82,6 +82,32 @@ for corner in slow fast; do
 done
 
 # ----------------------------------------------------------------------------
+# Power-down current, typical and fast hot
+# ----------------------------------------------------------------------------
+# Both use the slow run's parasitics, since the extraction rules are the same.
+# The kit has no ff Liberty at 1.98 V and 85 C, so 1.95 V and 100 C stand in.
+
+lib_dir=$(dirname "$slow_lib")
+for corner in typical fast_hot; do
+    if [[ $corner == typical ]]; then
+        lib=$lib_dir/sky130_fd_sc_hd__tt_025C_1v80.lib
+        supply=1.80
+    else
+        lib=$lib_dir/sky130_fd_sc_hd__ff_100C_1v95.lib
+        supply=1.95
+    fi
+    [[ -f $lib ]] || fail "no Liberty file $lib"
+    ODB_FILE=$results/5_route.odb \
+    SDC_FILE=$root/flow/offset_cal/constraint.sdc \
+    LIB_FILE=$lib \
+    SPEF_FILE=$work/timing/slow.spef \
+    SUPPLY_V=$supply \
+    REPORT_FILE=$work/timing/$corner.power.rpt \
+        openroad -no_init -no_splash -threads 1 -exit "$root/flow/power.tcl" \
+        > "$work/timing/$corner.power.log" 2>&1 || show_log "$work/timing/$corner.power.log" "power at $corner"
+done
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 

@@ -40,19 +40,20 @@ module offset_cal (
     logic                  long_wait;
     logic                  start;
 
-    // Clock gates, off in power-down
-    // CODE, EN and DONE get a gate of their own, so their clock needs no
-    // buffer tree and CODE moves within 1.5 ns of CLK at the slow corner.
-    sky130_fd_sc_hd__dlclkp_4 output_gate (
+    // Clock gate, off in power-down
+    // The gate drives CODE, EN and DONE directly, and the control flip-flops
+    // through a buffer of their own, so CODE's clock has no tree and moves
+    // within 1.5 ns of CLK at the slow corner. One gate instead of two saves
+    // the second gate's clock power (about 1.5 uA at tt) in power-down.
+    sky130_fd_sc_hd__dlclkp_4 clock_gate (
         .CLK (clk),
         .GATE(!pd),
         .GCLK(output_clk)
     );
 
-    sky130_fd_sc_hd__dlclkp_1 control_gate (
-        .CLK (clk),
-        .GATE(!pd),
-        .GCLK(control_clk)
+    sky130_fd_sc_hd__clkbuf_4 control_buffer (
+        .A(output_clk),
+        .X(control_clk)
     );
 
     // PD resets the search like rst_n, because its clock is stopped

@@ -21,7 +21,8 @@ def run(tmp_path):
     timing = tmp_path / "timing"
     timing.mkdir()
     for name in ("slow.setup.rpt", "slow.hold.rpt", "fast.setup.rpt", "fast.hold.rpt",
-                 "slow.code.rpt", "slow.check_setup.rpt", "fast.check_setup.rpt"):
+                 "slow.code.rpt", "slow.check_setup.rpt", "fast.check_setup.rpt",
+                 "typical.power.rpt", "fast_hot.power.rpt"):
         shutil.copy(CASES / name, timing / name)
     shutil.copy(CASES / "route_drc.rpt", tmp_path / "route_drc.rpt")
     shutil.copy(CASES / "route.log", tmp_path / "route.log")
@@ -35,6 +36,17 @@ def figures(run):
 def write_slack(run, corner, kind, value):
     name = "setup" if kind == "max" else "hold"
     (run / "timing" / f"{corner}.{name}.rpt").write_text(f"worst slack {kind} {value:.4f}\n")
+
+
+def power_report(supply, internal, switching, leakage, total=None):
+    total = internal + switching + leakage if total is None else total
+    return (f"supply_v {supply}\n"
+            "Group                    Internal    Switching      Leakage        Total\n"
+            "                            Power        Power        Power        Power (Watts)\n"
+            "------------------------------------------------------------------------\n"
+            f"Clock                {internal:e} {switching:e} {leakage:e} {total:e} 100.0%\n"
+            "------------------------------------------------------------------------\n"
+            f"Total                {internal:e} {switching:e} {leakage:e} {total:e} 100.0%\n")
 
 
 def code_report(arrivals):
@@ -68,6 +80,22 @@ def test_printed_lines(run, capsys):
     assert "setup_slack_ns = 0.0486" in printed
     assert "code_clock_to_output_ns = 1.4514" in printed
     assert "violations = 0" in printed
+    assert "pd_current_ua = 1.4696" in printed
+    assert "pd_current_hot_ua = 2.3772" in printed
+
+
+def test_recorded_power(run):
+    result = figures(run)
+    assert result["pd_current_ua"] == pytest.approx(2.645275e-06 / 1.80 * 1e6, rel=1e-6)
+    assert result["pd_current_hot_ua"] == pytest.approx(4.635605e-06 / 1.95 * 1e6, rel=1e-6)
+
+
+def test_power_known_answer(run):
+    (run / "timing" / "typical.power.rpt").write_text(power_report(1.8, 1.0e-6, 0.5e-6, 0.3e-6))
+    (run / "timing" / "fast_hot.power.rpt").write_text(power_report(1.95, 3.0e-6, 0.0, 0.9e-6))
+    result = figures(run)
+    assert result["pd_current_ua"] == pytest.approx(1.0)
+    assert result["pd_current_hot_ua"] == pytest.approx(2.0)
 
 
 def test_first_pass_violations():
@@ -170,3 +198,27 @@ def test_drc_report_against_log():
 def test_garbled_drc_report(text):
     with pytest.raises(flow_figures.FlowReportError):
         flow_figures.count_route_violations(text, "[INFO DRT-0199]   Number of violations = 1.\n")
+
+
+@pytest.mark.parametrize("name", ["typical.power.rpt", "fast_hot.power.rpt"])
+def test_missing_power_report(run, name):
+    (run / "timing" / name).unlink()
+    with pytest.raises(flow_figures.FlowReportError, match="missing"):
+        figures(run)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    power_report(1.8, 1e-6, 0.0, 1e-9).replace("supply_v 1.8\n", ""),
+    "supply_v 1.8\n" + power_report(1.8, 1e-6, 0.0, 1e-9),
+    power_report(1.8, 1e-6, 0.0, 1e-9).replace("Group ", "Groups "),
+    power_report(1.8, 1e-6, 0.0, 1e-9, total=2e-6),
+    power_report(1.8, 1e-6, 0.0, 1e-9).replace("Total                1.000000e-06 ", "Total                "),
+    power_report(0.0, 1e-6, 0.0, 1e-9),
+    power_report(1.8, 0.0, 0.0, 0.0),
+    power_report(1.8, 1e-6, 0.0, 1e-9).replace("Total                1.000000e-06", "Total                nan"),
+])
+def test_garbled_power_report(run, text):
+    (run / "timing" / "typical.power.rpt").write_text(text)
+    with pytest.raises(flow_figures.FlowReportError):
+        figures(run)

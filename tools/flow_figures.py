@@ -18,6 +18,12 @@ CODE_ROW = re.compile(
 CODE_HEADER = "max_delay/setup group clk"
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
+NUMBER = r"(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)"
+POWER_SUPPLY = re.compile(rf"supply_v {NUMBER}")
+POWER_HEADER = re.compile(r"Group\s+Internal\s+Switching\s+Leakage\s+Total")
+POWER_TOTAL = re.compile(rf"Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%")
+POWER_REPORTS = {"pd_current_ua": "typical", "pd_current_hot_ua": "fast_hot"}
+
 
 class FlowReportError(RuntimeError):
     pass
@@ -65,6 +71,35 @@ def parse_code_arrivals(text):
     return arrivals
 
 
+def parse_power_current(text):
+    """Current in uA from report_power's total and the supply it was run at."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    supplies = [line for line in lines if line.startswith("supply_v")]
+    totals = [line for line in lines if line.startswith("Total")]
+    if len(supplies) != 1 or len(totals) != 1:
+        raise FlowReportError(f"expected one supply and one total line, found {len(supplies)} "
+                              f"and {len(totals)}")
+    if not any(POWER_HEADER.fullmatch(line) for line in lines):
+        raise FlowReportError("no report_power header")
+
+    supply = POWER_SUPPLY.fullmatch(supplies[0])
+    total = POWER_TOTAL.fullmatch(totals[0])
+    if not supply:
+        raise FlowReportError(f"unreadable supply: {supplies[0]}")
+    if not total:
+        raise FlowReportError(f"unreadable power total: {totals[0]}")
+
+    volts = float(supply.group(1))
+    internal, switching, leakage, watts = (float(group) for group in total.groups())
+    if volts <= 0.0:
+        raise FlowReportError(f"supply of {volts} V")
+    if watts <= 0.0:
+        raise FlowReportError(f"total power of {watts} W")
+    if abs(internal + switching + leakage - watts) > 1e-3 * watts:
+        raise FlowReportError(f"power total {watts} W is not the sum of its parts")
+    return watts / volts * 1e6
+
+
 def count_route_violations(report, log):
     """Violations in the detailed router's DRC report, checked against its log."""
     count = 0
@@ -110,12 +145,15 @@ def figures(timing_dir, drc_report, route_log):
         hold[corner] = parse_worst_slack(read_report(timing_dir / f"{corner}.hold.rpt"), "min")
     arrivals = parse_code_arrivals(read_report(timing_dir / "slow.code.rpt"))
     violations = count_route_violations(read_report(drc_report), read_report(route_log))
+    currents = {name: parse_power_current(read_report(timing_dir / f"{corner}.power.rpt"))
+                for name, corner in POWER_REPORTS.items()}
 
     result = {
         "setup_slack_ns": min(setup.values()),
         "hold_slack_ns": min(hold.values()),
         "violations": violations,
         "code_clock_to_output_ns": max(arrivals.values()),
+        **currents,
     }
     for corner in CORNERS:
         result[f"setup_slack_{corner}_ns"] = setup[corner]

@@ -39,16 +39,16 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ones there, so synthesis builds the three set bits of the reset code from
 # reset flip-flops and inverters. Outputs get no port buffer.
 #
-# The clock tree is built on the control flip-flops' gated clock alone, with
-# the strongest clock buffer. The outputs' clock gate (dlclkp_4) drives its
-# eight flip-flops directly, because a buffer tree ahead of or behind it added
-# 0.4 to 0.8 ns to CODE's clock to output.
+# The clock is distributed by the RTL's own gate and buffer, so CTS is given
+# only the port's net, which has the gate as its single sink and is skipped.
+# A buffer tree ahead of or behind the gate added 0.4 to 0.8 ns to CODE's
+# clock to output.
 
 export DONT_USE_CELLS     = sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* \
                             sky130_fd_sc_hd__dfbbp_* sky130_fd_sc_hd__dfbbn_*
 export BUFFER_PORTS_ARGS  = -inputs
-export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
-                            -buf_list sky130_fd_sc_hd__clkbuf_16 -clk_nets control_clk
+export CTS_ARGS           = -clk_nets clk
+export PRE_FLOORPLAN_TCL  = $(OFFSET_CAL_DIR)/keep_clock.tcl
 
 # ----------------------------------------------------------------------------
 # Floorplan

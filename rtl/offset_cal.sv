@@ -60,10 +60,11 @@ module offset_cal (
     assign reset_n = rst_n && !pd;
 
     // Wait length
-    // PD arms the long wait and a clock edge that finds rst_n low disarms it,
-    // so the input released last picks the wait. rst_n clears the flag on a
-    // clock edge because a set-reset flip-flop is kept out of the flow, so
-    // rst_n must stay low over one rising edge of CLK at power-up.
+    // PD arms the long wait. The first trial disarms it, and so does a rising
+    // edge of CLK that finds rst_n low, so a reset that outlasts PD by a clock
+    // edge gets the short wait, counted from rst_n rising. rst_n acts on the
+    // flag through the clock because set-reset flip-flops are kept out of the
+    // flow, so rst_n must stay low over one rising edge of CLK at power-up.
     assign last_count = long_wait ? COUNT_BITS'(WAKE_WAIT - 1) : COUNT_BITS'(RESET_WAIT - 1);
     assign start      = state == WAIT && count == last_count;
 

@@ -1,6 +1,6 @@
 # Logic flow report cases
 
-These reports are generated files, copied from one run of `flow/run.sh` and kept as the known answer of tests/test_flow_figures.py.
+These reports are generated files, copied from runs of `flow/run.sh` and kept as the known answer of tests/test_flow_figures.py.
 
 | File | Generator |
 |---|---|

@@ -4,7 +4,7 @@
 
 `signoff sim signoff/receiver.toml eye --corner tt` (limiting_amp extracted, every other block schematic) stops at 5.98 ns with "Timestep too small ... trouble with node bpb#branch" on commit 62cacbf, which added the PD pin to the receiver, the bias block and the TIA. No figure is measured. The same run with the PD input of offset_cal and the pwrdn node in the benches stops at 7.50 ns with the same message.
 
-The offset bench at tt (`signoff sim -j 1 signoff/receiver.toml offset --corner tt --samples 2`) did not finish its first sample in 5 CPU minutes on commit 62cacbf, and in 12 CPU minutes with the PD input of offset_cal, where the cells of 7a20f8c take about 42 s a sample. Both runs were stopped.
+The offset bench at tt did not finish its first sample in 5 CPU minutes on commit 62cacbf (`signoff sim -j 1 signoff/receiver.toml offset --corner tt --samples 2`), nor in 12 CPU minutes with the PD input of offset_cal (the same command with its 8 samples), where the cells of 7a20f8c take about 42 s a sample. Both runs were stopped.
 
 ## 2. Cause
 

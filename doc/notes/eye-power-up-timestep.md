@@ -8,8 +8,8 @@ The offset bench at tt did not finish its first sample in 5 CPU minutes on commi
 
 ## 2. Cause
 
-Not found. Bpb is the bench's copy of PB for the DAC monitor, so the solver fails while PB moves during the supply ramp. The previous commit (7a20f8c), whose cells have no PD pin, runs to the end.
+The same commit changed the TIA's well diode to the kit's p-well to deep n-well model, whose series resistance of about 1.6e-11 Ohm ngspice cannot converge with once the junction conducts. At power-up the photocurrent forward-biases it, and in the offset bench's operating point its rounding errors left 1.9 uA of KCL error at IN (doc/notes/tia-well-diode-series-resistance.md).
 
-## 3. Status
+## 3. Fix
 
-Open. The change of offset_cal was checked on the cells of 7a20f8c instead. The eye bench at tt gave the same figures before and after it (eye_mv 698.77, final_code 28, power_mw 13.491, dac_msb_share 1.0002), and so did the offset bench at tt with two samples (offset_ua 0.015 and 0.0617, final codes 19 to 35).
+Every deck that holds the TIA sets that series resistance to zero with altermod. With offset_cal's PD input merged, the eye bench at tt gives eye_mv 678 mV, final_code 28, power_mw 12.77 and dac_msb_share 1.0002, and the offset bench at tt with two samples gives offset_ua 0.0045 and 0.0414 with final codes 27 to 34 (`signoff sim signoff/receiver.toml eye --corner tt` and `... offset --corner tt --samples 2`, LA extracted, every other block schematic). The eye is lower than before because the buffer followers changed (doc/notes/buffer-follower-devices.md).

@@ -59,14 +59,15 @@ meas tran idd_pd avg i(vdd) from=20n to=59n
 let pd_current_ua = -idd_pd * 1e6
 echo "pd_current_ua = $&pd_current_ua"
 
+meas tran vdd_pd find v(vdd) at=50n
 meas tran in_pd max v(in) from=0 to=59n
-let pd_in_margin_mv = ({vdd} - in_pd) * 1000
+let pd_in_margin_mv = (vdd_pd - in_pd) * 1000
 echo "pd_in_margin_mv = $&pd_in_margin_mv"
 
 * ----------------------------------------------------------------------------
 * Wake-up and search
 * ----------------------------------------------------------------------------
-let half = {vdd} / 2
+let half = vdd_pd / 2
 meas tran t_en when v(len)=$&half rise=1 from=60n
 meas tran t_done when v(ldone)=$&half rise=1 from=60n
 let pd_done_ns = (t_done - 60.025e-9) * 1e9

@@ -111,15 +111,34 @@ xcxl      VSS X sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 * Power-up kick
 * ----------------------------------------------------------------------------
 * The supply ramp lifts PB with VDD through the unit gates, and the 60 uA sink
-* alone needs about 100 ns to bring it back. P follows VDD up through xcp and
-* holds xmn_kick on until xmn_pd (once NB is up) or xrp discharges it.
+* alone needs about 100 ns to bring it back. P follows PDN up through xcp and
+* holds xmn_kick on until xmn_pd (once NB is up) or xrp discharges it. PDN
+* follows VDD on the supply ramp and steps up when PD falls, so the kick
+* fires on both, and stays off while PD holds PB at VDD.
 * xrp ends the kick by itself (about 130 ns) when IBIAS is late or absent,
 * so the kick cannot hold the follower on against it. In steady state P
 * sits at VSS and the kick is off.
-xcp       VDD P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcp       PDN P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xmn_pd    P NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrp       P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xmn_kick  PB P VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* PD input inverter and its buffer
+xmn_pdi   PDN PD  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_pdi   PDN PD  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_pdb   PDH PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_pdb   PDH PDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The host's 20 uA leaves through xmn_sib, so every NMOS mirror is off
+xmn_sib   IBIAS PDH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Gate lines held at their off rails
+xmp_spg   PG  PDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_snb   NB  PDH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_spb   PB  PDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias_core
 

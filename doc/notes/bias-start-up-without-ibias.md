@@ -44,3 +44,25 @@ An NB-gated kick starts only once NB is up, about 35 ns after the supply, and it
 ## 6. The real DAC as PB's load
 
 bias_settle and bias_startup loaded PB with one lumped PMOS of the DAC units' gate area. Both now load it with the trim DAC itself at code 28 (doc/notes/bias-settle-dac-load.md). With the real DAC, late PB settling is 209.7 ns at ss_cold, 203.8 ns at ss_hot, 194.3 ns at ff_hot, 180.6 ns at ff_cold and 178.9 ns at tt (bias_startup, schematic, one run a corner), so the row still misses at the slow corners.
+
+## 7. Attempts at ss_cold
+
+With the power-down switches in the cell, late PB settling is 179.5 ns at tt, 209.5 ns at ss_cold, 200.8 ns at ss_hot, 180.9 ns at ff_cold and 194.6 ns at ff_hot (bias_startup, schematic). At ss_cold X waits at 1.41 V against its final 0.96 V and PB at 0.75 V against 0.205 V. When IBIAS comes, X is slewed down by the 5 uA of xmn_pbs alone while the replicas are off, so it passes its final level before PB does. PB then undershoots by 22 mV and returns with a time constant near 22 ns, and the 0.1% band at ss_cold is only 0.2 mV wide.
+
+The attempts below were run in a copy of the cell outside the project with `signoff sim signoff/receiver.toml BENCH --corner CORNER` (schematic), ss_cold first. The IBIAS detector is an NMOS mirror of IBIAS against a weak PMOS load (node Q, high while IBIAS is absent). KT, a NOR of PD and Q, then carries the kick capacitor xcp in place of PDN, so the kick fires when IBIAS arrives, and KB (KT inverted) drives 0.19 pF of X's VSS capacitance, so X steps down by about 0.37 V at the same moment.
+
+| Attempt | Late PB, ss_cold | Other corners | Power-up PB (bias_settle) |
+|---|---|---|---|
+| 0.74 pF on X, same split | 177.1 ns | 200.2 ns tt, 205.2 ns ss_hot, 204.3 ns ff_cold, 197.5 ns ff_hot | 169.7 ns ff_cold, pb_loop 47.0 deg at ff_cold |
+| Follower sink 80 uA | 192.5 ns | 212.8 ns ss_hot | bias current 0.2997 mA at ff_hot against 0.3 mA |
+| Kick on KT, detector 2 um by 2 um against 0.42 um by 8 um | 215.2 ns | | |
+| The same with the X step on KB | 264.9 ns | | |
+| The X step on KB, kick left on PDN | 257.6 ns | | |
+| Kick on KT and the X step on KB | 138.9 ns | 142.7 ns tt, 172.8 ns ss_hot, 179.9 ns ff_cold, 164.8 ns ff_hot | 201.4 ns ss_hot, 241.0 ns and 0.305 mA ff_cold |
+| The same, detector 8 um by 2 um | 170.8 ns | | 201.9 ns ss_hot, 145.3 ns ff_cold |
+| The same with 50 fF on Q | 192.6 ns | | 197.5 ns ss_hot |
+| The same without it, KB pull-up 0.42 um by 4 um | 182.3 ns | | 202.0 ns ss_hot |
+| Kick split between PDN and KT | 245.1 ns | | 197.2 ns ss_hot |
+| Detector 8 um, NOR pull-up 4 um | 171.2 ns | | 201.2 ns ss_hot |
+
+The kick on KT with the X step meets the late row at every corner and cuts the bias block's current while IBIAS is late from 55 to 111 uA to 6 to 7 uA. It moves the power-up kick from the supply ramp to the moment the detector trips (about 18 ns into the ramp at ss_hot), and PB then undershoots to 20 mV at ss_hot and settles in 201 to 202 ns against the 195 ns that the power-up row holds. None of the attempts is in the cell, because each one fails a row that is met today. The late row stays unmet, with a best of 138.9 ns at ss_cold in an attempt that fails the power-up row. A detector that is slow to flag an absent IBIAS but trips fast when it arrives, so that the kick keeps following VDD on a normal ramp, is the remaining remedy.

@@ -2,12 +2,15 @@
 
 ## 1. Failure
 
-The bench supply (benches/supply.sp) refers the differential output's response to VDD to the input through the transimpedance at each frequency. With the cells as they stand the row supply_sensitivity (5 uA/V at most from 1 MHz to 500 MHz) misses at every corner. The figures below are from `signoff sim signoff/receiver.toml supply --corner CORNER` (schematic).
+The bench supply (benches/supply.sp) refers the differential output's response to VDD to the input through the transimpedance at each frequency. With the cells as they stand, power-down switches included, the row supply_sensitivity (5 uA/V at most from 1 MHz to 500 MHz) misses at every corner. The figures below are from `signoff sim signoff/receiver.toml supply --corner CORNER` (schematic).
 
 | Corner | At 10 MHz | Largest | Where |
 |---|---|---|---|
-| tt | 42.2 uA/V | 69.3 uA/V | 500 MHz |
-| ss_cold | 40.2 uA/V | 170.9 uA/V | 500 MHz |
+| tt | 42.2 uA/V | 69.1 uA/V | 500 MHz |
+| ss_cold | 40.2 uA/V | 170.7 uA/V | 500 MHz |
+| ss_hot | 34.6 uA/V | 159.5 uA/V | 500 MHz |
+| ff_cold | 47.2 uA/V | 109.8 uA/V | 500 MHz |
+| ff_hot | 45.7 uA/V | 92.8 uA/V | 500 MHz |
 
 ## 2. Cause
 

@@ -1,0 +1,15 @@
+# pb_step stopped by the TIA's well diode
+
+## 1. Failure
+
+pb_step no longer runs. At ss_cold the transient stops within 3 ps with a time step too small ("trouble with node vhigh#branch"), and at tt ngspice had not finished after 30 minutes (`signoff sim signoff/receiver.toml pb_step --corner CORNER`, schematic). The bias block's power-down switches are not the cause: the bias cell of the previous commit fails in the same way at ss_cold.
+
+## 2. Cause
+
+The run completes once the TIA's well diode XDW (sky130_fd_pr__model__parasitic__diode_pw2dn, IN to VDD) is removed from a copy of tia.spice outside the project. The bias cell of the previous commit then gives a 0.92 mV dip, 1.4% overshoot and 93.5 ns settling for the 1 uA PB step at ss_cold. The kit's subcircuit for this diode carries rs = 900e-12 in its model and exposes no parameter to remove it. A second engine option (gear integration) and a 50 ps step limit in the bench did not help.
+
+The same diode, placed on PB as the junction of an isolated p-well for the PB follower (bias-supply-rejection.md), stopped bias_settle within the first 5 ns of the supply ramp at tt, and bias_startup and pb_loop ran.
+
+## 3. Status
+
+Open. The rows pb_step_overshoot and pb_xstep_overshoot cannot be judged until the well diode runs in transient. pb_loop, which uses only the operating point and .ac, is not affected.

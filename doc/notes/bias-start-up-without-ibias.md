@@ -68,5 +68,6 @@ The attempts below were run in a copy of the cell outside the project with `sign
 | The same, detector 4 um by 2 um against 0.42 um by 20 um, 25 fF on Q | 185.4 ns | | 197.4 ns ss_hot |
 | The slow detector with 0.15 pF on KB and 0.18 pF on VSS | 183.9 ns | 181.2 ns tt, 223.3 ns ss_hot, 176.6 ns ff_cold, 174.9 ns ff_hot | 192.3 ns ss_hot, every power-up, power-down and loop row met |
 | The slow detector with the KT share of the kick cut by 8% | 183.5 ns | | 196.6 ns ss_hot |
+| The slow detector, PB held at VDD and X at VSS while IBIAS is absent | 279.7 ns | 200.1 ns tt, 299.8 ns ss_hot, 163.9 ns ff_cold, 167.1 ns ff_hot | 193.1 ns ss_hot |
 
 The kick on KT with the X step meets the late row at every corner and cuts the bias block's current while IBIAS is late from 55 to 111 uA to 6 to 7 uA. It moves the power-up kick from the supply ramp to the moment the detector trips (about 18 ns into the ramp at ss_hot), and PB then undershoots to 20 mV at ss_hot and settles in 201 to 202 ns against the 195 ns that the power-up row holds. None of the attempts is in the cell, because each one fails a row that is met today. The late row stays unmet, with a best of 138.9 ns at ss_cold in an attempt that fails the power-up row. A detector that is slow to flag an absent IBIAS but trips fast when it arrives (50 fF on Q) keeps the kick on the supply ramp and every met row, and meets the late row at four corners. At ss_hot, KB rises only once X has been lifted by the kick, so it pushes X to 1.76 V, above VDD, and after the step at IBIAS's arrival X is still 0.2 V above its final level while PB is already near its own. X then comes down through xmn_pbs alone and PB settles in 223.3 ns. A step that acts on X only downwards, or a clamp that holds X near its final level while IBIAS is absent, is the remaining remedy.

@@ -42,6 +42,11 @@ Cloadn  outn   0      100f
 * alone.
 .control
 set num_threads=1
+
+* Well diodes without the kit's series resistance (cells/tia.spice)
+altermod xdut.xtia.xsig.xdw:diodeint rs=0
+altermod xdut.xtia.xdum.xdw:diodeint rs=0
+
 save outp outn
 op
 

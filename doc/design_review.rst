@@ -266,3 +266,191 @@ sign-off run of README.md gives the same rows with the LA extracted.
      - ``tia_startup`` with IBIAS on time and 300 ns late (rows
        ``tia_in_recover`` and ``tia_in_settle``), and the eye bench at
        every corner and crossing.
+
+4. Review of the built specification
+====================================
+
+The receiver was read as netlists and benches once every locked row was met
+with the limiting amplifier drawn and extracted, and cases that no bench ran
+were simulated (supply ripple, other light levels, drift after the search).
+The cases below were met by no row. Each repair comes with the row or test
+that shows it, at every corner unless its reason says otherwise. Figures are
+from single benches (``signoff sim``) on the schematic blocks with the LA
+extracted, unless the entry names the sign-off run of README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The buffer followers were nfet_01v8_lvt, outside the specification's
+       devices. With nfet_01v8 at the same 100 um, ss_hot kept 37 mV of
+       sink margin.
+     - serious
+     - nfet_01v8 followers of 160 um and four sink rows (0.4 mA) a side:
+       91 mV of sink margin at ss_hot, gain 0.84 or more, 4.0 GHz or more
+       (doc/notes/buffer-follower-devices.md).
+     - Rows ``buffer_sink_saturation`` (eye), ``buffer_gain``,
+       ``buffer_bandwidth``, ``buffer_current`` and ``buffer_offset``.
+   * - G2
+     - The untrimmed offset on the extraction had a sigma of 2.72 to 3.56
+       uA, so its 3 sigma passed the DAC's 7 uA below code 28, and the LA's
+       offset was taken over a gain linearised at zero input.
+     - serious
+     - See the entry's note (doc/notes/la-offset-on-the-extraction.md) for
+       the breakdown by device group and the sizing.
+     - Row ``offset_untrimmed_3sigma`` (at most 7 uA, 8 samples at every
+       corner) and ``make offset-worst`` (doc/offset_worst.md).
+       benches/la_offset.sp nulls the LA's output.
+   * - G3
+     - Magic writes the LA's poly resistors as the kit's fixed-width models,
+       which were reported silent in .noise.
+     - serious
+     - On this kit's combined models the fixed-width resistors are
+       subcircuits around the generic model and do make noise (a .noise run
+       gave the same density for res_high_po_1p41 and the generic model of
+       the same w and l). The merge still writes the generic model with the
+       same w and l, so the simulated extraction does not depend on that.
+     - tests/test_merge_fingers.py for the rewrite. The noise bench prints
+       each poly resistor's integrated noise, and tools/noise_check.py fails
+       row ``noise_silent_resistors`` (at most 0) for any resistor of the
+       simulated netlist whose noise is zero or missing.
+   * - G4
+     - 50 mVpp of ripple at 10 MHz on VDD closed the eye by 17% at tt and
+       21% at ff_hot.
+     - serious
+     - See the bias block's note (doc/notes/bias-supply-rejection.md).
+     - Bench ``supply`` (row ``supply_sensitivity``, at most 5 uA/V from
+       1 MHz to 500 MHz) and the second data record of ``power_down``
+       (row ``ripple_eye``, at least 150 mV).
+   * - G5
+     - A DC error after the search becomes duty-cycle distortion, and the
+       input range and sensitivity were stated nowhere.
+     - moderate
+     - The eye post script prints the distortion (mean rising against mean
+       falling zero crossing) and the crossing spread. The eye's light is
+       set by deck parameters, and ``make input-range`` runs the eye at
+       other levels (doc/input_range.md). The noise bench prints the input
+       noise over the chain's whole noise bandwidth for the sensitivity
+       estimate in the datasheet.
+     - Row ``eye_duty_cycle_distortion`` (at most 40 ps), and
+       tests/test_eye.py with a known offset, a post-cursor and a record
+       with an extra crossing.
+   * - G6
+     - The well diode was the N+ to p-well model (50.6 fF) where the
+       isolated p-well's junction is the p-well to deep n-well model
+       (23.3 fF).
+     - moderate
+     - The kit's pw2dn model. Its series resistance of about 1.6e-11 Ohm
+       left 1.9 uA of KCL error at IN and stopped the power-up transients,
+       so every deck sets it to zero with altermod
+       (doc/notes/tia-well-diode-series-resistance.md).
+     - ``rgc_loop``, ``ac``, ``noise``, ``tia_startup`` and ``eye`` at every
+       corner.
+   * - G7
+     - The merge dropped the tail dummies and most of the tails' junction
+       area with them.
+     - moderate
+     - A device is dropped only when all four terminals are one net.
+     - tests/test_merge_fingers.py (a dummy on a tail keeps its junctions).
+   * - G8
+     - The comparator's decision (1.038 ns at ss_cold) and PB's settling
+       after a late IBIAS were pending without attempts at the failing
+       corner, and the crossed corners came from older cells.
+     - moderate
+     - The comparator's clock is gated by EN at one NOR gate, two gate
+       delays shorter: 0.946 ns at ss_cold
+       (doc/notes/comparator-low-supply-regeneration.md). PB after a late
+       IBIAS: doc/notes/bias-start-up-without-ibias.md. ``make crossed`` was
+       run again on the present cells (doc/crossed_corners.md).
+     - Rows ``comparator_decision`` and ``bias_late_pb_settle``.
+   * - G9
+     - A pytest test applied the logic fault, the matching rows ran at tt
+       alone, tia_startup clamped its times at zero and took the last
+       sample as final, and the FO4 test passed a factor of 2.
+     - minor
+     - The test is removed. comparator_offset and buffer_offset run at tt
+       and ff_cold, the corner of least overdrive, where the comparator
+       misses its 3 mV (3.14 mV, doc/notes/comparator-offset.md).
+       tia_startup takes the final level as the mean of its last 20 ns,
+       prints no figure where IN has not settled, and counts only after the
+       IBIAS ramp. The FO4 test brackets tt within a factor of 2 and checks
+       the edges' order. .ci/run installs the tools that Debian packages.
+     - The rows and tests themselves.
+
+5. Power-down
+=============
+
+The plan's power-down mode was read by hand against the netlists before it
+was built (findings H1 to H8). The table gives what was built for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - With PD high the boosters drew about 0.15 mA each through RB, and a
+       TIA cut off entirely let the photocurrent lift IN above VDD.
+     - serious
+     - A PMOS header on each RB and an NMOS holding LG low. The start-up
+       hold stays on as IN's clamp.
+     - Rows ``pd_current_typical``, ``pd_current`` and ``pd_in_below_vdd``
+       of ``power_down``.
+   * - H2
+     - With the host's IBIAS still flowing, the IBIAS diode kept PG live.
+     - serious
+     - PD shorts IBIAS's gate line to VSS and holds PG at VDD, NB at VSS and
+       PB at VDD (doc/notes/bias-power-down.md).
+     - The same rows, with IBIAS flowing from its own source.
+   * - H3
+     - PB followed X above the PB loop's crossover, and X's compensation was
+       split between the rails.
+     - serious
+     - doc/notes/bias-supply-rejection.md.
+     - ``supply_sensitivity`` and ``ripple_eye``.
+   * - H4
+     - The new decks and drawn configurations threatened the 30 minute
+       budget.
+     - serious
+     - One deck a corner for power-down, wake-up and ripple (about 75 s of
+       CPU at tt), and an .ac bench for the supply.
+     - The sign-off run's time in README.md.
+   * - H5
+     - CLK kept toggling in power-down, in the comparator and the logic's
+       flip-flops.
+     - serious
+     - CLK is gated by EN at the comparator's first gate, and offset_cal's
+       clock by PD through the kit's sky130_fd_sc_hd__dlclkp_4. The gate
+       itself draws 1.47 uA at tt with CLK running (flow power report),
+       which is on signoff/pending.
+     - ``pd_current`` with CLK running. The flow prints ``pd_current_ua``
+       from its power report.
+   * - H6
+     - After PD, PB starts from VDD and needs longer than the 16-cycle wait.
+     - moderate
+     - offset_cal waits 30 cycles after PD falls (WAKE_WAIT).
+     - Rows ``pd_pb_settle`` and ``pd_dac_msb_share``, and the logic bench's
+       PD cases.
+   * - H7
+     - The PB replicas could not move into the DAC's array without moving
+       X, and a listed receiver would hide its own schematic.
+     - moderate
+     - Nothing is drawn here beyond the LA. The replicas stay in bias_core.
+     - Carried to the drawing of the TIA, DAC and bias.
+   * - H8
+     - A re-calibration on live data reads whatever bit is present.
+     - moderate
+     - The host holds steady light from PD falling until DONE, as the
+       datasheet states.
+     - ``power_down`` holds steady light until after DONE and runs the data
+       from 692 ns.

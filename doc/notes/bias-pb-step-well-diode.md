@@ -10,6 +10,6 @@ The run completes once the TIA's well diode XDW (sky130_fd_pr__model__parasitic_
 
 The same diode, placed on PB as the junction of an isolated p-well for the PB follower (bias-supply-rejection.md), stopped bias_settle within the first 5 ns of the supply ramp at tt, and bias_startup and pb_loop ran.
 
-## 3. Status
+## 3. Fix
 
-Open. The rows pb_step_overshoot and pb_xstep_overshoot cannot be judged until the well diode runs in transient. pb_loop, which uses only the operating point and .ac, is not affected.
+Every deck that holds the TIA now sets the well diode's series resistance to zero with altermod (doc/notes/tia-well-diode-series-resistance.md). pb_step then runs at every corner, with overshoots of 1.34 to 5.56% after the PB step and 0 to 5.66% after the X step, the worst at ff_cold (`signoff sim signoff/receiver.toml pb_step`, schematic, five corners). The follower's own isolated p-well, which would need the same treatment in every deck that holds the bias block, is not in the cell.

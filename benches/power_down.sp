@@ -81,10 +81,18 @@ meas tran mon_end find i(vmon) at=650n
 let pd_dac_msb_share = mon_msb / mon_end
 echo "pd_dac_msb_share = $&pd_dac_msb_share"
 
-* PB within 0.1% of its level before the data, against the MSB decision
+* PB within 0.1% of its level before the data, against the MSB decision.
+* Each code change kicks PB for a few hundred ps, so only the time up to the
+* MSB decision counts. Where PB is still outside at the decision, the time
+* it first comes within counts, and the margin is negative.
 meas tran pb_final avg v(xdut.pb) from=630n to=650n
 let pb_err = abs(v(xdut.pb) - pb_final) / pb_final
-meas tran t_pb when pb_err=1e-3 fall=last from=60n to=650n
+meas tran pb_err_msb find pb_err at=$&t_msb
+if pb_err_msb < 1e-3
+  meas tran t_pb when pb_err=1e-3 fall=last from=60n to=$&t_msb
+else
+  meas tran t_pb when pb_err=1e-3 fall=1 from=$&t_msb
+end
 let pb_pd_settle_ns = (t_pb - 60.025e-9) * 1e9
 let pb_pd_margin_ns = (t_msb - t_pb) * 1e9
 echo "pb_pd_settle_ns = $&pb_pd_settle_ns"

@@ -19,7 +19,7 @@ XDW is the kit's sky130_fd_pr__model__parasitic__diode_pw2dn, whose model has rs
 
 ## Status
 
-Open. XDW is left as it is here. The breakdown script (benches/offset_groups.py) puts a 0 V source in series with every kit parasitic diode of the netlist that it simulates, and its figures in la-offset-on-the-extraction.md are free of the error. The sign-off benches still simulate the diode as drawn, so the untrimmed offset of the offset bench and the transimpedance of the ac bench at ss_cold carry the false current. A higher TIA gain turns more of it into LA compression in the ac bench, which is what held R_D at 4.42 kOhm.
+Open. The error goes away with the diode's rs set to 0 or with a 0 V source in series, so the cure belongs in the XDW line, which is left as it is here. The breakdown script (benches/offset_groups.py) puts a 0 V source in series with every kit parasitic diode of the netlist that it simulates, and its figures in la-offset-on-the-extraction.md are free of the error. The sign-off benches still simulate the diode as drawn, so the untrimmed offset of the offset bench and the transimpedance of the ac bench at ss_cold carry the false current. A higher TIA gain turns more of it into LA compression in the ac bench, which is what held R_D at 4.42 kOhm.
 
 With the final TIA the same operating-point bench run as the sign-off runs it, with the diode as drawn (`signoff sim signoff/receiver.toml offset_chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 8 -j 1`), gave the untrimmed sigmas below beside those of the same 8 seeds with the diode isolated.
 
@@ -33,4 +33,4 @@ With the final TIA the same operating-point bench run as the sign-off runs it, w
 
 At 3 sigma the figures with the diode as drawn pass 7 uA at tt, ss_cold and ff_hot, so the row offset_untrimmed_3sigma can fail on the false current alone if the transient offset bench carries it as the operating point does.
 
-The offset bench also took more than 10 CPU minutes a sample at tt (`signoff sim signoff/receiver.toml offset --corner tt --samples 8 -j 3`, stopped), against its ceiling of 75 s, and tia_startup fails at tt with "Transient op failed, timestep too small" on the committed TIA as well as on the resized one. Whether the diode is the cause of these two has not been checked.
+The same diode also stalls the transients. The offset deck of ff_hot, sample 3, cut to its first 40 ns, did not finish in 300 s with the diode as drawn and took 4.7 s with the 0 V source in series (ngspice run by hand on the deck and netlist that signoff wrote). The whole offset bench took more than 20 CPU minutes a sample at ff_hot (`signoff sim signoff/receiver.toml offset --corner ff_hot --samples 3 -j 3`, stopped unfinished), against its ceiling of 75 s, and tia_startup fails at tt with "Transient op failed, timestep too small" on the committed TIA as well as on the resized one.

@@ -16,12 +16,12 @@ benches/offset_chain.sp holds the receiver at code 28 with 7 uA of light and the
 
 The command was `python3 benches/offset_groups.py --run build/signoff/receiver.sim.offset_chain/spec/offset_chain/tt_sample_1 --out OUT --samples 40 --jobs 3`, at tt, on the extracted LA. A 0 V source sits in series with the TIA's well diode in these runs, because the diode as drawn adds a false input current of about 1.2 uA sigma (tia-well-diode-numerics.md). The breakdown of the design before and after the change of the next section is given below.
 
-| Group | Devices | Sigma before (uA) | Share before | Sigma after (uA) | Share after |
+| Group | Device lines | Sigma before (uA) | Share before | Sigma after (uA) | Share after |
 |---|---|---|---|---|---|
 | LA first input pair (la_pair1) | 8 | 2.140 | 71.9% | 1.472 | 75.3% |
-| TIA R_D pair (rd_pair) | 2 | 0.905 | 12.9% | 0.479 | 8.0% |
+| TIA R_D pair (rd_pair) | 1 | 0.905 | 12.9% | 0.479 | 8.0% |
 | LA first X loads (la_xload1) | 2 | 0.648 | 6.6% | 0.446 | 6.9% |
-| TIA sinks (tia_sinks) | 2 | 0.533 | 4.5% | 0.382 | 5.1% |
+| TIA sinks (tia_sinks) | 1 | 0.533 | 4.5% | 0.382 | 5.1% |
 | LA second input pair (la_pair2) | 8 | 0.300 | 1.4% | 0.206 | 1.5% |
 | LA transimpedance pairs (la_tz_pairs) | 48 | 0.299 | 1.4% | 0.205 | 1.5% |
 | LA tails, loads, feedback, C_N (la_rest) | 16 | 0.206 | 0.7% | 0.142 | 0.7% |
@@ -32,7 +32,7 @@ The command was `python3 benches/offset_groups.py --run build/signoff/receiver.s
 | Trim DAC (dac) | 120 | 0.012 | 0.0% | 0.012 | 0.0% |
 | Every device | 361 | 2.535 | | 1.682 | |
 
-Each rgc_half device counts once, and its draw differs between the two halves. The mismatch of the LA's first input pair is three quarters of the total, and everything that is referred through the TIA's R_D (every LA and buffer group) scales as one over R_D.
+A device line of rgc_half counts once, although each half draws its own mismatch. The mismatch of the LA's first input pair is three quarters of the total, and everything that is referred through the TIA's R_D (every LA and buffer group) scales as one over R_D.
 
 ## Fix
 
@@ -47,6 +47,8 @@ The untrimmed offset from the same method over 40 samples at each corner is give
 | ss_hot | 2.254 uA | 1.488 uA | -0.72 uA | 4.46 uA | 5.22 uA |
 | ff_cold | 2.910 uA | 1.944 uA | -0.55 uA | 5.83 uA | 6.72 uA |
 | ff_hot | 2.838 uA | 1.892 uA | -0.61 uA | 5.68 uA | 6.60 uA |
+
+The transient offset bench was checked against this method at ff_hot on the final design. Its deck and netlist as signoff writes them were run by hand for seeds 1 to 8, with the well diode replaced by a copy of the kit's model with rs = 0 (tia-well-diode-numerics.md), and read by tools/offset.py. The untrimmed offsets were 1.51, -2.23, 2.22, -2.31, -1.28, -0.25, -0.36 and -2.24 uA, a mean of -0.62 uA and a sigma of 1.74 uA (3 sigma 5.23 uA), against -0.61 uA and 1.89 uA from the operating points. The two benches draw their mismatch in another order, so the samples do not pair up. The offset after the search was 0.23 uA at most, and the searched codes ran from 19 to 38.
 
 The rows that the change could move, run with the LA extracted (`signoff sim signoff/receiver.toml ac rgc_loop noise tia_ac --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`), are given below, with the figures before the change from the sign-off run of README.md.
 

@@ -79,4 +79,4 @@ Each LA attempt changed the input pair in the schematic and the drawing alike an
 
 ## Status
 
-The untrimmed 3 sigma is 4.5 to 5.8 uA over the five corners in the operating-point method with the well diode isolated (5.2 to 6.7 uA over the first 8 seeds), against the 7 uA of the new row offset_untrimmed_3sigma. The row itself reads the transient offset bench, which was not run at the five corners on the final design. With the diode as drawn a sample took more than 20 CPU minutes at ff_hot and did not finish, and the same operating-point bench run as the sign-off runs it gives 8-seed sigmas of 1.49 to 3.18 uA, whose 3 sigma passes 7 uA at tt, ss_cold and ff_hot (tia-well-diode-numerics.md). The row is expected to hold once the diode's numerical error is removed, and to fail at those corners while it stays. The first input pair of the LA remains three quarters of the spread, and its area is held by the 25 fF input capacitance row and, through the LA gain, by the ac bench at ss_cold.
+The untrimmed 3 sigma is 4.5 to 5.8 uA over the five corners in the operating-point method with the well diode isolated (5.2 to 6.7 uA over the first 8 seeds), and 5.23 uA over 8 transient samples at ff_hot with the diode's rs set to 0, against the 7 uA of the new row offset_untrimmed_3sigma. The row reads the transient offset bench with the diode as drawn, which was not run at the five corners on the final design, because a sample took more than 20 CPU minutes at ff_hot and did not finish. The operating-point bench with the diode as drawn gives 8-seed sigmas of 1.49 to 3.18 uA, whose 3 sigma passes 7 uA at tt, ss_cold and ff_hot (tia-well-diode-numerics.md). The row is expected to hold once the diode's numerical error is removed, and to fail at those corners while it stays. The first input pair of the LA remains three quarters of the spread, and its area is held by the 25 fF input capacitance row and, through the LA gain, by the ac bench at ss_cold.

@@ -33,4 +33,4 @@ With the final TIA the same operating-point bench run as the sign-off runs it, w
 
 At 3 sigma the figures with the diode as drawn pass 7 uA at tt, ss_cold and ff_hot, so the row offset_untrimmed_3sigma can fail on the false current alone if the transient offset bench carries it as the operating point does.
 
-The same diode also stalls the transients. The offset deck of ff_hot, sample 3, cut to its first 40 ns, did not finish in 300 s with the diode as drawn and took 4.7 s with the 0 V source in series (ngspice run by hand on the deck and netlist that signoff wrote). The whole offset bench took more than 20 CPU minutes a sample at ff_hot (`signoff sim signoff/receiver.toml offset --corner ff_hot --samples 3 -j 3`, stopped unfinished), against its ceiling of 75 s. With the diode's model copied with rs = 0 the whole offset deck took 41 to 45 s a sample. tia_startup fails at tt with "Transient op failed, timestep too small" on the committed TIA as well as on the resized one.
+The same diode also stalls the transients. The offset deck of ff_hot, sample 3, cut to its first 40 ns, did not finish in 300 s with the diode as drawn and took 4.7 s with the 0 V source in series (ngspice run by hand on the deck and netlist that signoff wrote). The whole offset bench took more than 20 CPU minutes a sample at ff_hot (`signoff sim signoff/receiver.toml offset --corner ff_hot --samples 3 -j 3`, stopped unfinished), against its ceiling of 75 s. With the diode's model copied with rs = 0 the whole offset deck took 41 to 45 s a sample. With only the 0 V source in series it took 2 to 4 minutes, and the output crossed zero three times on the rising ramp (sample 2) or ended at a code that the operating point does not give (sample 3), so the source cures the operating point but not the transient. tia_startup fails at tt with "Transient op failed, timestep too small" on the committed TIA as well as on the resized one.

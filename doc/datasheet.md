@@ -27,6 +27,7 @@ The macro `receiver` has the pins below. The logic `offset_cal` is a separate bl
 | CLK | input | calibration clock, 100 MHz, 0 to VDD |
 | EN | input | comparator enable, high while searching |
 | DONE | input | high once the code is held, adds the half-LSB source |
+| PD | input | power-down, high cuts every current of the receiver (section 6) |
 | CODE0 to CODE5 | input | trim code, CODE5 is the MSB, 0.25 uA a step into the dummy input |
 | COMP | output | comparator decision, 1 when the LA output is positive |
 | OUTP, OUTN | output | buffer outputs, V(OUTP) - V(OUTN) rises with the photocurrent less the DAC current |
@@ -37,6 +38,7 @@ The logic block has the ports below.
 |---|---|---|
 | clk | input | 100 MHz |
 | rst_n | input | asynchronous reset, active low |
+| pd | input | power-down, high holds the reset state and stops the clock |
 | comp | input | from COMP |
 | code[5:0] | output | to CODE0 to CODE5, 28 in reset |
 | en | output | to EN |
@@ -180,7 +182,7 @@ The chain follows the inductorless receiver of "An inductorless fully differenti
 | Cherry-Hooper load | A transistor with a base resistor as an active inductor load (section 2.2) | Poly resistor loads and resistive feedback from each output to its X node | An active inductor costs a V_GS of headroom, and at 500 Mb/s the bandwidth needs no peaking |
 | Negative Miller capacitors | MOS capacitors in an N-well | cap_mim_m3_1, 1.5 um square | A MIM is linear and has no threshold at 1.8 V. The size was cut from 3 um so that the local loop keeps its return difference at the fast, high-MIM, cold crossing |
 | Equaliser | Degenerated stage with peaking | None | At 500 Mb/s the chain has 1 GHz of bandwidth without peaking |
-| Output buffer | fT doubler into 50 Ohm, 20 mA tail | NMOS source followers into 100 fF, 0.6 mA each | The load is an on-chip stage, not a 50 Ohm instrument |
+| Output buffer | fT doubler into 50 Ohm, 20 mA tail | nfet_01v8 source followers of 160 um into 100 fF, 0.4 mA each | The load is an on-chip stage, not a 50 Ohm instrument |
 | Offset and average photocurrent | Not treated | 6-bit trim DAC into the dummy input, set by a start-up search | A pseudo-differential input must cancel the average photocurrent at DC |
 | Power | 132 mW | 13.5 mW at tt | Rate and load |
 

@@ -51,23 +51,41 @@ let zt_low = mag(v(outp) - v(outn))
 let zt_ohm = zt_low
 
 * A linear grid ends exactly at 500 MHz, where a log grid stops at 473 MHz
-noise v(outp, outn) ipd lin 2000 1e6 500e6 1
+noise v(outp, outn) ipd lin 2000 1e6 500e6
 
 * Input-referred density for the datasheet's plot
 setplot noise1
 set wr_singlescale
 wrdata noise_density.txt inoise_spectrum
-setplot noise2
-print all > noise_devices.txt
-let irn_ua = onoise_total / ac1.zt_ohm * 1e6
-let noise_out_mv = onoise_total * 1000
+
+* The output density is integrated here by trapezoids. ngspice's own total
+* integrates each device on a log scale, which gives NaN for a device whose
+* density is exactly zero (the static power-down buffers at ss_hot).
+let f = real(frequency)
+let p = real(onoise_spectrum) * real(onoise_spectrum)
+let n = length(p)
+let slices = (p[0,n-2] + p[1,n-1]) / 2 * (f[1,n-1] - f[0,n-2])
+let out_rms = sqrt(mean(slices) * (n - 1))
+let irn_ua = out_rms / ac1.zt_ohm * 1e6
+let noise_out_mv = out_rms * 1000
 echo "irn_ua = $&irn_ua"
 echo "noise_out_mv = $&noise_out_mv"
 
 * Over the chain's own noise bandwidth, for the sensitivity estimate
 noise v(outp, outn) ipd dec 20 1e6 20e9
-setplot noise4
-let irn_wide_ua = onoise_total / ac1.zt_ohm * 1e6
+setplot noise3
+let f = real(frequency)
+let p = real(onoise_spectrum) * real(onoise_spectrum)
+let n = length(p)
+let slices = (p[0,n-2] + p[1,n-1]) / 2 * (f[1,n-1] - f[0,n-2])
+let irn_wide_ua = sqrt(mean(slices) * (n - 1)) / ac1.zt_ohm * 1e6
 echo "irn_wide_ua = $&irn_wide_ua"
+
+* Each device's share for tools/noise_check.py, on a coarse grid of its own.
+* A device whose density is exactly zero integrates to NaN in this summary,
+* so the figures above come from the plain runs.
+noise v(outp, outn) ipd lin 5 1e6 500e6 1
+setplot noise6
+print all > noise_devices.txt
 .endc
 .end

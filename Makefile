@@ -114,7 +114,7 @@ offset-worst: all
 
 # Each block's shortest bench at the crossed corners, and the eye at all of them
 CROSSED  := sf_cold,sf_hot,fs_cold,fs_hot,ss_lowrc_cold,ss_lowrc_hot,ff_lowv_hot,ff_highrc_cold,tt_highv_cold
-BLOCKS   := bias_settle bias_startup pb_loop dac_step tia_ac rgc_loop tia_startup la_ac la_loop comparator buffer_ac ac noise eye
+BLOCKS   := bias_settle bias_startup pb_loop dac_step tia_ac rgc_loop tia_startup la_ac la_loop comparator buffer_ac ac noise eye power_down supply
 
 crossed: all
 	@for bench in $(BLOCKS); do \

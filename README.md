@@ -104,7 +104,7 @@ make signoff
 make check
 ```
 
-`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. `make model`, `make logic-sim` and `make flow` build or run the model, the logic bench and the flow alone, and `make plots` draws the datasheet's curves from the last `make signoff`. Three longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md), `make offset-worst` (doc/offset_worst.md) and `make crossed`, which runs each block's shortest bench and the eye at the crossed corners of corners/crossed.toml (doc/crossed_corners.md).
+`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. `make model`, `make logic-sim` and `make flow` build or run the model, the logic bench and the flow alone, and `make plots` draws the datasheet's curves from the last `make signoff`. Four longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md), `make offset-worst` (doc/offset_worst.md), `make input-range`, which runs the eye at other light levels (doc/input_range.md), and `make crossed`, which runs each block's shortest bench, the eye and the power-down deck at the crossed corners of corners/crossed.toml (doc/crossed_corners.md, tabled by scripts/crossed_table.py).
 
 ## 3. Tools
 
@@ -114,13 +114,15 @@ The project needs these tools on the PATH.
 |---|---|
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending. |
 | ngspice 45 | Every bench, with XSPICE d_cosim for the logic |
-| Icarus Verilog | Compiles rtl/ for d_cosim (`ivlng`), the logic bench and the reset test (`make logic-sim`) |
+| Icarus Verilog | Compiles rtl/ with the kit's functional model of its clock gate (sky130_fd_sc_hd under PDK_ROOT) for d_cosim (`ivlng`), the logic bench and the reset test (`make logic-sim`) |
 | OpenVAF | Compiles the Verilog-A model in model/ for ngspice (`make model`) |
 | OpenROAD-flow-scripts with Yosys and OpenROAD (FLOW_HOME) | The stock flow of offset_cal on sky130hd and its routed timing (`make flow`) |
 | Magic | Draws ch_stage and limiting_amp from layout/limiting_amp.tcl with the kit's device generators, and extracts them for signoff |
 | Netgen and KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module also draws the layout pictures (`make pictures`) |
-| Python 3.11 with numpy, pytest and matplotlib | gm/ID tables, stimulus, eye and offset measurements, the model's fit, the merged extraction, the flow's figures, tests and the datasheet's curves (`make plots`) |
+| Python 3.11 with numpy, pytest and matplotlib | gm/ID tables, stimulus, eye, duty-cycle and offset measurements, the silent-resistor check of the noise bench, the model's fit, the merged extraction, the flow's figures and power, the recorded sweeps, tests and the datasheet's curves (`make plots`) |
 | SKY130 (sky130A and sky130_fd_sc_hd under PDK_ROOT) | Device models and the standard cells of the flow |
+
+`.ci/run` installs the Python packages of requirements.txt, and with apt any of make, git, patch, Icarus Verilog, ngspice, Netgen, KLayout and Yosys that is missing. Debian serves ngspice 44 and Icarus Verilog 12, older than the versions above, which this machine has. OpenVAF, Magic, OpenROAD with its flow scripts and signoff come from no package here, so `.ci/run` stops with a message naming the one that is missing.
 
 ## 4. Layout of the repository
 
@@ -133,7 +135,7 @@ The project needs these tools on the PATH.
 | model/ | The Verilog-A model of the chain and the decks of the model bench |
 | flow/ | The ORFS configuration, constraints and script of offset_cal, and its timing script |
 | tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye and offset measurements, the model bench and its fit, the logic bench's runner, the flow's figures, the datasheet's curves |
-| scripts/ | The recorded C_N sweep |
+| scripts/ | The recorded C_N sweep, the input range sweep and the table of the crossed corners |
 | corners/ | The crossed corners, run outside CI |
 | tests/ | Tests of the Python measurements and tables, their cases (cases/) and the planted faults (faults/) |
 | signoff/ | The locked limits, the project's configuration and the pending list |

@@ -144,11 +144,11 @@ Input-referred offset of the eight mismatch samples at each corner, before the t
 
 ## 5. Start-up and calibration
 
-The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled. After a late IBIAS this takes up to 210 ns for PB (section 8).
+The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled. After a late IBIAS this takes up to 210 ns for PB (section 10).
 
 While rst_n is low the code is 28, the nominal average photocurrent of 7 uA, and EN and DONE are low. After rst_n rises the logic waits 16 cycles and raises EN. Each of the six trials takes two cycles. The code changes on a rising clock edge, the comparator decides on the falling edge, and the first decision after a change is discarded, so the DAC and the chain have 13.5 ns to settle. The second decision keeps the trial bit when COMP is 1 and clears it when COMP is 0. After the sixth trial EN falls, DONE rises at the 28th clock edge after rst_n and adds a half-LSB source, and the code is held until the next reset. The DAC spans 0 to 15.75 uA, so the search cancels an average photocurrent plus offset from -7 to +8.75 uA about the nominal code.
 
-The logic bench checks the search in Icarus around a behavioural DAC, chain and comparator at 201 thresholds from below code 0 to above code 63, each with a settled comparator, one that settles after the discarded decision and one that disagrees on it, a reset at every point of a search, and the code held after DONE. The reset test fails on any unknown output after rst_n is released.
+The logic bench checks the search in Icarus around a behavioural DAC, chain and comparator at 201 thresholds from below code 0 to above code 63, each with a settled comparator, one that settles after the discarded decision and one that disagrees on it, a reset at every point of a search, and the code held after DONE. It also raises PD at every edge of a search, releases PD and rst_n together and in either order, and checks the 30-cycle wait after PD exactly, 41,845 checks in all. The kit's functional model of the clock gate is simulated with the RTL. The reset test fails on any unknown output after rst_n or PD alone is released.
 
 The logic's figures from the same run are given below. The flow's figures are of the routed block on sky130_fd_sc_hd, timed with OpenRCX parasitics at ss_n40C_1v60 and ff_n40C_1v95, each alone, with a 5% derate on cells and nets and a 100 MHz clock.
 
@@ -163,13 +163,25 @@ The logic's figures from the same run are given below. The flow's figures are of
 
 The eye and offset benches give the logic's d_cosim instance an output delay of 1.5 ns, which the routed clock-to-output delay stays under.
 
-## 6. Layout
+## 6. Power-down and wake-up
+
+While PD is high every current of the receiver is cut. The bias block shorts IBIAS's gate line to VSS, so the host's 20 uA leaves through that switch, and holds PG and PB at VDD and NB at VSS. In each TIA half a PMOS header opens the booster's load and an NMOS holds M1's gate low, while the start-up hold clamps IN, so the photocurrent has a path and IN stays well below VDD. The comparator's clock is gated by EN at its first gate, and offset_cal stops its own clock through the kit's clock gate and holds code 28 with EN and DONE low.
+
+When PD falls, the bias block's kick fires as it does on the supply ramp, and the TIA's start-up hold lets go once the sink line is up. offset_cal waits 30 cycles (WAKE_WAIT) instead of 16, because PB starts from VDD, and then runs the search. The host must hold steady light at the average level from PD falling until DONE, because a decision taken on data reads whatever bit is present. A search can be repeated at any time by pulsing PD or rst_n under steady light, which is how the average light is re-calibrated.
+
+@@POWERDOWN@@
+
+## 7. Input range, sensitivity and supply
+
+@@RANGE@@
+
+## 8. Layout
 
 The two Cherry-Hooper stages (ch_stage) and the limiting amplifier (limiting_amp) are drawn by layout/limiting_amp.tcl with Magic's device generators of the kit. Each input pair is common-centroid (ABBA with dummies), the second pair and the tails are interdigitated, and the two negative Miller capacitors are identical and placed side by side on the stage's axis. limiting_amp places two stages and draws the X-to-G straps and the interstage wiring. Both cells pass the kit's DRC in KLayout and Magic and LVS in Netgen, in their own sign-off configurations (signoff/ch_stage.toml and signoff/limiting_amp.toml). ch_stage measures 1933 um2 and limiting_amp 3858 um2 (sign-off run). The other blocks are not drawn.
 
 ![Layout of limiting_amp](../layout/limiting_amp.png)
 
-## 7. Changes from the SiGe BiCMOS original
+## 9. Changes from the SiGe BiCMOS original
 
 The chain follows the inductorless receiver of "An inductorless fully differential optical receiver analog front end in IBM 7WL 0.18 um SiGe BiCMOS" (sections 2.1 to 2.3 and 3), whose HBTs reach 60 GHz and which runs from 3.3 V. The table lists what was changed to fit SKY130 CMOS at 1.8 V and why. The practice of emitter followers between stages and of supply choice against breakdown is that of B. Goll and H. Zimmermann, "A 10 Gb/s 0.25 um SiGe modulator driver for photonic-integration" (sections 2.1 and 2.4).
 
@@ -186,7 +198,7 @@ The chain follows the inductorless receiver of "An inductorless fully differenti
 | Offset and average photocurrent | Not treated | 6-bit trim DAC into the dummy input, set by a start-up search | A pseudo-differential input must cancel the average photocurrent at DC |
 | Power | 132 mW | 13.5 mW at tt | Rate and load |
 
-## 8. Known limitations
+## 10. Known limitations
 
 The figures below miss their limits or are not covered, and stand in signoff/pending with their best figure and the attempts recorded in doc/notes/.
 

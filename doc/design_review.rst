@@ -302,8 +302,15 @@ extracted, unless the entry names the sign-off run of README.md.
        uA, so its 3 sigma passed the DAC's 7 uA below code 28, and the LA's
        offset was taken over a gain linearised at zero input.
      - serious
-     - See the entry's note (doc/notes/la-offset-on-the-extraction.md) for
-       the breakdown by device group and the sizing.
+     - Switching the mismatch of one device group on at a time
+       (benches/offset_groups.py on the operating-point bench offset_chain,
+       40 samples at tt) put three quarters of the variance in the LA's
+       first input pair, whose area the 25 fF input capacitance row holds.
+       The TIA's R_D went from 3.04 to 4.42 kOhm at a current lower by the
+       same factor, so everything after the TIA weighs 1.46 times less at
+       the input: sigma 1.16 to 1.49 uA over 8 samples a corner
+       (doc/notes/la-offset-on-the-extraction.md). la_offset nulls the
+       LA's output: 6.46 mV sigma against 8.06 mV linearised.
      - Row ``offset_untrimmed_3sigma`` (at most 7 uA, 8 samples at every
        corner) and ``make offset-worst`` (doc/offset_worst.md).
        benches/la_offset.sp nulls the LA's output.
@@ -324,7 +331,14 @@ extracted, unless the entry names the sign-off run of README.md.
      - 50 mVpp of ripple at 10 MHz on VDD closed the eye by 17% at tt and
        21% at ff_hot.
      - serious
-     - See the bias block's note (doc/notes/bias-supply-rejection.md).
+     - Not fixed. Three paths were found (doc/notes/bias-supply-rejection.md):
+       X's compensation split between the rails and the PB follower's body
+       effect below about 20 MHz, and above it the mismatch of the
+       capacitance to VDD between the photodiode and its replica with the
+       DAC's junctions, which must match within 1.6 fF for 5 uA/V at
+       500 MHz. Fixing the first two regressed PB's start-up and loop
+       margin, and the third is out of reach over the MIM's spread. The
+       row is on signoff/pending. The eye with the ripple is met.
      - Bench ``supply`` (row ``supply_sensitivity``, at most 5 uA/V from
        1 MHz to 500 MHz) and the second data record of ``power_down``
        (row ``ripple_eye``, at least 150 mV).
@@ -366,8 +380,11 @@ extracted, unless the entry names the sign-off run of README.md.
      - The comparator's clock is gated by EN at one NOR gate, two gate
        delays shorter: 0.946 ns at ss_cold
        (doc/notes/comparator-low-supply-regeneration.md). PB after a late
-       IBIAS: doc/notes/bias-start-up-without-ibias.md. ``make crossed`` was
-       run again on the present cells (doc/crossed_corners.md).
+       IBIAS stays unmet at ss_cold and ss_hot after sixteen attempts at
+       ss_cold, whose best meets it at every corner but fails PB's
+       power-up row (doc/notes/bias-start-up-without-ibias.md), and is on
+       signoff/pending. ``make crossed`` was run again on the present cells
+       (doc/crossed_corners.md).
      - Rows ``comparator_decision`` and ``bias_late_pb_settle``.
    * - G9
      - A pytest test applied the logic fault, the matching rows ran at tt
@@ -416,8 +433,8 @@ was built (findings H1 to H8). The table gives what was built for each.
      - PB followed X above the PB loop's crossover, and X's compensation was
        split between the rails.
      - serious
-     - doc/notes/bias-supply-rejection.md.
-     - ``supply_sensitivity`` and ``ripple_eye``.
+     - Not fixed, as G4 says (doc/notes/bias-supply-rejection.md).
+     - ``supply_sensitivity`` (pending) and ``ripple_eye``.
    * - H4
      - The new decks and drawn configurations threatened the 30 minute
        budget.

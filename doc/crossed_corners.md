@@ -2,7 +2,7 @@
 
 ## 1. Corners
 
-The locked corners pair slow transistors with high passives and low supply, and fast transistors with low passives and high supply. The operating range also allows the crossings below, which corners/crossed.toml defines and `make crossed` runs, each block's shortest bench and the eye once at every crossing. They are run outside CI.
+The locked corners pair slow transistors with high passives and low supply, and fast transistors with low passives and high supply. The operating range also allows the crossings below, which corners/crossed.toml defines and `make crossed` runs, each block's shortest bench, the eye and the power-down deck once at every crossing. They are run outside CI.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|

@@ -6,16 +6,20 @@
 
 ## 2. Present design
 
-`make offset-worst` has not been run on the present design. The offset bench took more than 10 CPU minutes a sample at tt and ff_hot on this design, so the 100 samples come to well over 1000 CPU minutes, against about 125 when the target was set (doc/notes/tia-well-diode-numerics.md). The worst sample after the search, the share of searches within 4 codes of an end and the transient untrimmed spread at these two corners are therefore not known for this design.
-
-The untrimmed offset was instead taken from operating points of the whole receiver at code 28, with the buffer output nulled by a loop in the bench (benches/offset_chain.sp and benches/offset_groups.py, 40 samples a corner, LA extracted, the well diode isolated as that note describes). Its figures at the two corners are given below.
+`signoff sim signoff/receiver.toml offset --corner ff_hot,ss_cold --samples 50`, the command of `make offset-worst`, ran on the cells of commit 26b7ca7 on 2026-12-20 (LA extracted, every other block its schematic, the well diode's series resistance set to zero in the deck). Its figures are given below.
 
 | Figure | ff_hot | ss_cold |
 |---|---|---|
-| Untrimmed offset, one sigma | 1.892 uA | 1.523 uA |
-| Untrimmed offset, 3 sigma | 5.68 uA | 4.57 uA |
-| Untrimmed offset, mean | -0.61 uA | -0.76 uA |
-| Largest sample from the mean | 4.61 uA | 3.78 uA |
+| Offset after the search, worst sample | 0.362 uA (sample 25) | 0.155 uA |
+| Offset after the search, mean magnitude | 0.118 uA | 0.067 uA |
+| Untrimmed offset, one sigma | 1.518 uA | 1.165 uA |
+| Untrimmed offset, mean less and plus 3 sigma | -4.18 to 4.92 uA | -3.50 to 3.49 uA |
+| Searched code, least distance to an end of the range | 7 codes (sample 18) | 12 codes |
+| Searches ending within 4 codes of an end | 0 of 50 | 0 of 50 |
+
+Every sample meets the offset row (0.75 uA) and the untrimmed 3 sigma stays within the DAC's 7 uA below code 28 at both corners.
+
+The operating-point method of doc/notes/la-offset-on-the-extraction.md (benches/offset_chain.sp and benches/offset_groups.py, 40 samples a corner, the well diode isolated by a series source) gave a sigma of 1.892 uA at ff_hot and 1.523 uA at ss_cold on the same cells. Its seeds draw the devices in another order than the offset bench's, so the samples do not pair up.
 
 ## 3. Earlier run
 

@@ -9,10 +9,8 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from eye import EyeError, read_waveform  # noqa: E402
+from eye import EyeError, crossings, read_waveform  # noqa: E402
 
 
 class OffsetError(RuntimeError):
@@ -21,20 +19,17 @@ class OffsetError(RuntimeError):
 
 def crossing(time, value, start, stop, rising):
     """Time of the single sign change of value between start and stop."""
-    inside = (time >= start) & (time <= stop)
-    t, v = time[inside], value[inside]
-    if len(t) < 2:
-        raise OffsetError(f"no record between {start:.3e} and {stop:.3e} s")
-    negative = v < 0
-    changes = np.nonzero(negative[:-1] != negative[1:])[0]
-    if len(changes) == 0:
+    try:
+        when, sense = crossings(time, value, start, stop)
+    except EyeError as error:
+        raise OffsetError(str(error)) from None
+    if len(when) == 0:
         raise OffsetError(f"the output does not cross zero between {start:.3e} and {stop:.3e} s")
-    if len(changes) > 1:
-        raise OffsetError(f"the output crosses zero {len(changes)} times between {start:.3e} and {stop:.3e} s")
-    index = changes[0]
-    if (v[index + 1] > v[index]) != rising:
+    if len(when) > 1:
+        raise OffsetError(f"the output crosses zero {len(when)} times between {start:.3e} and {stop:.3e} s")
+    if bool(sense[0]) != rising:
         raise OffsetError("the output crosses zero in the wrong sense")
-    return t[index] + (t[index + 1] - t[index]) * (-v[index]) / (v[index + 1] - v[index])
+    return when[0]
 
 
 def ramp_offset(time, value, start, middle, stop, low, high, average):

@@ -173,7 +173,21 @@ When PD falls, the bias block's kick fires as it does on the supply ramp, and th
 
 ## 7. Input range, sensitivity and supply
 
-@@RANGE@@
+The receiver's input range was measured once, outside the sign-off, with `make input-range` (scripts/input_range.py), which runs the eye bench with other light levels on the cells of commit 26b7ca7 (doc/input_range.md, schematic blocks with the LA extracted, noiseless transients). The table sums it up.
+
+| Figure | tt | ff_hot | Run |
+|---|---|---|---|
+| Smallest swing about 7 uA tested with a 150 mV eye | 1.5 uApp (167 mV) | 3 uApp (173 mV) | input range |
+| Largest swing tested, 0 to 14 uA | 891 mV eye | 686 mV eye | input range |
+| Average photocurrent calibrated, 4 uApp of data | 2 to 15 uA (codes 8 to 60) | 2 to 15 uA (codes 7 to 59) | input range |
+| Input noise over the chain's noise bandwidth, 1 MHz to 20 GHz | @@IRNWIDE_TT@@ uA rms | @@IRNWIDE_FFH@@ uA rms | sign-off run, noise bench |
+| Sensitivity estimate for an error rate of 1e-12 | @@SENS_TT@@ uApp | @@SENS_FFH@@ uApp | estimate, 14.07 times the noise above |
+
+At ff_hot 2 uApp gave a 116 mV eye, so the noiseless limit lies between 2 and 3 uApp there. The DAC spans 0 to 15.75 uA, so an average photocurrent plus offset beyond that range is not cancelled. The sensitivity is an estimate: it takes the input-referred noise of the .noise analysis over the whole response as Gaussian and equal on ones and zeros, and needs a swing of 2 x 7.03 times its rms value. ngspice's devices are silent in transient, so no eye above includes noise, and the comparator's noise is not simulated.
+
+The duty-cycle distortion at the buffer output, the distance between the mean rising and the mean falling zero crossing of V(OUTP) - V(OUTN) over the record, is @@DCD@@ in the sign-off run (row eye_duty_cycle_distortion, at most 40 ps). A DC error after the search moves it by about 70 ps per uA.
+
+The supply sensitivity, referred to the input from 1 MHz to 500 MHz, misses its 5 uA/V at every corner (@@PSR@@ in the sign-off run, section 10). With 50 mVpp at 10 MHz on VDD the eye keeps @@RIPPLE@@ (row ripple_eye, at least 150 mV), and the zero-crossing spread grows from about 20 ps to about 90 ps.
 
 ## 8. Layout
 

@@ -293,8 +293,9 @@ extracted, unless the entry names the sign-off run of README.md.
        sink margin.
      - serious
      - nfet_01v8 followers of 160 um and four sink rows (0.4 mA) a side:
-       91 mV of sink margin at ss_hot, gain 0.84 or more, 4.0 GHz or more
-       (doc/notes/buffer-follower-devices.md).
+       91 mV of sink margin at ss_hot (doc/notes/buffer-follower-devices.md),
+       and 60 mV in the sign-off run of README.md once the TIA's gain was
+       raised, with gain 0.84 or more and 4.0 GHz or more.
      - Rows ``buffer_sink_saturation`` (eye), ``buffer_gain``,
        ``buffer_bandwidth``, ``buffer_current`` and ``buffer_offset``.
    * - G2

@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at 1.8 V. It converts the current of a photodiode into a limited differential voltage of about 0.7 V peak to peak and drives a 100 fF next-stage load. A pseudo-differential regulated-cascode (RGC) TIA is followed by a two-stage Cherry-Hooper limiting amplifier (LA) whose X nodes are relieved by cross-coupled negative Miller MIM capacitors, and by a source-follower buffer. The TIA's dummy half carries a replica of the photodiode and the output of a 6-bit trim DAC. At start-up a successive-approximation search (offset_cal, SystemVerilog) reads a StrongARM comparator at the LA output and sets the DAC, which cancels the average photocurrent and the chain's offset together. Every current is mirrored from one 20 uA reference.
+baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at 1.8 V. It converts the current of a photodiode into a limited differential voltage of about 0.8 V peak to peak and drives a 100 fF next-stage load. A pseudo-differential regulated-cascode (RGC) TIA is followed by a two-stage Cherry-Hooper limiting amplifier (LA) whose X nodes are relieved by cross-coupled negative Miller MIM capacitors, and by a source-follower buffer. The TIA's dummy half carries a replica of the photodiode and the output of a 6-bit trim DAC. At start-up a successive-approximation search (offset_cal, SystemVerilog) reads a StrongARM comparator at the LA output and sets the DAC, which cancels the average photocurrent and the chain's offset together. Every current is mirrored from one 20 uA reference, and a PD pin cuts them all, after which the search runs again.
 
 ```
  photodiode                                                      100 fF
@@ -13,7 +13,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
  bias: IBIAS 20 uA -> NB, PB
 ```
 
-The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit 6f3954b (2026-12-20, 8 cores) (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.
+The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit afe84e6 (2026-12-20, 8 cores) (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.
 
 ## 2. Pins
 
@@ -68,17 +68,19 @@ The table gives the least, the typical (tt) and the greatest value over the five
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Differential transimpedance | IN to OUTP - OUTN, 1 MHz | 92.3 (ff_hot) | 98.0 | 103.1 (ss_cold) | dBOhm | at least 88 |
-| -3 dB bandwidth | | 1095 (ss_hot) | 1303 | 1457 (ff_cold) | MHz | at least 350 |
-| Peaking | | 0.00 | 0.00 | 0.04 (ss_cold) | dB | at most 1.5 |
-| Input-referred noise current | 1 to 500 MHz, estimate from .noise | 0.194 | 0.204 | 0.225 (ss_hot) | uA rms | at most 0.8 |
-| RGC local loop phase margin | both halves | 58.7 (tt) | 58.7 | 63.8 | deg | at least 50 |
-| Cherry-Hooper local loop, least \|1 + T\| | no unity crossing, so the margin reads 180 deg | 0.823 (ss_cold) | | 0.904 | | at least 0.765 |
-| Vertical eye | PRBS7 at 500 Mb/s after the search, noiseless | 396 (ff_hot) | 699 | 905 (ss_cold) | mV | at least 150 |
-| Supply power | while receiving data | | 13.5 | | mW | at most 25 at tt |
-| Offset after the search | magnitude, 8 samples a corner | 0.004 | | 0.172 (ff_hot) | uA | at most 0.75 |
-| Offset before the trim | one sigma of 8 samples | 2.72 (ss_cold) | 3.09 | 3.56 (ff_hot) | uA | none |
-| Searched code from the nearer end of the range | 8 samples a corner | 12 (ff_hot) | | 29 | codes | at least 1 |
+| Differential transimpedance | IN to OUTP - OUTN, 1 MHz | 95.3 (ff_hot) | 101.0 | 106.0 (ss_cold) | dBOhm | at least 88 |
+| -3 dB bandwidth | | 842 (ss_hot) | 970 | 1098 (ff_cold) | MHz | at least 350 |
+| Peaking | | 0.00 | 0.00 | 0.01 (ss_cold) | dB | at most 1.5 |
+| Input-referred noise current | 1 to 500 MHz, estimate from .noise | 0.160 | 0.169 | 0.188 (ss_hot) | uA rms | at most 0.8 |
+| RGC local loop phase margin | both halves | 64.4 (tt) | 64.4 | 69.8 | deg | at least 50 |
+| Cherry-Hooper local loop, least \|1 + T\| | no unity crossing, so the margin reads 180 deg | 0.839 (ss_cold) | | 0.906 | | at least 0.765 |
+| Vertical eye | PRBS7 at 500 Mb/s after the search, noiseless | 535 (ff_hot) | 836 | 923 (ss_hot) | mV | at least 150 |
+| Duty-cycle distortion | the same record | 0.9 | 3.7 | 11.2 (ss_hot) | ps | at most 40 |
+| Supply power | while receiving data | | 12.7 | | mW | at most 25 at tt |
+| Offset after the search | magnitude, 8 samples a corner | 0.005 | | 0.273 (ff_hot) | uA | at most 0.75 |
+| Offset before the trim | one sigma of 8 samples | 1.17 (ss_hot) | 1.31 | 1.50 (ff_cold) | uA | none |
+| Offset before the trim, mean less and plus 3 sigma | 8 samples a corner | -3.59 (ff_hot) | | 5.41 (ff_cold) | uA | within 7 |
+| Searched code from the nearer end of the range | 8 samples a corner | 16 (ff_cold) | | 31 | codes | at least 1 |
 
 ### 4.2 Blocks
 
@@ -87,19 +89,20 @@ The blocks' own figures come from their benches in the same run.
 | Block | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
 | LA | Low-frequency gain | | 29.5 | | dB | at least 26 at tt |
-| LA | -3 dB bandwidth, loaded by buffer and comparator | 1083 (ss_hot) | 1140 | 1238 | MHz | at least 1000 |
+| LA | -3 dB bandwidth, loaded by buffer and comparator | 1083 (ss_hot) | 1145 | 1247 | MHz | at least 1000 |
 | LA | Input capacitance a side | 20.8 | 21.4 | 21.8 (ff_hot) | fF | at most 25 |
 | LA | Limited output, 300 mV differential input | 921 (ff_cold) | 1044 | 1154 | mVpp | at least 300 |
-| LA | Supply current | 4.86 | 5.45 | 5.92 (ff_hot) | mA | at most 6 |
+| LA | Supply current | 4.87 | 5.45 | 5.92 (ff_hot) | mA | at most 6 |
 | LA | Output common mode below VDD | 0.260 (ff_cold) | 0.292 | 0.314 | V | 0.25 to 0.35 |
-| Comparator | Decision after the falling CLK edge, 1 mV | 0.385 | 0.550 | 1.038 (ss_cold) | ns | at most 1, missed |
-| Comparator | Input offset, one sigma of 30 samples | | 2.94 | | mV | at most 3 |
-| Buffer | Gain, pin to pin | 0.864 (ss_hot) | 0.874 | 0.884 | | at least 0.75 |
-| Buffer | -3 dB bandwidth into 100 fF | 4757 (ss_hot) | 5862 | 7650 | MHz | at least 2500 |
-| Buffer | Input offset, one sigma of 30 samples | | 1.89 | | mV | at most 2 |
-| Buffer | Supply current | 1.06 | 1.17 | 1.26 (ff_hot) | mA | at most 2 |
-| Trim DAC | Current at code 28 | 6.70 (ss_cold) | 6.91 | 7.09 | uA | 6.65 to 7.35 |
-| Trim DAC | DNL at the 31 to 32 carry, 3 sigma of 30 samples | -0.174 | | 0.186 (ff_cold) | LSB | within 0.25 |
+| Comparator | Decision after the falling CLK edge, 1 mV | 0.336 | 0.483 | 0.946 (ss_cold) | ns | at most 1 |
+| Comparator | Input offset, one sigma of 30 samples, tt and ff_cold | 3.14 (ff_cold) | 3.41 | | mV | at most 3, missed |
+| Buffer | Gain, pin to pin | 0.839 (ss_hot) | 0.849 | 0.858 | | at least 0.75 |
+| Buffer | -3 dB bandwidth into 100 fF | 4026 (ss_hot) | 5307 | 7721 | MHz | at least 2500 |
+| Buffer | Input offset, one sigma of 30 samples, tt and ff_cold | 1.15 | 1.15 | 1.17 (ff_cold) | mV | at most 2 |
+| Buffer | Supply current | 0.70 | 0.77 | 0.83 (ff_hot) | mA | at most 2 |
+| Buffer | Lowest output during data above the sinks' V_DSAT | 60 (ss_hot) | 294 | 544 | mV | at least 0 |
+| Trim DAC | Current at code 28 | 6.69 (ss_cold) | 6.90 | 7.09 | uA | 6.65 to 7.35 |
+| Trim DAC | DNL at the 31 to 32 carry, 3 sigma of 30 samples | -0.234 (ss_cold) | | 0.177 | LSB | within 0.25 |
 | Bias | Supply current | 0.250 | 0.268 | 0.280 (ff_hot) | mA | at most 0.3 |
 
 The LA figures are of its extraction, the others of schematics.
@@ -114,11 +117,11 @@ The model's figures at each corner of the sign-off run are given below, with som
 
 | Corner | Gain error | Model transimpedance | Model bandwidth | Receiver bandwidth | PRBS15 eye | TIA transimpedance | Stage gains | Stage limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.10 dB | 98.0 dBOhm | 1316 MHz | 1303 MHz | 641 mV | 3040 Ohm | 5.48, 5.45 | 529 mV |
-| ss_cold | 0.20 dB | 103.1 dBOhm | 1161 MHz | 1155 MHz | 837 mV | 3339 Ohm | 7.03, 7.02 | 528 mV |
-| ss_hot | 0.14 dB | 99.8 dBOhm | 1100 MHz | 1095 MHz | 750 mV | 3536 Ohm | 5.66, 5.64 | 584 mV |
-| ff_cold | 0.03 dB | 97.1 dBOhm | 1463 MHz | 1457 MHz | 577 mV | 2548 Ohm | 5.66, 5.63 | 466 mV |
-| ff_hot | 0.03 dB | 92.3 dBOhm | 1326 MHz | 1320 MHz | 384 mV | 2697 Ohm | 4.19, 4.16 | 510 mV |
+| tt | 0.07 dB | 101.0 dBOhm | 978 MHz | 969 MHz | 756 mV | 4421 Ohm | 5.48, 5.45 | 529 mV |
+| ss_cold | 0.23 dB | 106.1 dBOhm | 910 MHz | 903 MHz | 868 mV | 4855 Ohm | 7.03, 7.02 | 528 mV |
+| ss_hot | 0.14 dB | 102.8 dBOhm | 849 MHz | 842 MHz | 862 mV | 5149 Ohm | 5.66, 5.64 | 584 mV |
+| ff_cold | 0.03 dB | 100.1 dBOhm | 1102 MHz | 1098 MHz | 678 mV | 3701 Ohm | 5.66, 5.63 | 466 mV |
+| ff_hot | 0.02 dB | 95.3 dBOhm | 992 MHz | 988 MHz | 505 mV | 3923 Ohm | 4.18, 4.15 | 510 mV |
 
 The gain error is at most 1 dB (model_agreement), and the PRBS15 eye is a stretch row of at least 150 mV. The PRBS15 eye is noiseless, as the transistor eye is.
 
@@ -144,7 +147,7 @@ Input-referred offset of the eight mismatch samples at each corner, before the t
 
 ## 5. Start-up and calibration
 
-The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled. After a late IBIAS this takes up to 210 ns for PB (section 10).
+The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled. After a late IBIAS this takes up to 210 ns for PB (section 10). A wake-up from power-down needs no such wait (section 6).
 
 While rst_n is low the code is 28, the nominal average photocurrent of 7 uA, and EN and DONE are low. After rst_n rises the logic waits 16 cycles and raises EN. Each of the six trials takes two cycles. The code changes on a rising clock edge, the comparator decides on the falling edge, and the first decision after a change is discarded, so the DAC and the chain have 13.5 ns to settle. The second decision keeps the trial bit when COMP is 1 and clears it when COMP is 0. After the sixth trial EN falls, DONE rises at the 28th clock edge after rst_n and adds a half-LSB source, and the code is held until the next reset. The DAC spans 0 to 15.75 uA, so the search cancels an average photocurrent plus offset from -7 to +8.75 uA about the nominal code.
 
@@ -156,10 +159,11 @@ The logic's figures from the same run are given below. The flow's figures are of
 |---|---|---|---|
 | Failed checks of the logic bench | 0 | | 0 |
 | Unknown outputs after reset | 0 | | 0 |
-| Worst setup slack, slow and fast | 0.049 | ns | at least 0 |
-| Worst hold slack, slow and fast | 0.211 | ns | at least 0 |
+| Worst setup slack, slow and fast | 0.074 | ns | at least 0 |
+| Worst hold slack, slow and fast | 0.219 | ns | at least 0 |
 | Violations after detailed routing | 0 | | 0 |
-| CODE clock to output, slow corner | 1.451 | ns | at most 1.5 |
+| CODE clock to output, slow corner | 1.426 | ns | at most 1.5 |
+| Power-down current of the logic, CLK running, tt_025C_1v80 | 1.47 | uA | none (signoff/pending) |
 
 The eye and offset benches give the logic's d_cosim instance an output delay of 1.5 ns, which the routed clock-to-output delay stays under.
 
@@ -169,7 +173,19 @@ While PD is high every current of the receiver is cut. The bias block shorts IBI
 
 When PD falls, the bias block's kick fires as it does on the supply ramp, and the TIA's start-up hold lets go once the sink line is up. offset_cal waits 30 cycles (WAKE_WAIT) instead of 16, because PB starts from VDD, and then runs the search. The host must hold steady light at the average level from PD falling until DONE, because a decision taken on data reads whatever bit is present. A search can be repeated at any time by pulsing PD or rst_n under steady light, which is how the average light is re-calibrated.
 
-@@POWERDOWN@@
+The figures below come from the power-down deck of the sign-off run (benches/power_down.sp), one transient a corner. It starts from the operating point with PD high, 7 uA of light and the host's IBIAS flowing from their own source and CLK running, releases PD at 60 ns, holds the light steady through the search and then runs two PRBS7 records, the second with 50 mVpp at 10 MHz on VDD.
+
+| Parameter | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|
+| Receiver VDD current in power-down, light and IBIAS not counted | 0.015 (ss_cold) | 0.030 | 3.17 (ff_hot) | uA | at most 1 at tt, 20 at every corner |
+| VDD less the highest V(IN) in power-down | 1575 (ss_hot) | 1770 | 1961 | mV | above 0 |
+| PB settled to 0.1% ahead of the MSB decision, counted from PD falling | 96.7 (ss_hot) | 128.0 | 145.0 | ns | at least 0 |
+| Monitor DAC current at the MSB decision over its final value | 1.0001 | 1.0001 | 1.0001 | | 0.995 to 1.005 |
+| PD falling to DONE | 416.5 | 416.5 | 416.5 | ns | at most 600 |
+| Eye after the wake-up, PRBS7 | 535 (ff_hot) | 836 | 923 | mV | at least 150 |
+| Eye with 50 mVpp at 10 MHz on VDD, PRBS7 | 436 (ff_hot) | 742 | 876 | mV | at least 150 |
+
+The receiver's figure leaves out the logic, which runs in d_cosim and draws nothing from VDD in the transistor benches. The routed logic's power report gives 1.47 uA at tt and 2.38 uA at ff_100C_1v95 in power-down with CLK running, almost all of it the clock gate's own clock power, so the whole IP stays under 1 uA at tt only if the host stops CLK in power-down (section 10). The bias block alone draws 0.0005 uA at tt and 0.096 uA at ff_hot in power-down (bias_pd bench), and its lines settle from PD falling within 41.2 ns (NB) and 213.5 ns (PB, ss_hot) with the DAC on PB.
 
 ## 7. Input range, sensitivity and supply
 
@@ -180,14 +196,14 @@ The receiver's input range was measured once, outside the sign-off, with `make i
 | Smallest swing about 7 uA tested with a 150 mV eye | 1.5 uApp (167 mV) | 3 uApp (173 mV) | input range |
 | Largest swing tested, 0 to 14 uA | 891 mV eye | 686 mV eye | input range |
 | Average photocurrent calibrated, 4 uApp of data | 2 to 15 uA (codes 8 to 60) | 2 to 15 uA (codes 7 to 59) | input range |
-| Input noise over the chain's noise bandwidth, 1 MHz to 20 GHz | @@IRNWIDE_TT@@ uA rms | @@IRNWIDE_FFH@@ uA rms | sign-off run, noise bench |
-| Sensitivity estimate for an error rate of 1e-12 | @@SENS_TT@@ uApp | @@SENS_FFH@@ uApp | estimate, 14.07 times the noise above |
+| Input noise over the chain's noise bandwidth, 1 MHz to 20 GHz | 0.340 uA rms | 0.364 uA rms | sign-off run, noise bench |
+| Sensitivity estimate for an error rate of 1e-12 | 4.8 uApp | 5.1 uApp | estimate, 14.07 times the noise above |
 
 At ff_hot 2 uApp gave a 116 mV eye, so the noiseless limit lies between 2 and 3 uApp there. The DAC spans 0 to 15.75 uA, so an average photocurrent plus offset beyond that range is not cancelled. The sensitivity is an estimate: it takes the input-referred noise of the .noise analysis over the whole response as Gaussian and equal on ones and zeros, and needs a swing of 2 x 7.03 times its rms value. ngspice's devices are silent in transient, so no eye above includes noise, and the comparator's noise is not simulated.
 
-The duty-cycle distortion at the buffer output, the distance between the mean rising and the mean falling zero crossing of V(OUTP) - V(OUTN) over the record, is @@DCD@@ in the sign-off run (row eye_duty_cycle_distortion, at most 40 ps). A DC error after the search moves it by about 70 ps per uA.
+The duty-cycle distortion at the buffer output, the distance between the mean rising and the mean falling zero crossing of V(OUTP) - V(OUTN) over the record, is 0.9 to 11.2 ps over the corners in the sign-off run (row eye_duty_cycle_distortion, at most 40 ps). A DC error after the search moves it by about 70 ps per uA.
 
-The supply sensitivity, referred to the input from 1 MHz to 500 MHz, misses its 5 uA/V at every corner (@@PSR@@ in the sign-off run, section 10). With 50 mVpp at 10 MHz on VDD the eye keeps @@RIPPLE@@ (row ripple_eye, at least 150 mV), and the zero-crossing spread grows from about 20 ps to about 90 ps.
+The supply sensitivity, referred to the input from 1 MHz to 500 MHz, misses its 5 uA/V at every corner (70.7 to 179.2 uA/V, the largest at 500 MHz, and 35.5 to 49.1 uA/V at 10 MHz in the sign-off run, section 10). With 50 mVpp at 10 MHz on VDD the eye keeps 436 mV at ff_hot and 742 mV at tt (row ripple_eye, at least 150 mV), and the zero-crossing spread grows from 22 to 29 ps to 97 to 122 ps over the corners (power-down deck, sign-off run).
 
 ## 8. Layout
 
@@ -203,14 +219,14 @@ The chain follows the inductorless receiver of "An inductorless fully differenti
 |---|---|---|---|
 | Process and supply | 0.18 um SiGe BiCMOS, 60 GHz HBTs, 3.3 V | SKY130 CMOS, nfet_01v8 and pfet_01v8, 1.8 V | The kit on hand, and 1.8 V devices |
 | Rate | 25 Gb/s, 17 GHz bandwidth | 500 Mb/s, 350 MHz required | MOS devices of 150 nm at tens of uA reach far lower transit frequencies than the HBTs |
-| Headroom | 3.3 V stacks a cascode, a load and emitter followers | 1.8 V at 1.62 V worst, thresholds 70 to 130 mV higher at ss_cold | Each stack was budgeted at ss_cold. The TIA's load was cut to 2.97 kOhm to lift its output, and the LA tails keep 86 mV above V_DSAT at worst |
+| Headroom | 3.3 V stacks a cascode, a load and emitter followers | 1.8 V at 1.62 V worst, thresholds 70 to 130 mV higher at ss_cold | Each stack was budgeted at ss_cold. The TIA's load of 4.42 kOhm runs at 79 uA, so its output sits high enough for the LA, and the LA tails keep 90 mV above V_DSAT at worst |
 | Interstage coupling | Emitter followers shift the level between stages and drive the next one | Direct coupling, no followers inside the chain | A source follower at 1.8 V costs one V_GS of about 0.5 V of headroom, which the Cherry-Hooper stages can't spare. Only the output buffer is a follower |
 | Cherry-Hooper load | A transistor with a base resistor as an active inductor load (section 2.2) | Poly resistor loads and resistive feedback from each output to its X node | An active inductor costs a V_GS of headroom, and at 500 Mb/s the bandwidth needs no peaking |
 | Negative Miller capacitors | MOS capacitors in an N-well | cap_mim_m3_1, 1.5 um square | A MIM is linear and has no threshold at 1.8 V. The size was cut from 3 um so that the local loop keeps its return difference at the fast, high-MIM, cold crossing |
 | Equaliser | Degenerated stage with peaking | None | At 500 Mb/s the chain has 1 GHz of bandwidth without peaking |
 | Output buffer | fT doubler into 50 Ohm, 20 mA tail | nfet_01v8 source followers of 160 um into 100 fF, 0.4 mA each | The load is an on-chip stage, not a 50 Ohm instrument |
 | Offset and average photocurrent | Not treated | 6-bit trim DAC into the dummy input, set by a start-up search | A pseudo-differential input must cancel the average photocurrent at DC |
-| Power | 132 mW | 13.5 mW at tt | Rate and load |
+| Power | 132 mW | 12.7 mW at tt | Rate and load |
 
 ## 10. Known limitations
 
@@ -218,9 +234,10 @@ The figures below miss their limits or are not covered, and stand in signoff/pen
 
 | Item | Figure | Limit | Note |
 |---|---|---|---|
-| Comparator decision at ss_cold | 1.038 ns | 1 ns | Three attempts recorded. The logic reads COMP 5 ns after the decision, so the search is not affected |
-| PB settling after a late IBIAS | 209.7 ns at ss_cold, 203.8 ns at ss_hot | 195 ns | Six attempts recorded. After a late IBIAS, rst_n must be held low until PB has settled |
+| Supply sensitivity, 1 MHz to 500 MHz | 70.7 to 179.2 uA/V, 35.5 to 49.1 uA/V at 10 MHz | 5 uA/V | Three attempts recorded. X's split compensation and the PB follower's body effect carry the ripple below 20 MHz, and above it the photodiode and its replica must match within 1.6 fF, which the MIM's spread does not allow. The eye with 50 mVpp at 10 MHz keeps 436 mV |
+| PB settling after a late IBIAS | 209.5 ns at ss_cold, 200.8 ns at ss_hot | 195 ns | Sixteen attempts at ss_cold recorded. After a late IBIAS, rst_n must be held low until PB has settled |
+| Comparator input offset | 3.41 mV at tt, 3.14 mV at ff_cold | 3 mV sigma | Eleven attempts recorded. A larger input pair exceeds the 15 fF input capacitance. About 0.09 uA at the input |
+| Logic's power-down current with CLK running | 1.47 uA at tt | the IP's 1 uA at tt | The kit's clock gate draws it. A host that stops CLK in power-down meets the limit |
 | LA output level at the low-resistance crossings (outside the sign-off corners) | 0.224 V at ss lowrc cold | 0.25 V | Three attempts recorded. The level follows the poly resistance, and a low level adds headroom downstream |
-| Untrimmed offset on the extracted LA | one sigma 2.72 to 3.56 uA | 3 sigma within the DAC's 7 uA below code 28 | Three attempts recorded. A larger input pair exceeds the LA's 25 fF input capacitance. In the sign-off samples the searched code stays 12 or more codes from an end |
 
-The noise of the clocked comparator is not simulated, every eye is noiseless because ngspice's devices are silent in transient, and only the limiting amplifier is drawn. The TIA, DAC, comparator, buffer and bias are simulated from their schematics with estimated wire loads.
+The noise of the clocked comparator is not simulated, every eye is noiseless because ngspice's devices are silent in transient, and only the limiting amplifier is drawn. The TIA, DAC, comparator, buffer and bias are simulated from their schematics with estimated wire loads. The TIA's well diode is the kit's p-well to deep n-well model with its series resistance set to zero in every bench, because ngspice cannot converge with it (doc/notes/tia-well-diode-series-resistance.md).

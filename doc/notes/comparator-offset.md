@@ -41,4 +41,16 @@ The row ran at tt alone. With the clock gated at a NOR (doc/notes/comparator-low
 | 4 | NMOS latch 4.5 / 0.45 | 3.26 mV | 13.45 fF | 1.339 ns |
 | 5 | PMOS latch 4 / 0.15 | 3.34 mV | 13.45 fF | 0.962 ns |
 
-The input capacitance is the larger of ss_cold and ss_hot. The input pair carries about three quarters of the variance (attempt 1 lowered it by the area's share, attempts 4 and 5 did not help), so 3 mV at ff_cold needs about 20% more pair area, which takes the input capacitance in reset past its 15 fF. The larger latch devices slowed regeneration and raised the offset. The cell is kept at the present sizes and the row stands on signoff/pending at 3.14 mV. The comparator's offset reaches the input through the LA's transimpedance, so 3.14 mV is about 0.09 uA at ff_hot, inside the offset row's budget.
+The sign-off run then gave 3.41 mV at tt as well (30 samples), where the cell with its clock path of three stages had given 2.94 mV, so the faster edge of the single NOR costs offset at tt. The NOR's PMOS stack was then narrowed to slow the evaluate edge, and a PMOS that holds the tail at VDD in reset was tried for less input capacitance (same commands).
+
+| Attempt | Change | tt | ff_cold | Input capacitance | Decision at ss_cold |
+|---|---|---|---|---|---|
+| Present | NOR PMOS 8 um | 3.41 mV | 3.14 mV | 13.45 fF | 0.946 ns |
+| 6 | NOR PMOS 4 um | 3.28 mV | 2.95 mV | 13.38 fF | 0.996 ns |
+| 7 | NOR PMOS 3 um | 3.23 mV | 2.90 mV | 13.38 fF | 1.026 ns |
+| 8 | NOR PMOS 2 um | 3.02 mV | 3.81 mV | 13.38 fF | 1.087 ns |
+| 9 | tail held at VDD in reset, pair 10 / 0.5 | | | 13.36 fF | 0.999 ns |
+| 10 | the same, pair 16 / 0.5 | | | 19.65 fF | 0.975 ns |
+| 11 | the same, pair 14 / 0.6 | | | 19.71 fF | 0.995 ns |
+
+Over these edges and corners the sigma lies between 2.9 and 3.8 mV, about the 3 mV row, and moves by about as much as 30 samples can resolve. Holding the tail at VDD did not lower the input capacitance, so the input pair cannot grow, and the runs of attempts 9 to 11 were stopped before their offsets. The input capacitance is the larger of ss_cold and ss_hot. The input pair carries about three quarters of the variance (attempt 1 lowered it by the area's share, attempts 4 and 5 did not help), so 3 mV at ff_cold needs about 20% more pair area, which takes the input capacitance in reset past its 15 fF. The larger latch devices slowed regeneration and raised the offset. The cell is kept at the present sizes, which meet the decision row, and the offset row stands on signoff/pending at 3.41 mV (tt) and 3.14 mV (ff_cold). The comparator's offset reaches the input through the LA's transimpedance, so 3.14 mV is about 0.09 uA at ff_hot, inside the offset row's budget.

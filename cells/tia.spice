@@ -10,8 +10,8 @@
 .subckt rgc_half VDD VSS NB IN OUT LB LG ST PDH
 
 * Common-gate input
-* M1: 114 uA at 5.7 uA/um, gm/ID 16.7, fT 17 GHz. L = 0.18 keeps its ro up
-* for the output pole, and W = 20 holds V_GS to 0.80 V at ss_cold.
+* M1: 77 uA at 3.9 uA/um, gm/ID 17.9, fT 13 GHz. L = 0.18 keeps its ro up
+* for the output pole, and W = 20 holds V_GS to 0.78 V at ss_cold.
 XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 
@@ -34,9 +34,10 @@ XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=18
 XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 +     ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* RB: 3.1 kOhm, loop gain 15.9 dB at tt (11.2 dB at ss_cold) for R_in of
-* 82 Ohm. The low RB lifts the LB pole, so the loop keeps 56.5 deg or more in
-* the chain at every corner and crossing, where 5.0 kOhm gave 52 deg at tt.
+* RB: 3.1 kOhm, loop gain 16.2 dB at tt (11.8 dB at ss_cold) for R_in of
+* 111 Ohm (174 Ohm at ss_cold). The low RB lifts the LB pole, so the loop
+* keeps 64 deg or more in the chain at every corner, where 5.0 kOhm gave
+* 52 deg at tt with the earlier R_D.
 XRB   RBT LB VSS    sky130_fd_pr__res_high_po w=0.69 l=5.9
 
 * Power-down

@@ -1,6 +1,6 @@
 # baffle-lumen
 
-baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at 1.8 V. A pseudo-differential regulated-cascode TIA converts the photodiode current, a two-stage Cherry-Hooper limiting amplifier with cross-coupled negative Miller MIM capacitors raises it to a limited swing, and a source-follower buffer drives a 100 fF next-stage load. At start-up a successive-approximation search in SystemVerilog reads a StrongARM comparator and sets a 6-bit trim DAC into the TIA's dummy input, which cancels the average photocurrent and the chain's offset together.
+baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at 1.8 V. A pseudo-differential regulated-cascode TIA converts the photodiode current, a two-stage Cherry-Hooper limiting amplifier with cross-coupled negative Miller MIM capacitors raises it to a limited swing, and a source-follower buffer drives a 100 fF next-stage load. At start-up a successive-approximation search in SystemVerilog reads a StrongARM comparator and sets a 6-bit trim DAC into the TIA's dummy input, which cancels the average photocurrent and the chain's offset together. A PD pin cuts every current of the receiver and stops the search's clock, and the search runs again when PD falls.
 
 ```
  photodiode                                                      100 fF
@@ -8,7 +8,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
   IND ---> tia (dummy half)  --TIAN--> 2 x ch_stage --LAN--> output_buffer --> OUTN
    ^                                          |
  trim_dac <-- CODE[5:0], DONE -- offset_cal <-- COMP -- comparator <-- CLK, EN
- bias: IBIAS 20 uA -> NB, PB
+ bias: IBIAS 20 uA -> NB, PB          PD -> bias, tia, offset_cal (power-down)
 ```
 
 ## 1. Results

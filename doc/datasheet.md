@@ -10,7 +10,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
   IND ---> tia (dummy half)  --TIAN--> 2 x ch_stage --LAN--> output_buffer --> OUTN
    ^                                          |
  trim_dac <-- CODE[5:0], DONE -- offset_cal <-- COMP -- comparator <-- CLK, EN
- bias: IBIAS 20 uA -> NB, PB
+ bias: IBIAS 20 uA -> NB, PB          PD -> bias, tia, offset_cal (power-down)
 ```
 
 The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit afe84e6 (2026-12-20, 8 cores) (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.

@@ -456,7 +456,10 @@ was built (findings H1 to H8). The table gives what was built for each.
    * - H6
      - After PD, PB starts from VDD and needs longer than the 16-cycle wait.
      - moderate
-     - offset_cal waits 30 cycles after PD falls (WAKE_WAIT).
+     - offset_cal waits 30 cycles after PD falls (WAKE_WAIT). A rising
+       clock edge that finds rst_n low ends the long wait, so rst_n must be
+       released with PD or 14 or more cycles after it, as the datasheet
+       states.
      - Rows ``pd_pb_settle`` and ``pd_dac_msb_share``, and the logic bench's
        PD cases.
    * - H7

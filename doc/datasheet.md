@@ -171,7 +171,7 @@ The eye and offset benches give the logic's d_cosim instance an output delay of 
 
 While PD is high every current of the receiver is cut. The bias block shorts IBIAS's gate line to VSS, so the host's 20 uA leaves through that switch, and holds PG and PB at VDD and NB at VSS. In each TIA half a PMOS header opens the booster's load and an NMOS holds M1's gate low, while the start-up hold clamps IN, so the photocurrent has a path and IN stays well below VDD. The comparator's clock is gated by EN at its first gate, and offset_cal stops its own clock through the kit's clock gate and holds code 28 with EN and DONE low.
 
-When PD falls, the bias block's kick fires as it does on the supply ramp, and the TIA's start-up hold lets go once the sink line is up. offset_cal waits 30 cycles (WAKE_WAIT) instead of 16, because PB starts from VDD, and then runs the search. The host must hold steady light at the average level from PD falling until DONE, because a decision taken on data reads whatever bit is present. A search can be repeated at any time by pulsing PD or rst_n under steady light, which is how the average light is re-calibrated.
+When PD falls, the bias block's kick fires as it does on the supply ramp, and the TIA's start-up hold lets go once the sink line is up. offset_cal waits 30 cycles (WAKE_WAIT) instead of 16, because PB starts from VDD, and then runs the search. The host must hold steady light at the average level from PD falling until DONE, because a decision taken on data reads whatever bit is present. A search can be repeated at any time by pulsing PD or rst_n under steady light, which is how the average light is re-calibrated. A rising CLK edge that finds rst_n low ends the long wait, so a host that holds rst_n low past PD's fall must release it 14 or more cycles after PD, or together with it, for the MSB decision to come after PB has settled.
 
 The figures below come from the power-down deck of the sign-off run (benches/power_down.sp), one transient a corner. It starts from the operating point with PD high, 7 uA of light and the host's IBIAS flowing from their own source and CLK running, releases PD at 60 ns, holds the light steady through the search and then runs two PRBS7 records, the second with 50 mVpp at 10 MHz on VDD.
 

@@ -152,25 +152,6 @@ def quieten(netlist, keep):
     return "\n".join(lines) + "\n" + wrappers, counts
 
 
-def sense_diodes(netlist):
-    """Netlist with a 0 V source in series with every kit parasitic diode.
-
-    The kit's p-well diode carries a series resistance of about 1e-11 Ohm, whose
-    conductance left up to 2 uA of error in KCL at IN in the operating point.
-    The source changes nothing electrically and restores the balance.
-    """
-    lines = []
-    for line in netlist.split("\n"):
-        tokens = line.split()
-        if len(tokens) >= 4 and tokens[0].lower().startswith("x") and \
-                tokens[3].lower().startswith("sky130_fd_pr__model__parasitic__diode"):
-            inner = f"{tokens[1]}_{tokens[0]}_sense"
-            lines.append(f"V{tokens[0]}_sense {tokens[1]} {inner} 0")
-            line = " ".join([tokens[0], inner] + tokens[2:])
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def sigma(values):
     if len(values) < 2:
         raise GroupError("a sigma needs two samples or more")
@@ -221,7 +202,7 @@ def main():
             folder = Path(args.out) / group
             folder.mkdir(parents=True, exist_ok=True)
             keep = GROUPS if group == "all" else [group]
-            text, counts = quieten(sense_diodes(cells), keep)
+            text, counts = quieten(cells, keep)
             if group != "all" and counts[group] == 0:
                 raise GroupError(f"group {group} holds no device")
             (folder / "cells.spice").write_text(text)

@@ -80,12 +80,3 @@ def test_unknown_group_and_device_fail():
 def test_missing_or_garbled_figure_fails(log):
     with pytest.raises(offset_groups.GroupError):
         offset_groups.read_figure(log)
-
-
-def test_diode_gets_a_series_source():
-    text = offset_groups.sense_diodes(
-        "XDW IN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=56 perim=30\nXMS IN NB VSS VSS sky130_fd_pr__nfet_01v8")
-    lines = text.split("\n")
-    assert lines[0] == "VXDW_sense IN IN_XDW_sense 0"
-    assert lines[1].startswith("XDW IN_XDW_sense VDD sky130_fd_pr__model__parasitic__diode_pw2dn")
-    assert lines[2].startswith("XMS IN NB")

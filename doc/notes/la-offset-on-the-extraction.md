@@ -14,7 +14,7 @@ The LA's input offset was first read by dividing the output at zero input by a g
 
 benches/offset_chain.sp holds the receiver at code 28 with 7 uA of light and the half-LSB source off, and feeds 0.1 A/V of the buffer output back into IN, so its operating point carries the untrimmed offset (untrimmed_ua). benches/offset_groups.py takes a sample folder of that bench, keeps the mismatch of one device group and draws every other device through a wrapper that sets the kit's mismatch_factor to 0, then runs 40 seeds for each group. The square root of the summed group variances (2.524 uA) agrees with the run in which every device draws (2.535 uA), so the groups add as independent terms.
 
-The command was `python3 benches/offset_groups.py --run build/signoff/receiver.sim.offset_chain/spec/offset_chain/tt_sample_1 --out OUT --samples 40 --jobs 3`, at tt, on the extracted LA. A 0 V source sits in series with the TIA's well diode in these runs, because the diode as drawn adds a false input current of about 1.2 uA sigma (tia-well-diode-numerics.md). The breakdown of the design before and after the change of the next section is given below.
+The command was `python3 benches/offset_groups.py --run build/signoff/receiver.sim.offset_chain/spec/offset_chain/tt_sample_1 --out OUT --samples 40 --jobs 3`, at tt, on the extracted LA. A 0 V source sat in series with the TIA's well diode in these runs (the deck now sets the diode's series resistance to zero instead), because the diode as drawn adds a false input current of about 1.2 uA sigma (tia-well-diode-numerics.md). The breakdown of the design before and after the change of the next section is given below.
 
 | Group | Device lines | Sigma before (uA) | Share before | Sigma after (uA) | Share after |
 |---|---|---|---|---|---|

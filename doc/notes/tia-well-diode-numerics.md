@@ -21,7 +21,7 @@ XDW is the kit's sky130_fd_pr__model__parasitic__diode_pw2dn, whose model has rs
 
 Fixed for every deck of the project: each sets the diode's rs to 0 with altermod before its first analysis (doc/notes/tia-well-diode-series-resistance.md), which clears the operating point and the transient alike. The figures below were taken before that fix.
 
-The error goes away with the diode's rs set to 0 or with a 0 V source in series. The breakdown script (benches/offset_groups.py) puts a 0 V source in series with every kit parasitic diode of the netlist that it simulates, and its figures in la-offset-on-the-extraction.md are free of the error. The sign-off benches still simulate the diode as drawn, so the untrimmed offset of the offset bench and the transimpedance of the ac bench at ss_cold carry the false current. A higher TIA gain turns more of it into LA compression in the ac bench, which is what held R_D at 4.42 kOhm.
+The error goes away with the diode's rs set to 0 or with a 0 V source in series. The breakdown figures in la-offset-on-the-extraction.md were taken with a 0 V source in series with each diode, which benches/offset_groups.py inserted then, and are free of the error. The script now leaves that to the altermod lines of the offset_chain deck it reads, and four samples at tt gave the same sigmas both ways (1.275 uA for all groups, 2.164 uA for the LA's first pair). Before the fix the sign-off benches simulated the diode as drawn, and a higher TIA gain turned more of the false current into LA compression in the ac bench, which is what held R_D at 4.42 kOhm.
 
 With the final TIA the same operating-point bench run as the sign-off runs it, with the diode as drawn (`signoff sim signoff/receiver.toml offset_chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 8 -j 1`), gave the untrimmed sigmas below beside those of the same 8 seeds with the diode isolated.
 

@@ -13,7 +13,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
 
 ## 1. Results
 
-The receiver's figures are collected in the datasheet, doc/datasheet.md, with its curves. The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml`, run by `.ci/run` in a fresh clone with an empty HOME beside a copy of shared/ on 2026-12-20 (8 cores), on commit afe84e6. The whole of `.ci/run` took 13 min 56 s of wall time and 80 CPU minutes (4781 s of user time), and exited 0. Every bench that holds the limiting amplifier simulates the extraction of its drawn layout (capacitance only, with the NB mirror fingers merged and the poly resistors written as the kit's generic models by `make extract`), and la_loop simulates the extraction of the drawn ch_stage. Every other block is its schematic, which is why signoff marks each row "on the schematic". The offset rows are over 8 fixed-seed mismatch samples at each corner. The model rows come from the Verilog-A model, fitted at each corner to block runs of the same sign-off, and the logic rows from Icarus and the stock OpenROAD flow.
+The receiver's figures are collected in the datasheet, doc/datasheet.md, with its curves. The table below is signoff's spec/table.md from `signoff run signoff/receiver.toml`, run by `.ci/run` in a fresh clone with an empty HOME beside a copy of shared/ on 2026-12-20 (8 cores), on commit 7e988a9. The whole of `.ci/run` took 11 min 20 s of wall time and 73 CPU minutes (4380 s of user time), ran 198 tests and exited 0. An earlier run of the same kind on commit afe84e6, whose cells and benches are the same, gave an identical table, and the datasheet's figures come from it. Every bench that holds the limiting amplifier simulates the extraction of its drawn layout (capacitance only, with the NB mirror fingers merged and the poly resistors written as the kit's generic models by `make extract`), and la_loop simulates the extraction of the drawn ch_stage. Every other block is its schematic, which is why signoff marks each row "on the schematic". The offset rows are over 8 fixed-seed mismatch samples at each corner. The model rows come from the Verilog-A model, fitted at each corner to block runs of the same sign-off, and the logic rows from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -33,13 +33,13 @@ stimulus: build/stim/eye_prbs7.spice build/stim/wake_prbs7.spice
 # Data start after the search: 16 lead-in bits from 330 ns, pattern from 362 ns
 build/stim/eye_prbs7.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --order 7 --bits 127 --lead 16 --start 330e-9 \
-	    --steady 7e-6 --params i_average i_swing --name Ipd --nodes vdd pd --out $@
+	    --steady 7e-6 --params i_average i_swing --name Ipd --nodes vpd pd --out $@
 
 # Light held from the operating point through power-down and the search, then
 # two PRBS7 periods from 692 ns, the second with ripple on VDD
 build/stim/wake_prbs7.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --order 7 --bits 254 --lead 16 --start 660e-9 \
-	    --steady 7e-6 --ramp 0 --name Ipd --nodes vlight pda --out $@
+	    --steady 7e-6 --ramp 0 --name Ipd --nodes cathode pda --out $@
 
 gmid: build/gmid/delay.csv
 

@@ -35,9 +35,9 @@ vmeas   out   ind  0
 * ----------------------------------------------------------------------------
 * TIA and its load
 * ----------------------------------------------------------------------------
-ipd     vdd   pd   7u
+ipd     vpd   pd   7u
 rpd     pd    in   50
-xtia    vdd 0 nb 0 in ind tiap tian tia
+xtia    vdd 0 nb 0 in ind tiap tian vpd tia
 xla     vdd 0 nb tiap tian lap lan limiting_amp
 
 * ----------------------------------------------------------------------------

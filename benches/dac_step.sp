@@ -32,10 +32,10 @@ xdac    vdd 0 pb code0 code1 code2 code3 code4 code5 done out trim_dac
 vmeas   out   ind  0
 
 * Real TIA dummy input, with the signal half at 7 uA and the LA as its load
-ipd     vdd   pd   7u
-cpd     vdd   pd   300f
+ipd     vpd   pd   7u
+cpd     vpd   pd   300f
 rpd     pd    in   50
-xtia    vdd 0 nb 0 in ind tiap tian tia
+xtia    vdd 0 nb 0 in ind tiap tian vpd tia
 xla     vdd 0 nb tiap tian lap lan limiting_amp
 
 * ----------------------------------------------------------------------------

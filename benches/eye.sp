@@ -15,7 +15,7 @@ Ibias   vdd    ibias  pwl(0 0 20n 20u)
 * 2 and 12 uA
 .param i_average = 7u
 .param i_swing   = 10u
-Cpd     vdd    pd     300f
+Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
 * Clock, 100 MHz from 25 ns, through the driver's 50 Ohm
@@ -24,7 +24,7 @@ Rclk    clksrc clk    50
 Vrst    rstsrc 0      pwl(0 0 40n 0 40.05n {vdd})
 Vpd     pwrdn  0      0
 
-Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
 * Next-stage load
 Cloadp  outp   0      100f

@@ -23,13 +23,13 @@ xbias vdd 0 ibias 0 nb pb bias
 * ----------------------------------------------------------------------------
 * Source: the TIA with its photodiode and the DAC at code 28
 * ----------------------------------------------------------------------------
-ipd   vdd  pd   dc 7u ac 1
-cpd   vdd  pd   300f
+ipd   vpd  pd   dc 7u ac 1
+cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
 xdac  vdd 0 pb low low high high high low low ind trim_dac
-xtia  vdd 0 nb 0 in ind inp inn tia
+xtia  vdd 0 nb 0 in ind inp inn vpd tia
 
 * ----------------------------------------------------------------------------
 * Amplifier, loaded by the buffer into 100 fF and the stopped comparator

@@ -10,13 +10,13 @@ la_offset: limiting amplifier input offset under mismatch
 vdd   vdd    0      {vdd}
 ibias vdd ibias 20u
 xbias vdd 0 ibias 0 nb pb bias
-ipd   vdd  pd   dc 7u
-cpd   vdd  pd   300f
+ipd   vpd  pd   dc 7u
+cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
 xdac  vdd 0 pb low low high high high low low ind trim_dac
-xtia  vdd 0 nb 0 in ind tiap tian tia
+xtia  vdd 0 nb 0 in ind tiap tian vpd tia
 
 * Differential input about the TIA's own common mode. The bench closes a
 * loop of gain 10^4 from the LA output back to its input, so the operating

@@ -11,8 +11,8 @@ Vdd     vdd    0      {vdd}
 Ibias   vdd    ibias  20u
 
 * Photodiode: 7 uA through the search, then 5.5 to 8.5 uA and back, 100 ns a leg
-Ipd     vdd    pd     pwl(0 7u 290n 7u 300n 5.5u 400n 8.5u 500n 5.5u)
-Cpd     vdd    pd     300f
+Ipd     vpd    pd     pwl(0 7u 290n 7u 300n 5.5u 400n 8.5u 500n 5.5u)
+Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
 * Clock, 100 MHz, through the driver's 50 Ohm
@@ -21,7 +21,7 @@ Rclk    clksrc clk    50
 Vrst    rstsrc 0      pwl(0 0 10n 0 10.05n {vdd})
 Vpd     pwrdn  0      0
 
-Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
 * Next-stage load
 Cloadp  outp   0      100f

@@ -11,8 +11,8 @@ Vdd     vdd    0      {vdd}
 Ibias   vdd    ibias  20u
 
 * Photodiode, 7 uA average, 300 fF behind 50 Ohm
-Ipd     vdd    pd     dc 7u
-Cpd     vdd    pd     300f
+Ipd     vpd    pd     dc 7u
+Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
 * Null loop
@@ -31,7 +31,7 @@ Vdone   done   0      0
 Ven     en     0      0
 Vclk    clk    0      0
 
-Xdut vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
 * Next-stage load
 Cloadp  outp   0      100f

@@ -23,15 +23,15 @@ Ixstep  x      0      pwl(0 0 300n 0 301n 20n)
 * ----------------------------------------------------------------------------
 * The receiver's blocks on NB and PB, as in receiver.spice
 * ----------------------------------------------------------------------------
-* Photodiode at IN, 7 uA average, cathode side on VDD
-Ipd     vdd    in     dc 7u
+* Photodiode at IN, 7 uA average, cathode side on VPD
+Ipd     vpd    in     dc 7u
 XRpd    in pd         sky130_fd_pr__res_generic_po w=2 l=2.02
-XCpd    pd vdd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCpd    pd vpd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * Trim DAC at code 28 with the comparator idle, as while the code is held
 Vlow    low    0      0
 Vhigh   high   0      {vdd}
-Xtia    vdd 0 nb 0 in ind tiap tian tia
+Xtia    vdd 0 nb 0 in ind tiap tian vpd tia
 Xdac    vdd 0 pb low low high high high low high ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
 Xcomp   vdd 0 low low lap lan comp comparator

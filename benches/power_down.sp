@@ -12,13 +12,14 @@ power_down bench
 .param t_ripple = 946n
 Vdd     vdd    0      dc {vdd} sin({vdd} 25m 10meg {t_ripple})
 
-* The host's IBIAS and the light come from their own source, so that i(vdd)
-* is the receiver's current alone.
+* The host's IBIAS comes from its own source. The light is drawn from VPD
+* through Vcathode, which measures it, so that it can be taken out of i(vdd).
 Vsrc    vlight 0      {vdd}
 Ibias   vlight ibias  20u
+Vcathode vpd   cathode 0
 
 * Photodiode: steady 7 uA from the start until after DONE, data from 660 ns
-Cpd     vdd    pda    300f
+Cpd     vpd    pda    300f
 Rpd     pda    in     50
 
 * Power-down from the operating point, released at 60 ns
@@ -29,7 +30,7 @@ Vclk    clksrc 0      pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 Rclk    clksrc clk    50
 Vrst    rstsrc 0      {vdd}
 
-Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
 * Next-stage load
 Cloadp  outp   0      100f
@@ -48,7 +49,7 @@ altermod xdut.xtia.xdum.xdw:diodeint rs=0
 
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vdd) i(vmon) v(in) v(vdd) v(xdut.pb) v(len) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
+save v(outp) v(outn) i(vdd) i(vcathode) i(vmon) v(in) v(vdd) v(xdut.pb) v(len) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
 tran 5p 1210n 0 100p
 
 * ----------------------------------------------------------------------------
@@ -56,7 +57,8 @@ tran 5p 1210n 0 100p
 * ----------------------------------------------------------------------------
 * With CLK running and IBIAS and light flowing from their own source
 meas tran idd_pd avg i(vdd) from=20n to=59n
-let pd_current_ua = -idd_pd * 1e6
+meas tran ilight_pd avg i(vcathode) from=20n to=59n
+let pd_current_ua = (-idd_pd - ilight_pd) * 1e6
 echo "pd_current_ua = $&pd_current_ua"
 
 meas tran vdd_pd find v(vdd) at=50n

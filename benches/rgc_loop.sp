@@ -25,7 +25,8 @@ Xdum    vdd 0 ns ind tian lbn lgn st 0 rgc_half
 Cwgp    lbp    0      2f
 Cwgn    lbn    0      2f
 XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02
-XCR     pdr vdd       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCR     pdr vpd       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xvpd    vdd 0 vpd vpd_filter
 
 Xdac    vdd 0 pb low low high high high low low ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
@@ -50,9 +51,9 @@ Iprn    0      lgn    dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Sources and loads
 * ----------------------------------------------------------------------------
-* Photodiode, 7 uA average, 300 fF behind 50 Ohm, cathode on VDD
-Ipd     vdd    pd     dc 7u ac 0
-Cpd     vdd    pd     300f
+* Photodiode, 7 uA average, 300 fF behind 50 Ohm, cathode on VPD
+Ipd     vpd    pd     dc 7u ac 0
+Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
 * Code 28, comparator stopped, half-LSB off

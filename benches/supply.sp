@@ -12,8 +12,8 @@ supply: input-referred supply sensitivity of the whole receiver
 Vdd     vdd    0      dc {vdd} ac 0
 Ibias   vdd    ibias  20u
 
-Ipd     vdd    pd     dc 7u ac 0
-Cpd     vdd    pd     300f
+Ipd     vpd    pd     dc 7u ac 0
+Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
 * Code 28, comparator stopped, half-LSB off, power-down low
@@ -28,7 +28,7 @@ Ven     en     0      0
 Vclk    clk    0      0
 Vpd     pdn    0      0
 
-Xdut vdd 0 in ibias clk en done pdn code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done pdn code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
 * Next-stage load
 Cloadp  outp   0      100f

@@ -37,15 +37,15 @@ XB20    nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58
 * TIA on its own supply branch
 * ----------------------------------------------------------------------------
 Vitia   vdd    vdd_tia 0
-Xdut    vdd_tia 0 nb 0 in ind outp outn tia
+Xdut    vdd_tia 0 nb 0 in ind outp outn vpd tia
 
 * ----------------------------------------------------------------------------
 * Sources and loads
 * ----------------------------------------------------------------------------
-* Photodiode at IN, 7 uA average, cathode side on VDD
-Ipd     vdd    in     dc 7u ac 1
+* Photodiode at IN, 7 uA average, cathode side on VPD
+Ipd     vpd    in     dc 7u ac 1
 XRpd    in pd         sky130_fd_pr__res_generic_po w=2 l=2.02
-XCpd    pd vdd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCpd    pd vpd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * Trim DAC at code 28 (7 uA) into IND
 Idac    vdd    ind    dc 7u

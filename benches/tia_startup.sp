@@ -14,8 +14,8 @@ Vdd     vdd    0      pwl(0 0 20n {vdd})
 Ibias   vdd    ibias  pwl(0 0 {ibias_delay} 0 {ibias_delay + 20n} 20u)
 
 * Photodiode with steady light from the start
-Ipd     vdd    pd     dc 7u
-Cpd     vdd    pd     300f
+Ipd     vpd    pd     dc 7u
+Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
 * Logic held in reset: code 28, comparator stopped, half-LSB off
@@ -29,7 +29,7 @@ Vdone   done   0      0
 Ven     en     0      0
 Vclk    clk    0      0
 
-Xdut vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xdut vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
 * Next-stage load
 Cloadp  outp   0      100f

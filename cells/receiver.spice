@@ -3,13 +3,13 @@
 * ============================================================================
 
 .subckt receiver VDD VSS IN IBIAS CLK EN DONE PD CODE0 CODE1 CODE2 CODE3 CODE4
-+ CODE5 COMP OUTP OUTN
++ CODE5 COMP OUTP OUTN VPD
 
 * Bias
 Xbias   VDD VSS IBIAS PD NB PB bias
 
 * Front end
-Xtia    VDD VSS NB PD IN IND TIAP TIAN tia
+Xtia    VDD VSS NB PD IN IND TIAP TIAN VPD tia
 Xdac    VDD VSS PB CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE IND trim_dac
 
 * Limiting chain

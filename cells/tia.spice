@@ -109,9 +109,34 @@ XMSD  ST NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
 .ends tia_sink_line
 
 * ----------------------------------------------------------------------------
+* Photodiode supply filter
+* ----------------------------------------------------------------------------
+* The photodiode's cathode and the replica's bottom plate share VPD, a
+* low-pass of VDD, because the replica MIM's spread leaves up to 43 fF
+* between the two inputs, which a cathode on VDD turns into 120 uA/V of
+* ripple current at 500 MHz. 5.2 kOhm and 30 pF put the corner near 1 MHz,
+* so that mismatch adds under 0.3 uA/V, and drop 78 mV at 15 uA of light.
+.subckt vpd_filter VDD VSS VPD
+
+XRF   VDD VPD VSS   sky130_fd_pr__res_high_po w=1.41 l=21
+
+* MOS capacitors at L = 2, so their channel resistance stays under an ohm
+* and the filter keeps its attenuation up to 500 MHz
+XCF1  VSS VPD VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=2 nf=20
++     ad=72.5 as=79.75 pd=505.8 ps=556.4
+XCF2  VSS VPD VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=2 nf=20
++     ad=72.5 as=79.75 pd=505.8 ps=556.4
+XCF3  VSS VPD VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=2 nf=20
++     ad=72.5 as=79.75 pd=505.8 ps=556.4
+XCF4  VSS VPD VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=2 nf=20
++     ad=72.5 as=79.75 pd=505.8 ps=556.4
+
+.ends vpd_filter
+
+* ----------------------------------------------------------------------------
 * Signal and dummy halves with the replica photodiode
 * ----------------------------------------------------------------------------
-.subckt tia VDD VSS NB PD IN IND OUTP OUTN
+.subckt tia VDD VSS NB PD IN IND OUTP OUTN VPD
 
 * Power-down input
 XMNI1 PDN PD VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -134,8 +159,11 @@ Xdum  VDD VSS NS IND OUTN GN GN ST PDH rgc_half
 CwGP  GP VSS 2f
 CwGN  GN VSS 2f
 
-* Replica photodiode, 300 fF behind 50 Ohm, bottom plate (c1) on VDD
+* Replica photodiode, 300 fF behind 50 Ohm, bottom plate (c1) on VPD
 XRR   IND PDR       sky130_fd_pr__res_generic_po w=2 l=2.02
-XCR   PDR VDD       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCR   PDR VPD       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* Photodiode supply
+Xvpd  VDD VSS VPD vpd_filter
 
 .ends tia

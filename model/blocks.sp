@@ -22,10 +22,10 @@ Vclk    clk    0      0
 * Transistor receiver, as in the ac bench
 * ----------------------------------------------------------------------------
 Ibias   vdd    ibias  20u
-Ipd     vdd    pd     dc 7u ac 1
-Cpd     vdd    pd     300f
+Ipd     vpd    pd     dc 7u ac 1
+Cpd     vpd    pd     300f
 Rpd     pd     in     50
-Xrx     vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn receiver
+Xrx     vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 Cloadp  outp   0      100f
 Cloadn  outn   0      100f
 
@@ -36,10 +36,10 @@ Cloadn  outn   0      100f
 * on NB while all sources run in one .ac.
 Ibias_t vdd    ibias_t 20u
 Xbias_t vdd 0 ibias_t 0 nb_t pb_t bias
-Ipd_t   vdd    pd_t   dc 7u ac 1
-Cpd_t   vdd    pd_t   300f
+Ipd_t   vpd_t  pd_t   dc 7u ac 1
+Cpd_t   vpd_t  pd_t   300f
 Rpd_t   pd_t   in_t   50
-Xtia_t  vdd 0 nb_t 0 in_t ind_t tiap_t tian_t tia
+Xtia_t  vdd 0 nb_t 0 in_t ind_t tiap_t tian_t vpd_t tia
 Xdac_t  vdd 0 pb_t code0 code1 code2 code3 code4 code5 done ind_t trim_dac
 Xla_t   vdd 0 nb_t tiap_t tian_t lap_t lan_t limiting_amp
 

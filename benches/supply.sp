@@ -16,7 +16,8 @@ Ipd     vpd    pd     dc 7u ac 0
 Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
-* Code 28, comparator stopped, half-LSB off, power-down low
+* Code 28, comparator stopped, half-LSB off, power-down low. The deck
+* moves to code 60 for its second pass.
 Vcode0  code0  0      0
 Vcode1  code1  0      0
 Vcode2  code2  0      {vdd}
@@ -47,24 +48,22 @@ set num_threads=1
 altermod xdut.xtia.xsig.xdw:diodeint rs=0
 altermod xdut.xtia.xdum.xdw:diodeint rs=0
 
-save outp outn
-op
+save outp outn vdd
 
-* VDD to the differential output
+* Each pass: VDD to the differential output, then the photodiode current to
+* it, and their ratio, largest from 1 MHz to 500 MHz
+
+* Code 28 with 7 uA of light
+op
 alter @vdd[acmag] = 1
 ac dec 40 1e6 500e6
 alter @vdd[acmag] = 0
-
-* Photodiode current to the differential output
 alter @ipd[acmag] = 1
 ac dec 40 1e6 500e6
+alter @ipd[acmag] = 0
 
-let hsupply = mag(ac1.v(outp) - ac1.v(outn))
-let zt = mag(v(outp) - v(outn))
-let psr = hsupply / zt * 1e6
+let psr = mag(ac1.v(outp) - ac1.v(outn)) / mag(v(outp) - v(outn)) * 1e6
 meas ac psr_10m find psr at=10e6
-
-* Largest value over the sweep, 1 MHz to 500 MHz, and where it lies
 let psr_ua_per_v = vecmax(psr)
 let freq = real(frequency)
 let psr_peak_mhz = 0
@@ -77,5 +76,32 @@ while index < length(psr)
 end
 let psr_10mhz_ua_per_v = psr_10m
 print psr_ua_per_v psr_peak_mhz psr_10mhz_ua_per_v
+
+* Code 60 with 15 uA of light, because the DAC's paths grow with its code
+let vcode_high = op1.v(vdd)
+alter @vcode5[dc] = $&vcode_high
+alter @ipd[dc] = 15e-6
+op
+alter @vdd[acmag] = 1
+ac dec 40 1e6 500e6
+alter @vdd[acmag] = 0
+alter @ipd[acmag] = 1
+ac dec 40 1e6 500e6
+alter @ipd[acmag] = 0
+
+let psr = mag(ac3.v(outp) - ac3.v(outn)) / mag(v(outp) - v(outn)) * 1e6
+meas ac psr60_10m find psr at=10e6
+let psr60_ua_per_v = vecmax(psr)
+let freq = real(frequency)
+let psr60_peak_mhz = 0
+let index = 0
+while index < length(psr)
+  if psr[index] >= psr60_ua_per_v
+    let psr60_peak_mhz = freq[index] / 1e6
+  end
+  let index = index + 1
+end
+let psr60_10mhz_ua_per_v = psr60_10m
+print psr60_ua_per_v psr60_peak_mhz psr60_10mhz_ua_per_v
 .endc
 .end

@@ -19,14 +19,15 @@ Ibias   vdd    ibias  20u
 * written out so that the probes can sit in its straps.
 Xbias   vdd 0 ibias 0 nb pb bias
 
-Xline   vdd 0 nb ns st tia_sink_line
-Xsig    vdd 0 ns in  tiap lbp lgp st 0 rgc_half
-Xdum    vdd 0 ns ind tian lbn lgn st 0 rgc_half
+Xline   vdd 0 nb ns st pg tia_sink_line
+Xsig    vdd 0 ns in  tiap lbp lgp st 0 vpd rt pg rgc_half
+Xdum    vdd 0 ns ind tian lbn lgn st 0 vpd rt pg rgc_half
+XCT     0 rt 0 0  sky130_fd_pr__nfet_01v8 w=240 l=2 nf=10 ad=34.8 as=38.28 pd=244.6 ps=269.06
 Cwgp    lbp    0      2f
 Cwgn    lbn    0      2f
 XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02
 XCR     pdr vpd       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xvpd    vdd 0 vpd vpd_filter
+Xvpd    vdd 0 vpd vdd vpd_filter
 
 Xdac    vdd 0 pb low low high high high low low ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
@@ -67,10 +68,6 @@ Cloadn  outn   0      100f
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xsig.xdw:diodeint rs=0
-altermod xdum.xdw:diodeint rs=0
-
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
@@ -79,6 +76,8 @@ echo "signal half"
 let vin_v = v(in)
 let vlg_v = v(lgp)
 let vboost_load_vds_v = v(vdd) - v(lbp)
+let vheader_v = v(vdd) - v(rt)
+echo "vheader_v = $&vheader_v"
 echo "vin_v = $&vin_v"
 echo "vlg_v = $&vlg_v"
 echo "vboost_load_vds_v = $&vboost_load_vds_v"

@@ -58,10 +58,6 @@ Iout    0      outp   dc 0 ac 0
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xdut.xsig.xdw:diodeint rs=0
-altermod xdut.xdum.xdw:diodeint rs=0
-
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
@@ -76,6 +72,16 @@ echo "outp_v = $&outp_v"
 echo "outn_v = $&outn_v"
 echo "itia_ua = $&itia_ua"
 echo "sink_mismatch_pct = $&sink_mismatch_pct"
+
+* KCL at IN over its devices: light in, M1's channel in, the sink, the
+* start-up hold and the well junction out
+let in_from_m1 = @m.xdut.xsig.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let in_to_sink = @m.xdut.xsig.xms.msky130_fd_pr__nfet_01v8[id]
+let in_to_hold = @m.xdut.xsig.xmh.msky130_fd_pr__nfet_01v8[id]
+let in_to_well = @d.xdut.xsig.xdw.d1[id]
+let in_kcl = 7e-6 + in_from_m1 - in_to_sink - in_to_hold - in_to_well
+let in_kcl_error_na = abs(in_kcl) * 1e9
+echo "in_kcl_error_na = $&in_kcl_error_na"
 
 * ----------------------------------------------------------------------------
 * Transimpedance from IN to OUTP
@@ -121,5 +127,13 @@ alter @ipd[acmag] = 1
 noise v(outp,outn) ipd dec 20 1e6 500e6
 let irn_ua = onoise_total / ac1.zt_ohm * 1e6
 echo "irn_ua = $&irn_ua"
+
+* ----------------------------------------------------------------------------
+* VPD drop at the highest light, 15 uA
+* ----------------------------------------------------------------------------
+alter @ipd[dc] = 15e-6
+op
+let vpd_drop_mv = (v(vdd) - v(vpd)) * 1000
+echo "vpd_drop_mv = $&vpd_drop_mv"
 .endc
 .end

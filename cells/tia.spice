@@ -5,21 +5,47 @@
 * unless a corner is named.
 
 * ----------------------------------------------------------------------------
+* Isolated p-well to deep n-well junction
+* ----------------------------------------------------------------------------
+* Copy of the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (combined
+* models, continuous/models_diodes.spice) with every parameter as there,
+* including the corner's sw_pw_dnw_cj in cj, cjsw and bv, except rs, which is
+* 0 here. The kit's rs of 900e-12 is about 1.6e-11 Ohm at this area, and the
+* branch of 6e10 S leaves microamps of rounding error in KCL at IN and stalls
+* transients once the junction conducts.
+.subckt pw_dnw_junction a c area=1 perim=1
+D1 a c pw_dnw_junction_diode area={area} pj={perim}
+.model pw_dnw_junction_diode d
++ level = 3       tlevc = 1        area = 1e12
++ cj    = {sw_pw_dnw_cj*1e-12}                 mj   = 0.33982   pb  = 0.58758
++ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}  mjsw = 0.23357   php = 0.5348
++ cta   = 0.0016157  ctp  = 0.0008  tpb = 0.0025003  tphp = 0.001675
++ js    = 1.4693e-017  jsw = 7.41e-018  n = 1.0791  rs = 0
++ ik    = {2.08e-009/1e-12}  ikr = 0
++ bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv = 0.00106
++ trs   = 0       eg    = 1.17     xti  = 3.0      tref = 30
++ tcv   = 0       gap1  = 0.000473 gap2 = 1110
++ ttt1  = 0       ttt2  = 0        tm1  = 0        tm2  = 0
++ lm    = 0       lp    = 0        wm   = 0        wp   = 0
++ xm    = 0       xoi   = 10000    xom  = 10000    xp   = 0      xw = 0
+.ends pw_dnw_junction
+
+* ----------------------------------------------------------------------------
 * One RGC half, loop open between LB and LG
 * ----------------------------------------------------------------------------
-.subckt rgc_half VDD VSS NB IN OUT LB LG ST PDH
+.subckt rgc_half VDD VSS NB IN OUT LB LG ST PDH DNW RT PG
 
 * Common-gate input
-* M1: 77 uA at 3.9 uA/um, gm/ID 17.9, fT 13 GHz. L = 0.18 keeps its ro up
-* for the output pole, and W = 20 holds V_GS to 0.78 V at ss_cold.
-XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
+* M1: 77 uA at 3.9 uA/um. L = 0.18 keeps its ro up for the output pole. The
+* low-threshold device holds V_GS to 0.69 V at ss_cold (0.78 V as a standard
+* nfet), which leaves the booster's current source its headroom.
+XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um. Every
-* bench sets the kit's series resistance of 900 pOhm um2 to zero with
-* altermod, because its branch of 6e10 S leaves 1.9 uA of KCL error at IN
-* and stops the power-up transients once the junction conducts.
-XDW   IN VDD        sky130_fd_pr__model__parasitic__diode_pw2dn area=56 perim=30
+* Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um. The deep
+* n-well sits on VPD, because its 30 fF to VDD put 1% of the supply ripple
+* on IN at 500 MHz.
+XDW   IN DNW        pw_dnw_junction area=56 perim=30
 
 * Load, 4.42 kOhm at 79 uA (tt). R_D was raised from 3.04 kOhm and the
 * current lowered by the same factor, so the LA's offset is referred to the
@@ -29,23 +55,25 @@ XDW   IN VDD        sky130_fd_pr__model__parasitic__diode_pw2dn area=56 perim=30
 XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=18
 
 * Booster
-* MB: about 140 uA at tt, set by RB. Minimum L and a wide gate hold V(IN)
-* to 0.65 V at ss_cold, where the booster runs in weak inversion.
+* MB: 58 uA from MPH at every corner. Minimum L and a wide gate hold V(IN)
+* to 0.66 V at ss_cold, where the booster runs in weak inversion.
 XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 +     ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* RB: 3.1 kOhm, loop gain 16.2 dB at tt (11.8 dB at ss_cold) for R_in of
-* 111 Ohm (174 Ohm at ss_cold). The low RB lifts the LB pole, so the loop
-* keeps 64 deg or more in the chain at every corner, where 5.0 kOhm gave
-* 52 deg at tt with the earlier R_D.
-XRB   RBT LB VSS    sky130_fd_pr__res_high_po w=0.69 l=5.9
+* Booster load
+* RB returns to RT, which both halves share and the tia's MOS capacitor holds
+* quiet above a few MHz. RT is fed by MPH, a mirror of the sink line's PMOS
+* diode, so neither the booster's current nor RB's drop follows VDD. RB
+* returned to VDD put 11 to 21% of the supply ripple on IN at 500 MHz.
+* RB keeps 3.1 kOhm for the LB pole: 15.8 dB of loop gain at 1 MHz at tt
+* (13.3 dB at ss_cold), R_in 116 Ohm (141 Ohm at ss_cold).
+XRB   RT LB VSS     sky130_fd_pr__res_high_po w=0.69 l=5.9
+XMPH  RT PG VDD VDD  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4
++     ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * Power-down
-* MPH opens RB, so the booster draws nothing, and MLG holds LG and M1 off.
-* MH then clamps IN with the photocurrent. MPH drops under 10 mV at the
-* booster's current, so it costs the booster's load no headroom.
-XMPH  RBT PDH VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
-+     ad=5.8 as=6.96 pd=46.64 ps=55.97
+* PG is pulled to VDD in the tia, so MPH is off, and MLG holds LG and M1 off.
+* MH then clamps IN with the photocurrent.
 XMLG  LG PDH VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -67,7 +95,7 @@ XMH   IN ST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 * ----------------------------------------------------------------------------
 * Sink gate line of the two halves
 * ----------------------------------------------------------------------------
-.subckt tia_sink_line VDD VSS NB NS ST
+.subckt tia_sink_line VDD VSS NB NS ST PG
 
 * A long-L sink hung straight on NB runs 21% high at ss_cold and 13% low at
 * ff_hot against its tt current, which pushes the outputs out of range. NS
@@ -115,10 +143,17 @@ XMSD  ST NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
 * low-pass of VDD, because the replica MIM's spread leaves up to 43 fF
 * between the two inputs, which a cathode on VDD turns into 120 uA/V of
 * ripple current at 500 MHz. 5.2 kOhm and 30 pF put the corner near 1 MHz,
-* so that mismatch adds under 0.3 uA/V, and drop 78 mV at 15 uA of light.
-.subckt vpd_filter VDD VSS VPD
+* so that mismatch adds under 0.3 uA/V, and drop 64 to 89 mV at 15 uA of
+* light.
+.subckt vpd_filter VDD VSS VPD STB
 
 XRF   VDD VPD VSS   sky130_fd_pr__res_high_po w=1.41 l=21
+
+* Bypass while the start-up hold is on
+* MPB holds VPD at VDD through the supply ramp and in power-down, so that the
+* filter starts the search 80 mV from its level instead of 1.8 V.
+XMPB  VPD STB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++     ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * MOS capacitors at L = 2, so their channel resistance stays under an ohm
 * and the filter keeps its attenuation up to 500 MHz
@@ -148,12 +183,19 @@ XMNI2 PDH PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 XMPI2 PDH PDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Local sink gate line, shared by both halves
-Xline VDD VSS NB NS ST tia_sink_line
+* Local sink gate line, shared by both halves, and its PMOS gate line PG
+* pulled to VDD in power-down
+Xline VDD VSS NB NS ST PG tia_sink_line
+XMPG  PG PDN VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Halves
-Xsig  VDD VSS NS IN  OUTP GP GP ST PDH rgc_half
-Xdum  VDD VSS NS IND OUTN GN GN ST PDH rgc_half
+Xsig  VDD VSS NS IN  OUTP GP GP ST PDH VPD RT PG rgc_half
+Xdum  VDD VSS NS IND OUTN GN GN ST PDH VPD RT PG rgc_half
+
+* Booster feed, about 4 pF of MOS capacitance (480 um2 of gate) at RT
+XCT   VSS RT VSS VSS  sky130_fd_pr__nfet_01v8 w=240 l=2 nf=10
++     ad=34.8 as=38.28 pd=244.6 ps=269.06
 
 * Wire estimates, LB-LG straps
 CwGP  GP VSS 2f
@@ -163,7 +205,11 @@ CwGN  GN VSS 2f
 XRR   IND PDR       sky130_fd_pr__res_generic_po w=2 l=2.02
 XCR   PDR VPD       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* Photodiode supply
-Xvpd  VDD VSS VPD vpd_filter
+* Photodiode supply, bypassed while ST is high
+XMNS  STB ST VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS  STB ST VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++     ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xvpd  VDD VSS VPD STB vpd_filter
 
 .ends tia

@@ -19,7 +19,7 @@ XDW is the kit's sky130_fd_pr__model__parasitic__diode_pw2dn, whose model has rs
 
 ## Status
 
-Fixed for every deck of the project: each sets the diode's rs to 0 with altermod before its first analysis (doc/notes/tia-well-diode-series-resistance.md), which clears the operating point and the transient alike. The figures below were taken before that fix.
+Fixed in the cell: the junction is a copy of the kit's model with rs = 0 (doc/notes/tia-well-diode-series-resistance.md), which clears the operating point and the transient alike. The figures below were taken before that fix.
 
 The error goes away with the diode's rs set to 0 or with a 0 V source in series. The breakdown figures in la-offset-on-the-extraction.md were taken with a 0 V source in series with each diode, which benches/offset_groups.py inserted then, and are free of the error. The script now leaves that to the altermod lines of the offset_chain deck it reads, and four samples at tt gave the same sigmas both ways (1.275 uA for all groups, 2.164 uA for the LA's first pair). Before the fix the sign-off benches simulated the diode as drawn, and a higher TIA gain turned more of the false current into LA compression in the ac bench, which is what held R_D at 4.42 kOhm.
 

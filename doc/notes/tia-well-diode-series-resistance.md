@@ -12,6 +12,8 @@ Both kit diodes carry a series resistance of 900 to 981 pOhm um2, about 1.6e-11 
 
 ## Fix
 
-The TIA uses the kit's pw2dn subcircuit, and every deck that holds the TIA sets its series resistance to zero before the first analysis (`altermod <instance>:diodeint rs=0`, two lines a deck). A path that is wrong stops the run with an error. The kit's no-resistor model of the same junction, in its ngspice parasitics, was tried first, but the sign-off command writes every line that names a kit model as a subcircuit instance, so a D element cannot carry it.
+The junction is now the project's own subcircuit pw_dnw_junction in cells/tia.spice. It holds a D element with a model of its own name, copied from the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (combined models, continuous/models_diodes.spice) with every parameter unchanged, including the corner's sw_pw_dnw_cj in cj, cjsw and bv, except rs, which is 0. The sign-off command passes it through, because the line names no kit model. No deck needs an altermod line for the TIA any more.
 
-With rs = 0 the same scratch deck closes KCL at IN to within 1.3e-11 A at tt, ss_cold and ff_hot, tia_startup powers up at every corner (in_recover_ns 0.87 to 8.2 ns, in_settle_ns up to 12.8 ns at tt, ss_cold and ff_hot), and rgc_loop gives 58.7 to 64.0 deg (schematic TIA, extracted LA, `signoff sim signoff/receiver.toml rgc_loop`, five corners).
+tia_ac prints the sum of the device currents into IN at the operating point (in_kcl_error_na, row tia_in_kcl, at most 10 nA). With the own junction it gave 2.2e-5 to 1.1e-3 nA over the five corners (tia_ac, schematic). A copy of the tt run with XDW back on the kit's subcircuit and no altermod gave 1348.7 nA, so the row fails without the fix.
+
+Before this change each deck set the kit's rs to zero with `altermod <instance>:diodeint rs=0`. With rs = 0 the same scratch deck closes KCL at IN to within 1.3e-11 A at tt, ss_cold and ff_hot, tia_startup powers up at every corner (in_recover_ns 0.87 to 8.2 ns, in_settle_ns up to 12.8 ns at tt, ss_cold and ff_hot), and rgc_loop gives 58.7 to 64.0 deg (schematic TIA, extracted LA, `signoff sim signoff/receiver.toml rgc_loop`, five corners).

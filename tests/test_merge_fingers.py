@@ -44,13 +44,21 @@ def test_parallel_fingers_become_copies():
     assert len(tail) == 1
     # X1 is turned round, so its 0.5 um2 on VSS adds to the source side: 1.0 over 3
     assert tail[0].startswith(f"X0 TAIL NB VSS VSS {FET} ad=0.1 as=0.333333 pd=1 ps=3.33333 ")
-    assert "w=1 l=0.5 m=3" in tail[0]
+    assert tail[0].endswith("w=1 l=0.5 m=3 mult=3")
+
+
+def test_copies_scale_their_one_mismatch_draw():
+    # ngspice draws once for all m copies, so mult must equal m on every merged line
+    for line in devices(merge_fingers.merge(NETLIST, {"NB"})):
+        if " m=" in line:
+            copies = line.split(" m=")[1].split()[0]
+            assert f" mult={copies}" in line
 
 
 def test_other_nets_sizes_and_gates_stay_apart():
     lines = devices(merge_fingers.merge(NETLIST, {"NB"}))
-    assert any(line.startswith("X3 OUT NB VSS") and line.endswith("m=1") for line in lines)
-    assert any(line.startswith("X4 TAIL NB VSS") and "w=2" in line and line.endswith("m=1") for line in lines)
+    assert any(line.startswith("X3 OUT NB VSS") and line.endswith("m=1 mult=1") for line in lines)
+    assert any(line.startswith("X4 TAIL NB VSS") and "w=2" in line and line.endswith("m=1 mult=1") for line in lines)
     # Signal devices keep a mismatch draw each
     assert [line.split()[0] for line in lines if " IN " in line and "fet" in line] == ["X5", "X6"]
     assert not any("m=" in line for line in lines if " IN " in line)

@@ -14,9 +14,11 @@ net, because then its junctions too sit between one net and itself. A dummy
 whose drain, gate and source sit on a tail node keeps the junction area that
 Magic gives it there, and stays in the netlist.
 
-Only fingers whose gate is one of the named bias lines are merged. m copies
-share one mismatch draw, which overstates the spread of those mirror
-currents; every signal device keeps a draw of its own.
+Only fingers whose gate is one of the named bias lines are merged. ngspice
+draws one mismatch sample for all m copies, so each merged device also gets
+the kit's mult = m, by which the kit scales that draw as 1/sqrt(l w mult),
+the spread of the sum of m independent fingers. Every signal device keeps a
+draw of its own.
 
 Magic writes poly resistors as the kit's fixed-width models
 (sky130_fd_pr__res_high_po_1p41 and the others). They are rewritten to the
@@ -114,7 +116,8 @@ def merge(text, gates):
         count = len(members)
         junction = " ".join(f"{name}={totals[name] / count:.6g}" for name in JUNCTION)
         merged.append(f"{first['name']} {first['drain']} {first['gate']} {first['source']} {first['bulk']} "
-                      f"{first['model']} {junction} w={first['parameters']['w']} l={first['parameters']['l']} m={count}")
+                      f"{first['model']} {junction} w={first['parameters']['w']} l={first['parameters']['l']} "
+                      f"m={count} mult={count}")
 
     # Merged devices go just before the first .ends
     end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))

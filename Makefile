@@ -28,7 +28,7 @@ build/rtl/offset_cal.vvp: rtl/offset_cal.sv rtl/offset_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall $(CELL_FLAGS) -o $@ -s offset_cal_cosim $^
 
-stimulus: build/stim/eye_prbs7.spice build/stim/wake_prbs7.spice
+stimulus: build/stim/eye_prbs7.spice build/stim/wake_prbs7.spice build/stim/bright_prbs7.spice
 
 # Data start after the search: 16 lead-in bits from 330 ns, pattern from 362 ns
 build/stim/eye_prbs7.spice: tools/prbs.py
@@ -40,6 +40,12 @@ build/stim/eye_prbs7.spice: tools/prbs.py
 build/stim/wake_prbs7.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --order 7 --bits 254 --lead 16 --start 660e-9 \
 	    --steady 7e-6 --ramp 0 --name Ipd --nodes cathode pda --out $@
+
+# 15 uA held from the operating point through the search, then PRBS7 at 10
+# and 20 uA, 16 lead-in bits from 310 ns, pattern from 342 ns
+build/stim/bright_prbs7.spice: tools/prbs.py
+	$(PYTHON) tools/prbs.py --order 7 --bits 127 --lead 16 --start 310e-9 \
+	    --steady 15e-6 --low 10e-6 --high 20e-6 --ramp 0 --name Ipd --nodes vpd pd --out $@
 
 gmid: build/gmid/delay.csv
 

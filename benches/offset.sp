@@ -10,8 +10,10 @@ offset bench
 Vdd     vdd    0      {vdd}
 Ibias   vdd    ibias  20u
 
-* Photodiode: 7 uA through the search, then 5.5 to 8.5 uA and back, 100 ns a leg
-Ipd     vpd    pd     pwl(0 7u 290n 7u 300n 5.5u 400n 8.5u 500n 5.5u)
+* Photodiode: 7 uA through the search, then 5.5 to 8.5 uA and back, 40 ns a
+* leg. The chain's delay of about 1 ns cancels in the mean of the two
+* crossings, and 75 nA/ns keeps each crossing's own error under 0.1 uA.
+Ipd     vpd    pd     pwl(0 7u 290n 7u 300n 5.5u 340n 8.5u 380n 5.5u)
 Cpd     vpd    pd     300f
 Rpd     pd     in     50
 
@@ -41,12 +43,12 @@ altermod xdut.xtia.xdum.xdw:diodeint rs=0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(xdut.lap) v(xdut.lan) i(vmon) v(ibias) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
-tran 5p 500n 0 100p
+tran 5p 380n 0 200p
 let out = v(outp) - v(outn)
 let la = v(xdut.lap) - v(xdut.lan)
 
 * Measured DAC step, from the monitor at code 32
-meas tran mon_end find i(vmon) at=499n
+meas tran mon_end find i(vmon) at=379n
 let dac_lsb_ua = abs(mon_end) / 32 * 1e6
 echo "dac_lsb_ua = $&dac_lsb_ua"
 
@@ -67,7 +69,7 @@ let code_from_end = min(final_code, 63 - final_code)
 echo "code_from_end = $&code_from_end"
 
 * Zero crossings for tools/offset.py, which also reads final_code from the log
-meas tran t_up when out=0 rise=1 from=300n to=400n
+meas tran t_up when out=0 rise=1 from=300n to=340n
 wrdata offset.txt v(outp) v(outn)
 
 * LA settling at each decision, against 4 ns later, in LSB at the LA output
@@ -75,7 +77,7 @@ let before = t_up - 1e-9
 let after = t_up + 1e-9
 meas tran la_a find la at=$&before
 meas tran la_b find la at=$&after
-let la_lsb_mv = abs(la_b - la_a) / 60e-9 * 0.25e-6 * 1000
+let la_lsb_mv = abs(la_b - la_a) / 150e-9 * 0.25e-6 * 1000
 meas tran d5a find la at=180n
 meas tran d5b find la at=184n
 meas tran d4a find la at=200n
@@ -100,7 +102,7 @@ echo "la_lsb_mv = $&la_lsb_mv"
 echo "la_settle_lsb = $&la_settle_lsb"
 
 meas tran ibias_pin max v(ibias)
-meas tran vdd_end find v(vdd) at=499n
+meas tran vdd_end find v(vdd) at=379n
 let ibias_headroom_mv = (vdd_end - ibias_pin) * 1000
 echo "ibias_headroom_mv = $&ibias_headroom_mv"
 .endc

@@ -1,34 +1,30 @@
 power_down bench
 * ============================================================================
-* power_down.sp         Power-down, wake-up, search and data with ripple
+* power_down.sp         Power-down entered from operation and left
 * ============================================================================
 
 .include cells/limiting_amp.spice
 .include cells/receiver.spice
-.include $ROOT/build/stim/wake_prbs7.spice
 
-* Full supply from the operating point. 50 mVpp at 10 MHz rides on VDD from
-* the second data record on.
-.param t_ripple = 946n
-Vdd     vdd    0      dc {vdd} sin({vdd} 25m 10meg {t_ripple})
+Vdd     vdd    0      {vdd}
 
 * The host's IBIAS comes from its own source. The light is drawn from VPD
 * through Vcathode, which measures it, so that it can be taken out of i(vdd).
 Vsrc    vlight 0      {vdd}
 Ibias   vlight ibias  20u
 Vcathode vpd   cathode 0
-
-* Photodiode: steady 7 uA from the start until after DONE, data from 660 ns
+Ipd     cathode pda   7u
 Cpd     vpd    pda    300f
 Rpd     pda    in     50
 
-* Power-down from the operating point, released at 60 ns
-Vpd     pwrdn  0      pwl(0 {vdd} 60n {vdd} 60.05n 0)
+* In operation from the operating point, PD from 20 ns to 140 ns
+Vpd     pwrdn  0      pwl(0 0 20n 0 20.05n {vdd} 140n {vdd} 140.05n 0)
 
-* Clock, 100 MHz, running through power-down, through the driver's 50 Ohm
+* Clock, 100 MHz, running throughout, through the driver's 50 Ohm. rst_n
+* rises at 5 ns, so the logic holds code 28 and waits.
 Vclk    clksrc 0      pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 Rclk    clksrc clk    50
-Vrst    rstsrc 0      {vdd}
+Vrst    rstsrc 0      pwl(0 0 5n 0 5.05n {vdd})
 
 Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
@@ -47,73 +43,27 @@ set num_threads=1
 altermod xdut.xtia.xsig.xdw:diodeint rs=0
 altermod xdut.xtia.xdum.xdw:diodeint rs=0
 
+* Every node is kept, because the range below reads them all
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vdd) i(vcathode) i(vmon) v(in) v(vdd) v(xdut.pb) v(len) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
-tran 5p 1210n 0 100p
+tran 5p 340n 0 100p
+
+* Every node over the record, for tools/node_range.py, before any measure
+* adds its own vectors to the plot
+wrdata nodes.txt all
 
 * ----------------------------------------------------------------------------
-* Power-down, 20 to 60 ns
+* Power-down current, 100 to 139 ns
 * ----------------------------------------------------------------------------
-* With CLK running and IBIAS and light flowing from their own source
-meas tran idd_pd avg i(vdd) from=20n to=59n
-meas tran ilight_pd avg i(vcathode) from=20n to=59n
+* CLK running, IBIAS and light from their own source
+meas tran idd_pd avg i(vdd) from=100n to=139n
+meas tran ilight_pd avg i(vcathode) from=100n to=139n
 let pd_current_ua = (-idd_pd - ilight_pd) * 1e6
 echo "pd_current_ua = $&pd_current_ua"
 
-meas tran vdd_pd find v(vdd) at=50n
-meas tran in_pd max v(in) from=0 to=59n
+meas tran vdd_pd find v(vdd) at=130n
+meas tran in_pd max v(in) from=25n to=139n
 let pd_in_margin_mv = (vdd_pd - in_pd) * 1000
 echo "pd_in_margin_mv = $&pd_in_margin_mv"
-
-* ----------------------------------------------------------------------------
-* Wake-up and search
-* ----------------------------------------------------------------------------
-let half = vdd_pd / 2
-meas tran t_en when v(len)=$&half rise=1 from=60n
-meas tran t_done when v(ldone)=$&half rise=1 from=60n
-let pd_done_ns = (t_done - 60.025e-9) * 1e9
-echo "pd_done_ns = $&pd_done_ns"
-
-* MSB decision on the second falling CLK edge after EN rises, which follows
-* a rising edge by the logic's 1.5 ns
-let t_msb = t_en - 1.5e-9 + 14.9e-9
-meas tran mon_msb find i(vmon) at=$&t_msb
-meas tran mon_end find i(vmon) at=650n
-let pd_dac_msb_share = mon_msb / mon_end
-echo "pd_dac_msb_share = $&pd_dac_msb_share"
-
-* PB within 0.1% of its level before the data, against the MSB decision.
-* Each code change kicks PB for a few hundred ps, so only the time up to the
-* MSB decision counts. Where PB is still outside at the decision, the time
-* it first comes within counts, and the margin is negative.
-meas tran pb_final avg v(xdut.pb) from=630n to=650n
-let pb_err = abs(v(xdut.pb) - pb_final) / pb_final
-meas tran pb_err_msb find pb_err at=$&t_msb
-if pb_err_msb < 1e-3
-  meas tran t_pb when pb_err=1e-3 fall=last from=60n to=$&t_msb
-else
-  meas tran t_pb when pb_err=1e-3 fall=1 from=$&t_msb
-end
-let pb_pd_settle_ns = (t_pb - 60.025e-9) * 1e9
-let pb_pd_margin_ns = (t_msb - t_pb) * 1e9
-echo "pb_pd_settle_ns = $&pb_pd_settle_ns"
-echo "pb_pd_margin_ns = $&pb_pd_margin_ns"
-
-meas tran b0 find v(lcode0) at=650n
-meas tran b1 find v(lcode1) at=650n
-meas tran b2 find v(lcode2) at=650n
-meas tran b3 find v(lcode3) at=650n
-meas tran b4 find v(lcode4) at=650n
-meas tran b5 find v(lcode5) at=650n
-let final_code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half)
-echo "final_code = $&final_code"
-
-* ----------------------------------------------------------------------------
-* Data records for the eyes
-* ----------------------------------------------------------------------------
-* The first from 692 ns after the wake-up, the second from 946 ns with the
-* ripple on VDD
-wrdata wake.txt v(outp) v(outn)
 .endc
 .end

@@ -27,7 +27,7 @@ xrp     inps  inp  0  sky130_fd_pr__res_high_po w=1 l=2
 xrn     inns  inn  0  sky130_fd_pr__res_high_po w=1 l=2
 
 vsup    vdd   vbuf  0
-xbuf    vbuf 0 nb inp inn outp outn output_buffer
+xbuf    vbuf 0 nb inp inn outp outn 0 output_buffer
 
 * next-stage load
 cloadp  outp  0  100f

@@ -16,7 +16,7 @@ xbias   vdd 0 ibias 0 nb pb bias
 vinp    inp   0  {vcm}
 vinn    inn   0  {vcm}
 
-xbuf    vdd 0 nb inp inn outp outn output_buffer
+xbuf    vdd 0 nb inp inn outp outn 0 output_buffer
 cloadp  outp  0  100f
 cloadn  outn  0  100f
 

@@ -45,7 +45,7 @@ rsn  srn inn 4k
 xla vdd_la 0 nb inp inn outp outn limiting_amp
 
 * Next stage: buffer into 100 fF, the stopped comparator and the wires
-xbuf   vdd 0 nb outp outn bufp bufn output_buffer
+xbuf   vdd 0 nb outp outn bufp bufn 0 output_buffer
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
 xcomp  vdd 0 low low outp outn comp comparator

@@ -35,7 +35,7 @@ xtia  vdd 0 nb 0 in ind inp inn vpd tia
 * Amplifier, loaded by the buffer into 100 fF and the stopped comparator
 * ----------------------------------------------------------------------------
 xla     vdd 0 nb inp inn outp outn limiting_amp
-xbuf    vdd 0 nb outp outn bufp bufn output_buffer
+xbuf    vdd 0 nb outp outn bufp bufn 0 output_buffer
 cbufp   bufp 0 100f
 cbufn   bufn 0 100f
 xcomp   vdd 0 low low outp outn comp comparator

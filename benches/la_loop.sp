@@ -42,7 +42,7 @@ cwmidp midp 0 10f
 cwmidn midn 0 10f
 
 * Next stage: buffer into 100 fF and the stopped comparator
-xbuf   vdd 0 nb outp outn bufp bufn output_buffer
+xbuf   vdd 0 nb outp outn bufp bufn 0 output_buffer
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
 xcomp  vdd 0 low low outp outn comp comparator

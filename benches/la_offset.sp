@@ -27,7 +27,7 @@ einn  inn cm inp cm -1
 
 * LA with its real loads
 xla   vdd 0 nb inp inn outp outn limiting_amp
-xbuf  vdd 0 nb outp outn bufp bufn output_buffer
+xbuf  vdd 0 nb outp outn bufp bufn 0 output_buffer
 cbufp bufp 0 100f
 cbufn bufn 0 100f
 xcomp vdd 0 low low outp outn comp comparator

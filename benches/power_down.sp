@@ -17,8 +17,11 @@ Ipd     cathode pda   7u
 Cpd     vpd    pda    300f
 Rpd     pda    in     50
 
-* In operation from the operating point, PD from 20 ns to 140 ns
-Vpd     pwrdn  0      pwl(0 0 20n 0 20.05n {vdd} 140n {vdd} 140.05n 0)
+* In operation from the operating point, PD from 20 ns to 620 ns. VPD's
+* filter (about 160 ns) recovers the charge that IN and IND hand it as they
+* fall, so the current is read at the end of the power-down, where the rest
+* of that recovery (under 3%) still counts against the figure.
+Vpd     pwrdn  0      pwl(0 0 20n 0 20.05n {vdd} 620n {vdd} 620.05n 0)
 
 * Clock, 100 MHz, running throughout, through the driver's 50 Ohm. rst_n
 * rises at 5 ns, so the logic holds code 28 and waits.
@@ -46,23 +49,23 @@ altermod xdut.xtia.xdum.xdw:diodeint rs=0
 * Every node is kept, because the range below reads them all
 set wr_singlescale
 set wr_vecnames
-tran 5p 340n 0 100p
+tran 5p 820n 0 1n
 
 * Every node over the record, for tools/node_range.py, before any measure
 * adds its own vectors to the plot
 wrdata nodes.txt all
 
 * ----------------------------------------------------------------------------
-* Power-down current, 100 to 139 ns
+* Power-down current, 560 to 619 ns
 * ----------------------------------------------------------------------------
 * CLK running, IBIAS and light from their own source
-meas tran idd_pd avg i(vdd) from=100n to=139n
-meas tran ilight_pd avg i(vcathode) from=100n to=139n
+meas tran idd_pd avg i(vdd) from=560n to=619n
+meas tran ilight_pd avg i(vcathode) from=560n to=619n
 let pd_current_ua = (-idd_pd - ilight_pd) * 1e6
 echo "pd_current_ua = $&pd_current_ua"
 
-meas tran vdd_pd find v(vdd) at=130n
-meas tran in_pd max v(in) from=25n to=139n
+meas tran vdd_pd find v(vdd) at=600n
+meas tran in_pd max v(in) from=25n to=619n
 let pd_in_margin_mv = (vdd_pd - in_pd) * 1000
 echo "pd_in_margin_mv = $&pd_in_margin_mv"
 .endc

@@ -35,7 +35,7 @@ xtia  vdd 0 nb 0 in ind inp inn vpd tia
 * ----------------------------------------------------------------------------
 xstage1 vdd 0 nb inp  inn  midp midn x1p x1n x1p x1n ch_stage
 xstage2 vdd 0 nb midp midn outp outn x2p x2n x2p x2n ch_stage
-xbuf    vdd 0 nb outp outn bufp bufn output_buffer
+xbuf    vdd 0 nb outp outn bufp bufn 0 output_buffer
 cbufp   bufp 0 100f
 cbufn   bufn 0 100f
 xcomp   vdd 0 low low outp outn comp comparator

@@ -2,7 +2,7 @@
 * output_buffer.spice        Source-follower output buffer
 * ============================================================================
 
-.subckt output_buffer VDD VSS NB INP INN OUTP OUTN
+.subckt output_buffer VDD VSS NB INP INN OUTP OUTN PD
 
 * ----------------------------------------------------------------------------
 * Followers
@@ -11,8 +11,25 @@
 * tt). W = 160 um at 2.5 uA/um holds V_GS low enough that the low output of a
 * limited bit stays 91 mV above the sinks' V_DSAT at ss_hot, where 100 um at
 * 6 uA/um left 37 mV.
-xmn_fp    VDD INP OUTP VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=171.2 ps=171.2
-xmn_fn    VDD INN OUTN VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=171.2 ps=171.2
+xmn_fp    DF  INP OUTP VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=171.2 ps=171.2
+xmn_fn    DF  INN OUTN VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=171.2 ps=171.2
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* In power-down the LA's loads lift INP and INN to VDD, so the followers stay
+* on and would leave OUTP and OUTN at whatever level their leakage sets. The
+* header cuts the followers' drain and the pull-downs hold both outputs at
+* VSS. The header drops 13 mV at the buffer's 0.8 mA, against about 0.7 V of
+* V_DS margin on the followers.
+xmn_pdi   PDN PD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_pdi   PDN PD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn_pdb   PDH PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmp_pdb   PDH PDN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+xmp_head  DF  PDH VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=46.64 ps=55.97
+xmn_clp   OUTP PDH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_cln   OUTN PDH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Sinks, 0.4 mA each from NB

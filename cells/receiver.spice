@@ -15,7 +15,7 @@ Xdac    VDD VSS PB CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE IND trim_dac
 * Limiting chain
 Xla     VDD VSS NB TIAP TIAN LAP LAN limiting_amp
 Xcomp   VDD VSS CLK EN LAP LAN COMP comparator
-Xbuf    VDD VSS NB LAP LAN OUTP OUTN output_buffer
+Xbuf    VDD VSS NB LAP LAN OUTP OUTN PD output_buffer
 
 * Wire estimates
 * Metal 2 at about 0.08 fF/um with fringe; lengths from the floorplan

@@ -65,7 +65,7 @@ Einp_l  inp_l  cm_l   sig_l 0 0.5
 Einn_l  inn_l  cm_l   sig_l 0 -0.5
 Xla_l   vdd 0 nb_l inp_l inn_l lap_l lan_l limiting_amp
 Xcomp_l vdd 0 clk en lap_l lan_l comp_l comparator
-Xbuf_l  vdd 0 nb_l lap_l lan_l outp_l outn_l output_buffer
+Xbuf_l  vdd 0 nb_l lap_l lan_l outp_l outn_l 0 output_buffer
 Cwnb_l  nb_l   0      40f
 Cwlp_l  lap_l  0      8f
 Cwln_l  lan_l  0      8f
@@ -81,7 +81,7 @@ Vcm_b   cm_b   0      1.5
 Vsig_b  sig_b  0      dc 0 ac 1
 Einp_b  inp_b  cm_b   sig_b 0 0.5
 Einn_b  inn_b  cm_b   sig_b 0 -0.5
-Xbuf_b  vdd 0 nb_b inp_b inn_b outp_b outn_b output_buffer
+Xbuf_b  vdd 0 nb_b inp_b inn_b outp_b outn_b 0 output_buffer
 Cwnb_b  nb_b   0      40f
 Cldp_b  outp_b 0      100f
 Cldn_b  outn_b 0      100f
@@ -90,7 +90,7 @@ Cldn_b  outn_b 0      100f
 * current into OUTP
 Ibias_o vdd    ibias_o 20u
 Xbias_o vdd 0 ibias_o 0 nb_o pb_o bias
-Xbuf_o  vdd 0 nb_o cm_b cm_b outp_o outn_o output_buffer
+Xbuf_o  vdd 0 nb_o cm_b cm_b outp_o outn_o 0 output_buffer
 Cwnb_o  nb_o   0      40f
 Cldp_o  outp_o 0      100f
 Cldn_o  outn_o 0      100f

@@ -23,7 +23,7 @@ Einn    inn    cm     sig 0 -0.5
 * LA with the buffer and comparator, as in the receiver
 Xla     vdd 0 nb inp inn lap lan limiting_amp
 Xcomp   vdd 0 clk en lap lan comp comparator
-Xbuf    vdd 0 nb lap lan outp outn output_buffer
+Xbuf    vdd 0 nb lap lan outp outn 0 output_buffer
 Cwnb    nb     0      40f
 Cwlp    lap    0      8f
 Cwln    lan    0      8f

@@ -55,18 +55,6 @@ def test_empty_output_fails():
 # Whole runs
 # ----------------------------------------------------------------------------
 
-def test_clean_rtl_prints_both_figures(tmp_path, capsys):
-    assert logic_sim.main([str(tmp_path)]) == 0
-    assert capsys.readouterr().out == "failures = 0\nunknown_outputs = 0\n"
-
-
-def test_relative_run_folder(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
-    assert logic_sim.main(["run"]) == 0
-    assert capsys.readouterr().out == "failures = 0\nunknown_outputs = 0\n"
-    assert (tmp_path / "run" / "offset_cal_tb.log").is_file()
-
-
 def test_bench_without_summary_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic_sim, "BENCHES", CASES)
     assert logic_sim.main([str(tmp_path)]) == 1

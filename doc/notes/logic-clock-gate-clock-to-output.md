@@ -23,3 +23,7 @@ Each attempt below is one routed run of `flow/run.sh`, with CTS_ARGS set in the 
 ## 4. Fix and result
 
 One dlclkp_4 drives CODE, EN and DONE directly, and the control flip-flops through a clkbuf_4 instantiated in the RTL. CTS is given only the pin's net, whose single sink is the gate, so it builds no tree, and a floorplan hook (flow/offset_cal/keep_clock.tcl) marks the gate and the buffer dont_touch. The routed result is 1.426 ns, setup slack 0.074 ns, hold slack 0.219 ns and no route violation. In power-down the logic draws 1.47 uA at tt (tt_025C_1v80) and 2.38 uA at ff_100C_1v95, almost all of it the gate's own clock power, which is about half of what the two-gate version drew.
+
+## 5. Smallest clock gate
+
+The kit's smallest clock gate, sky130_fd_sc_hd__dlclkp_1, was tried in place of dlclkp_4 with everything else as in section 4, in a scratch clone (`NUM_CORES=1 flow/run.sh DIR`, routed, OpenRCX parasitics). In power-down the logic drew 1.43 uA at tt (tt_025C_1v80) and 2.30 uA at ff_100C_1v95 against 1.47 uA and 2.38 uA with dlclkp_4, because the gate's internal clock node and its latch still toggle with CLK. CODE's clock-to-output rose to 1.883 ns (setup slack -0.383 ns at the slow corner), because the small gate drives CODE's flip-flops and the buffer directly. dlclkp_4 stays. The logic's power-down current with CLK running therefore remains above the IP's 1 uA at tt by itself, and a host that stops CLK in power-down meets it.

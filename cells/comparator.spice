@@ -1,14 +1,16 @@
 * ============================================================================
-* comparator.spice        Clock-gated StrongARM comparator, NAND SR latch
+* comparator.spice        Clock-gated comparator, first stage, StrongARM latch
 * ============================================================================
 
 .subckt comparator VDD VSS CLK EN INP INN OUT
 
 * ----------------------------------------------------------------------------
-* Enable inverter and clock gate
+* Enable inverters and clock gate
 * ----------------------------------------------------------------------------
 xmn_en    en_n   EN     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp_en    en_n   EN     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn_enb   en_b   en_n   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_enb   en_b   en_n   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * evaluate = NOR(CLK, en_n), so CLK is gated by EN at its first gate and
 * nothing toggles while EN is low. en_n's PMOS sits at VDD, so the stack's
@@ -19,16 +21,43 @@ xmp_ge    gate_m en_n   VDD    VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.
 xmp_gc    eval   CLK    gate_m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ----------------------------------------------------------------------------
+* First stage, powered while EN is high
+* ----------------------------------------------------------------------------
+* The pair works in moderate inversion, where its offset is close to its
+* threshold mismatch. At L = 1 it has the most area for the input capacitance
+* in reset.
+xmn_fp    pre_n  INP    ptail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmn_fn    pre_p  INN    ptail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+* loads, 23 kOhm
+xrl_p     VDD    pre_p  VSS sky130_fd_pr__res_high_po w=1 l=70
+xrl_n     VDD    pre_n  VSS sky130_fd_pr__res_high_po w=1 l=70
+
+* The tail is a poly resistor rather than a mirror, because the cell has no
+* bias line. The load drop and the gain then follow the ratio of two poly
+* resistors.
+xrt       ptail  pt_sw  VSS sky130_fd_pr__res_high_po w=1 l=60
+xmn_fsw   pt_sw  en_b   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ptail is held at VDD while EN is low, so the pair is cut off with a defined
+* source level and loads the inputs least.
+xmp_fh    ptail  en_b   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Gate capacitors on the outputs halve the StrongARM's kickback, which
+* otherwise lifts pre_p and pre_n 0.2 V above VDD when the latch resets.
+xmn_cp    VSS    pre_p  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_cn    VSS    pre_n  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 * tail sized for the decision time at ss_hot
 xmn_tail  tail   eval   VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* Input pair at L = 0.5 for matching, 5 um2 each. A 4 x 0.5 probe gave 2.7 mV
-* Vt sigma and a 2 x 0.15 probe 11 mV (40 devices, tt), so short devices are
-* kept out of the pair.
-xmn_inp   da     INP    tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmn_inn   db     INN    tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* The first stage's gain divides this pair's offset. The pair is kept small,
+* because its gate charge kicks pre_p and pre_n at every clock edge.
+xmn_inp   da     pre_p  tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_inn   db     pre_n  tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NMOS latch at L = 0.3 for matching and PMOS latch at L = 0.15 for its lower
 * Vt. With both at L = 0.3, xa and xb hung near 0.8 V at ss_cold (1.62 V) with
@@ -38,11 +67,11 @@ xmn_xb    xb     xa     db  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.8
 xmp_xa    xa     xb     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_xb    xb     xa     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* precharge
+* Only xa and xb are precharged. da and db reset through the NMOS latch to a
+* threshold below VDD, because a precharge to VDD let the evaluate edge lift
+* them 0.26 V above VDD at ff_cold.
 xmp_pxa   xa     eval   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_pxb   xb     eval   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_pda   da     eval   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_pdb   db     eval   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Latch buffers

@@ -46,6 +46,9 @@ xbuf   vdd 0 nb outp outn bufp bufn 0 output_buffer
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
 xcomp  vdd 0 low low outp outn comp comparator
+
+* SR latch away from its metastable operating point
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={vdd}
 cwlap  outp 0 8f
 cwlan  outn 0 8f
 

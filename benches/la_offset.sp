@@ -32,6 +32,9 @@ cbufp bufp 0 100f
 cbufn bufn 0 100f
 xcomp vdd 0 low low outp outn comp comparator
 
+* SR latch away from its metastable operating point
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={vdd}
+
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------

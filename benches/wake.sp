@@ -31,6 +31,9 @@ Vrst    rstsrc 0      {vdd}
 
 Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
+* SR latch away from its metastable operating point
+.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.q_b)={vdd}
+
 * Next-stage load
 Cloadp  outp   0      100f
 Cloadn  outn   0      100f

@@ -25,6 +25,9 @@ Vpd     pwrdn  0      0
 
 Xdut vdd 0 in ibias clk en done pwrdn code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
 
+* SR latch away from its metastable operating point
+.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.q_b)={vdd}
+
 * Next-stage load
 Cloadp  outp   0      100f
 Cloadn  outn   0      100f
@@ -43,7 +46,7 @@ altermod xdut.xtia.xdum.xdw:diodeint rs=0
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
-tran 5p 600n 0 100p
+tran 5p 610n 0 100p
 
 * Searched code, held from DONE
 meas tran vdd_start find v(vdd) at=5n

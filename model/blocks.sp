@@ -26,6 +26,9 @@ Ipd     vpd    pd     dc 7u ac 1
 Cpd     vpd    pd     300f
 Rpd     pd     in     50
 Xrx     vdd 0 in ibias clk en done 0 code0 code1 code2 code3 code4 code5 comp outp outn vpd receiver
+
+* SR latch away from its metastable operating point
+.nodeset v(xrx.xcomp.q)=0 v(xrx.xcomp.q_b)={vdd}
 Cloadp  outp   0      100f
 Cloadn  outn   0      100f
 
@@ -65,6 +68,9 @@ Einp_l  inp_l  cm_l   sig_l 0 0.5
 Einn_l  inn_l  cm_l   sig_l 0 -0.5
 Xla_l   vdd 0 nb_l inp_l inn_l lap_l lan_l limiting_amp
 Xcomp_l vdd 0 clk en lap_l lan_l comp_l comparator
+
+* SR latch away from its metastable operating point
+.nodeset v(xcomp_l.q)=0 v(xcomp_l.q_b)={vdd}
 Xbuf_l  vdd 0 nb_l lap_l lan_l outp_l outn_l 0 output_buffer
 Cwnb_l  nb_l   0      40f
 Cwlp_l  lap_l  0      8f

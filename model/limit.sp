@@ -23,6 +23,9 @@ Einn    inn    cm     sig 0 -0.5
 * LA with the buffer and comparator, as in the receiver
 Xla     vdd 0 nb inp inn lap lan limiting_amp
 Xcomp   vdd 0 clk en lap lan comp comparator
+
+* SR latch away from its metastable operating point
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={vdd}
 Xbuf    vdd 0 nb lap lan outp outn 0 output_buffer
 Cwnb    nb     0      40f
 Cwlp    lap    0      8f

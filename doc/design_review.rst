@@ -341,8 +341,8 @@ extracted, unless the entry names the sign-off run of README.md.
        margin, and the third is out of reach over the MIM's spread. The
        row is on signoff/pending. The eye with the ripple is met.
      - Bench ``supply`` (row ``supply_sensitivity``, at most 5 uA/V from
-       1 MHz to 500 MHz) and the second data record of ``power_down``
-       (row ``ripple_eye``, at least 150 mV).
+       1 MHz to 500 MHz) and the second data record of ``wake`` (row
+       ``ripple_eye``, at least 150 mV), run before the deck was split.
    * - G5
      - A DC error after the search becomes duty-cycle distortion, and the
        input range and sensitivity were stated nowhere.
@@ -460,8 +460,8 @@ was built (findings H1 to H8). The table gives what was built for each.
        clock edge that finds rst_n low ends the long wait, so rst_n must be
        released with PD or 14 or more cycles after it, as the datasheet
        states.
-     - Rows ``pd_pb_settle`` and ``pd_dac_msb_share``, and the logic bench's
-       PD cases.
+     - Rows ``pd_pb_settle`` and ``pd_dac_msb_share`` (``wake``), and the
+       logic bench's PD cases.
    * - H7
      - The PB replicas could not move into the DAC's array without moving
        X, and a listed receiver would hide its own schematic.
@@ -473,5 +473,5 @@ was built (findings H1 to H8). The table gives what was built for each.
      - moderate
      - The host holds steady light from PD falling until DONE, as the
        datasheet states.
-     - ``power_down`` holds steady light until after DONE and runs the data
-       from 692 ns.
+     - ``wake`` holds steady light until after DONE and runs the data from
+       692 ns.

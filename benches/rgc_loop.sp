@@ -32,7 +32,7 @@ Xvpd    vdd 0 vpd vdd vpd_filter
 Xdac    vdd 0 pb low low high high high low low ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
 Xcomp   vdd 0 low low lap lan comp comparator
-Xbuf    vdd 0 nb lap lan outp outn output_buffer
+Xbuf    vdd 0 nb lap lan outp outn 0 output_buffer
 
 Cw_nb   nb     0      40f
 Cw_pb   pb     0      8f
@@ -42,6 +42,9 @@ Cw_tian tian   0      5f
 Cw_lap  lap    0      8f
 Cw_lan  lan    0      8f
 Cw_in   in     0      10f
+
+* SR latch away from its metastable operating point
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={vdd}
 
 * Tian probes: series voltage and shunt current injection at each break
 Vprp    lgp    lbp    dc 0 ac 0

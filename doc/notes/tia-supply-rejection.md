@@ -29,7 +29,7 @@ Step 3 puts a low-threshold cascode between M1 and OUT, its gate on VPD and its 
 
 ## 4. Downstream share
 
-A copy with the limiting amplifier, the comparator and the output buffer also on the ideal source gave 2.98 / 3.28 (ff_hot) and 2.68 / 2.57 uA/V (ss_cold) for step 2, and 0.76 / 1.13 and 0.68 / 0.95 uA/V for step 3. Those three blocks therefore add about 2 to 4.5 uA/V at 500 MHz (more at code 60) with the TIA's outputs following VDD. With R_D, the limiting amplifier, the comparator and the buffer all on the ideal source, step 2 gave 0.29 / 0.31 uA/V at ff_hot, which bounds VPD's share.
+A copy with the limiting amplifier, the comparator and the output buffer also on the ideal source gave 0.34 / 0.70 (tt), 2.68 / 2.57 (ss_cold) and 2.98 / 3.28 uA/V (ff_hot) for step 2, and 0.76 / 1.13 and 0.68 / 0.95 uA/V for step 3. Those three blocks therefore add about 2 to 4.5 uA/V at 500 MHz (more at code 60) with the TIA's outputs following VDD. With R_D, the limiting amplifier, the comparator and the buffer all on the ideal source, step 2 gave 0.29 / 0.31 uA/V at ff_hot, which bounds VPD's share.
 
 ## 5. Status
 

@@ -46,10 +46,6 @@ Xdsat   tailcopy nbcopy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xdut.xtia.xsig.xdw:diodeint rs=0
-altermod xdut.xtia.xdum.xdw:diodeint rs=0
-
 op
 let headroom = (v(vdd) - v(ibias)) * 1000
 echo "ibias_headroom_mv = $&headroom"

@@ -58,10 +58,6 @@ cwlan  outn 0 8f
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xtia.xsig.xdw:diodeint rs=0
-altermod xtia.xdum.xdw:diodeint rs=0
-
 save outp outn inp srp vdd_la vmeas#branch tiap tian
 
 * Source common mode from the TIA

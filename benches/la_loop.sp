@@ -72,10 +72,6 @@ ii2n 0   x2n dc 0 ac 0 180
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xtia.xsig.xdw:diodeint rs=0
-altermod xtia.xdum.xdw:diodeint rs=0
-
 save x1p x1n g1p g1n x2p x2n g2p g2n midp midn outp outn vi1p#branch vi1n#branch vi2p#branch vi2n#branch
 op
 

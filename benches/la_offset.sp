@@ -43,10 +43,6 @@ xcomp vdd 0 low low outp outn comp comparator
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xtia.xsig.xdw:diodeint rs=0
-altermod xtia.xdum.xdw:diodeint rs=0
-
 op
 let la_offset_mv = v(inp, inn) * 1000
 let la_residual_mv = (v(outp) - v(outn)) * 1000

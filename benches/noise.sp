@@ -41,10 +41,6 @@ Cloadn  outn   0      100f
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xdut.xtia.xsig.xdw:diodeint rs=0
-altermod xdut.xtia.xdum.xdw:diodeint rs=0
-
 op
 let headroom = (v(vdd) - v(ibias)) * 1000
 echo "ibias_headroom_mv = $&headroom"

@@ -39,10 +39,6 @@ Vddmon  vddmon 0      {vdd}
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xdut.xtia.xsig.xdw:diodeint rs=0
-altermod xdut.xtia.xdum.xdw:diodeint rs=0
-
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(xdut.lap) v(xdut.lan) i(vmon) v(ibias) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)

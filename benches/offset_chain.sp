@@ -43,10 +43,6 @@ Cloadn  outn   0      100f
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xdut.xtia.xsig.xdw:diodeint rs=0
-altermod xdut.xtia.xdum.xdw:diodeint rs=0
-
 op
 let untrimmed_ua = (v(outn) - v(outp)) * 0.1 * 1e6
 let residual_mv = (v(outp) - v(outn)) * 1000

@@ -45,10 +45,6 @@ Vddmon  vddmon 0      {vdd}
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xdut.xtia.xsig.xdw:diodeint rs=0
-altermod xdut.xtia.xdum.xdw:diodeint rs=0
-
 * Every node is kept, because the range below reads them all
 set wr_singlescale
 set wr_vecnames

@@ -47,10 +47,6 @@ Cloadn  outn   0      100f
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xdut.xtia.xsig.xdw:diodeint rs=0
-altermod xdut.xtia.xdum.xdw:diodeint rs=0
-
 save outp outn vdd
 
 * Each pass: VDD to the differential output, then the photodiode current to

@@ -75,7 +75,7 @@ echo "sink_mismatch_pct = $&sink_mismatch_pct"
 
 * KCL at IN over its devices: light in, M1's channel in, the sink, the
 * start-up hold and the well junction out
-let in_from_m1 = @m.xdut.xsig.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let in_from_m1 = @m.xdut.xsig.xm1.msky130_fd_pr__nfet_01v8[id]
 let in_to_sink = @m.xdut.xsig.xms.msky130_fd_pr__nfet_01v8[id]
 let in_to_hold = @m.xdut.xsig.xmh.msky130_fd_pr__nfet_01v8[id]
 let in_to_well = @d.xdut.xsig.xdw.d1[id]

@@ -36,10 +36,9 @@ D1 a c pw_dnw_junction_diode area={area} pj={perim}
 .subckt rgc_half VDD VSS NB IN OUT LB LG ST PDH DNW RT PG
 
 * Common-gate input
-* M1: 77 uA at 3.9 uA/um. L = 0.18 keeps its ro up for the output pole. The
-* low-threshold device holds V_GS to 0.69 V at ss_cold (0.78 V as a standard
-* nfet), which leaves the booster's current source its headroom.
-XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.18 nf=4
+* M1: 77 uA at 3.9 uA/um. L = 0.18 keeps its ro up for the output pole, and
+* W = 20 holds V_GS to 0.78 V at ss_cold, which leaves MPH 94 mV there.
+XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um. The deep

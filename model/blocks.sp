@@ -105,12 +105,6 @@ Itest_o 0      outp_o dc 0 ac 1
 .control
 set num_threads=1
 
-* Well diodes without the kit's series resistance (cells/tia.spice)
-altermod xrx.xtia.xsig.xdw:diodeint rs=0
-altermod xrx.xtia.xdum.xdw:diodeint rs=0
-altermod xtia_t.xsig.xdw:diodeint rs=0
-altermod xtia_t.xdum.xdw:diodeint rs=0
-
 set wr_singlescale
 set wr_vecnames
 

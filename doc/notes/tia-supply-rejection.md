@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The booster load RB no longer returns to VDD. Both halves' RB return to a shared node RT, which a 4 pF MOS capacitor (480 um2) holds quiet above a few MHz, and RT is fed by MPH, a PMOS mirror of the sink line's diode (1.5 times its 38.6 uA, 58 uA a half). The booster's current is therefore set by NB and not by VDD, and RB keeps 3.1 kOhm for the LB pole. M1 is the low-threshold nfet, which lowers LB by 70 to 90 mV and gives MPH its headroom at ss_cold. The deep n-wells of both input devices (XDW) sit on VPD.
+The booster load RB no longer returns to VDD. Both halves' RB return to a shared node RT, which a 4 pF MOS capacitor (480 um2) holds quiet above a few MHz, and RT is fed by MPH, a PMOS mirror of the sink line's diode (1.5 times its 38.6 uA, 58 uA a half). The booster's current is therefore set by NB and not by VDD, and RB keeps 3.1 kOhm for the LB pole. M1 was first made the low-threshold nfet, which lowers LB by 70 to 90 mV, but the specification allows nfet_01v8 and pfet_01v8 only, so M1 is nfet_01v8 again. MPH then keeps 94 mV of V_DS at ss_cold, the loop gain there is 11.1 dB and R_in 184 Ohm against the 250 Ohm of the slow-corner budget, with 74.9 deg of loop margin (rgc_loop, schematic, the receiver as merged). The deep n-wells of both input devices (XDW) sit on VPD.
 
 The limit is 5 uA/V from 1 MHz to 500 MHz at every corner, at code 28 and at code 60, for the whole receiver. The TIA's paths act above 100 MHz, because the inputs' capacitance mismatch (up to 43 fF) turns a common ripple on IN and IND into a differential current that grows with frequency.
 
@@ -18,14 +18,14 @@ The table gives the largest sensitivity over the band (code 28 / code 60) for ea
 |---|---|---|---|---|
 | Before (RB to VDD, XDW to VDD) | 2.68 / 5.60 | 23.98 / 23.81 | 10.31 / 12.18 | |
 | 1. XDW on VPD | 2.66 / 5.57 | 25.38 / 25.28 | 10.36 / 12.09 | |
-| 2. RB fed from MPH and RT, M1 low-threshold (committed) | 2.57 / 5.42 | 2.73 / 5.44 | 4.91 / 7.65 | 2.3% |
+| 2. RB fed from MPH and RT, M1 low-threshold (M1 since back to nfet_01v8) | 2.57 / 5.42 | 2.73 / 5.44 | 4.91 / 7.65 | 2.3% |
 | 3. Step 2 with a cascode on M1, gate on VPD | | 2.91 / 5.66 | 3.04 / 5.96 | 0.23% |
 
 The same copies at ss_hot and ff_cold gave 2.37 / 4.96 and 5.18 / 8.53 after step 2. With the bias block and the DAC on VDD, the full bench gave 64.9 / 134.9 (tt), 69.8 / 146.7 (ss_cold) and 61.3 / 122.7 uA/V (ff_hot) after step 2, against 65.0 / 134.9, 69.1 / 146.2 and 65.1 / 123.7 before, so the bias and DAC paths still set the row.
 
 Step 1 alone changed nothing, because RB carried the ripple. After step 2, RT carries 0.5% of the ripple at ff_hot and 3.5% at ss_cold, where MPH has only 137 mV across it. The remaining ripple on LB (4.9% at ff_hot) comes from OUT, which follows VDD through R_D, through M1's gate-drain capacitance. A copy with R_D on an ideal source took IN from 2.3% to 0.087% at ff_hot.
 
-Step 3 puts a low-threshold cascode between M1 and OUT, its gate on VPD and its own isolated p-well. It cut IN's ripple tenfold, raised the TIA's bandwidth (1211 MHz at tt against 1066 MHz, tia_ac) and lowered R_in (93 Ohm at tt, 132 Ohm at ss_hot, rgc_loop) with 66.5 deg or more of loop margin at every corner. It was not kept, because tia_startup stalled at tt: the transient stopped advancing at 23.3 ns, just after the supply ramp, with the node between M1 and the cascode at 0.99 V and VPD at 0.72 V, so the cascode was off and its well junction forward biased. Moving the cascode's deep n-well to VDD did not clear the stall. The cascode needs a start-up path for that node (for example VPD held at VDD by a stronger bypass during the ramp, which on its own also stalled) before it can be used.
+Step 3 puts a low-threshold cascode (a device outside the specification's two, so a trial only) between M1 and OUT, its gate on VPD and its own isolated p-well. It cut IN's ripple tenfold, raised the TIA's bandwidth (1211 MHz at tt against 1066 MHz, tia_ac) and lowered R_in (93 Ohm at tt, 132 Ohm at ss_hot, rgc_loop) with 66.5 deg or more of loop margin at every corner. It was not kept, because tia_startup stalled at tt: the transient stopped advancing at 23.3 ns, just after the supply ramp, with the node between M1 and the cascode at 0.99 V and VPD at 0.72 V, so the cascode was off and its well junction forward biased. Moving the cascode's deep n-well to VDD did not clear the stall. The cascode needs a start-up path for that node (for example VPD held at VDD by a stronger bypass during the ramp, which on its own also stalled) before it can be used.
 
 ## 4. Downstream share
 

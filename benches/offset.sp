@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(xdut.lap) v(xdut.lan) i(vmon) v(ibias) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
-tran 5p 380n 0 200p
+tran 5p 380n 0 1n
 let out = v(outp) - v(outn)
 let la = v(xdut.lap) - v(xdut.lan)
 

@@ -32,8 +32,8 @@ xmoa    ibiasa refa vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.
 * ----------------------------------------------------------------------------
 * Bias copies
 * ----------------------------------------------------------------------------
-xlate   vddl 0 ibiasl 0 nbl pbl bias
-xabsent vdda 0 ibiasa 0 nba pba bias
+xlate   vddl 0 ibiasl 0 nbl pbl vql bias
+xabsent vdda 0 ibiasa 0 nba pba vqa bias
 
 * ----------------------------------------------------------------------------
 * Gate loads, as in bias_settle
@@ -42,19 +42,24 @@ vsink   sink  0  0.6
 xnbl    sink nbl 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
 xnba    sink nba 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd=1758 ps=1758
 
-* PB: the trim DAC at code 28, on the bench supply, output at the dummy
-* input's level
+* PB: the trim DAC at code 28, its units on the bias copy's VQ and its
+* inverters on the bench supply, output at the dummy input's level
 vcode   hi    0  pwl(0 0 20n {vdd})
 vdac    dac   0  0.65
-xdacl   vddb 0 pbl 0 0 hi hi hi 0 0 dac trim_dac
-xdaca   vddb 0 pba 0 0 hi hi hi 0 0 dac trim_dac
+xdacl   vddb 0 vql pbl 0 0 0 hi hi hi 0 0 dac trim_dac
+xdaca   vddb 0 vqa pba 0 0 0 hi hi hi 0 0 dac trim_dac
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(nbl) v(pbl) i(vddl) i(vdda) v(vddl) v(ibiasl)
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xlate.xcore.xdf:diodeint rs=0
+altermod xabsent.xcore.xdf:diodeint rs=0
+
+save v(nbl) v(pbl) v(vql) i(vddl) i(vdda) v(vddl) v(ibiasl)
 tran 0.1n 1000n 0 0.1n
 
 * Supply current while IBIAS is missing, from the end of the ramp
@@ -63,11 +68,14 @@ meas tran iabsent avg i(vdda) from=20n to=1000n
 meas tran iabsent_end avg i(vdda) from=900n to=1000n
 meas tran iabsent_peak min i(vdda) from=20n to=1000n
 
-* Settling after the IBIAS edge starts at 520 ns
+* Settling after the IBIAS edge starts at 520 ns. PB is read against VQ, with
+* a band of 0.1% of its own level, as in bias_settle.
 let nb_final = v(nbl)[length(v(nbl))-1]
 let pb_final = v(pbl)[length(v(pbl))-1]
 let nb_err = abs(v(nbl) - nb_final)/nb_final
-let pb_err = abs(v(pbl) - pb_final)/pb_final
+let vsg = v(vql) - v(pbl)
+let vsg_final = vsg[length(vsg)-1]
+let pb_err = abs(vsg - vsg_final)/pb_final
 meas tran t_nb when nb_err=1e-3 cross=last
 meas tran t_pb when pb_err=1e-3 cross=last
 meas tran vdd_end find v(vddl) at=999n

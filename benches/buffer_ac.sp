@@ -14,7 +14,7 @@ vdd     vdd   0  {vdd}
 * Bias
 * ----------------------------------------------------------------------------
 ibias   vdd   ibias  20u
-xbias   vdd 0 ibias 0 nb pb bias
+xbias   vdd 0 ibias 0 nb pb vq bias
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -38,6 +38,10 @@ cloadn  outn  0  100f
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
+
 op
 let buf_out_cm_v = (v(outp) + v(outn))/2
 let buf_current_ma = i(vsup)*1e3

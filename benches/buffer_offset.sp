@@ -11,7 +11,7 @@ buffer_offset: output buffer input-referred offset under mismatch
 vdd     vdd   0  {vdd}
 
 ibias   vdd   ibias  20u
-xbias   vdd 0 ibias 0 nb pb bias
+xbias   vdd 0 ibias 0 nb pb vq bias
 
 vinp    inp   0  {vcm}
 vinn    inn   0  {vcm}
@@ -26,6 +26,10 @@ cloadn  outn  0  100f
 * The second operating point moves INP by 10 mV to find the gain.
 .control
 set num_threads=1
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
+
 op
 let vod0 = v(outp) - v(outn)
 let vstep = v(inp) + 0.01

@@ -14,7 +14,7 @@ vdd     vdd   0  {vdd}
 * Bias
 * ----------------------------------------------------------------------------
 ibias   vdd   ibias  20u
-xbias   vdd 0 ibias 0 nb pb bias
+xbias   vdd 0 ibias 0 nb pb vq bias
 
 * ----------------------------------------------------------------------------
 * DAC
@@ -29,7 +29,7 @@ vcode4  code4 0  0
 vcode5  code5 0  0
 vdone   done  0  0
 
-xdac    vdd 0 pb code0 code1 code2 code3 code4 code5 done out trim_dac
+xdac    vdd 0 vq pb 0 code0 code1 code2 code3 code4 code5 done out trim_dac
 vmeas   out   ind  0
 
 * ----------------------------------------------------------------------------
@@ -51,6 +51,9 @@ set num_threads=1
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xtia.xsig.xdw:diodeint rs=0
 altermod xtia.xdum.xdw:diodeint rs=0
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
 
 save vmeas#branch vdd
 

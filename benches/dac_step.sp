@@ -14,7 +14,7 @@ vdd     vdd   0  {vdd}
 * Bias
 * ----------------------------------------------------------------------------
 ibias   vdd   ibias  20u
-xbias   vdd 0 ibias 0 nb pb bias
+xbias   vdd 0 ibias 0 nb pb vq bias
 
 * ----------------------------------------------------------------------------
 * Code sequence
@@ -28,7 +28,7 @@ vcode4  code4 0  pwl(0 {vdd} 5n {vdd} 5.05n 0 35n 0 35.05n {vdd})
 vcode5  code5 0  pwl(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0)
 vdone   done  0  pwl(0 0 45n 0 45.05n {vdd})
 
-xdac    vdd 0 pb code0 code1 code2 code3 code4 code5 done out trim_dac
+xdac    vdd 0 vq pb 0 code0 code1 code2 code3 code4 code5 done out trim_dac
 vmeas   out   ind  0
 
 * Real TIA dummy input, with the signal half at 7 uA and the LA as its load
@@ -47,6 +47,9 @@ set num_threads=1
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xtia.xsig.xdw:diodeint rs=0
 altermod xtia.xdum.xdw:diodeint rs=0
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
 
 option method=gear
 save i(vmeas) v(xdac.dump)

@@ -15,7 +15,7 @@ vdd   vdd    0      {vdd}
 vmeas vdd    vdd_la 0
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias 0 nb pb bias
+xbias vdd 0 ibias 0 nb pb vq bias
 
 * ----------------------------------------------------------------------------
 * TIA for the common mode
@@ -27,7 +27,7 @@ cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
-xdac  vdd 0 pb low low high high high low low ind trim_dac
+xdac  vdd 0 vq pb 0 low low high high high low low ind trim_dac
 xtia  vdd 0 nb 0 in ind tiap tian vpd tia
 
 * ----------------------------------------------------------------------------
@@ -58,6 +58,9 @@ set num_threads=1
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xtia.xsig.xdw:diodeint rs=0
 altermod xtia.xdum.xdw:diodeint rs=0
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
 
 save outp outn inp srp vdd_la vmeas#branch tiap tian
 

@@ -12,7 +12,7 @@ la_loop: Cherry-Hooper local loop margins, differential Tian probe
 vdd   vdd    0      {vdd}
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias 0 nb pb bias
+xbias vdd 0 ibias 0 nb pb vq bias
 
 * ----------------------------------------------------------------------------
 * Source: the TIA with its photodiode and the DAC at code 28
@@ -22,7 +22,7 @@ cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
-xdac  vdd 0 pb low low high high high low low ind trim_dac
+xdac  vdd 0 vq pb 0 low low high high high low low ind trim_dac
 xtia  vdd 0 nb 0 in ind inp inn vpd tia
 cwtp  inp  0    5f
 cwtn  inn  0    5f
@@ -72,6 +72,9 @@ set num_threads=1
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xtia.xsig.xdw:diodeint rs=0
 altermod xtia.xdum.xdw:diodeint rs=0
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
 
 save x1p x1n g1p g1n x2p x2n g2p g2n midp midn outp outn vi1p#branch vi1n#branch vi2p#branch vi2n#branch
 op

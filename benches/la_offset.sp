@@ -9,13 +9,13 @@ la_offset: limiting amplifier input offset under mismatch
 * Supply, bias and the TIA that sets the input common mode
 vdd   vdd    0      {vdd}
 ibias vdd ibias 20u
-xbias vdd 0 ibias 0 nb pb bias
+xbias vdd 0 ibias 0 nb pb vq bias
 ipd   vpd  pd   dc 7u
 cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
-xdac  vdd 0 pb low low high high high low low ind trim_dac
+xdac  vdd 0 vq pb 0 low low high high high low low ind trim_dac
 xtia  vdd 0 nb 0 in ind tiap tian vpd tia
 
 * Differential input about the TIA's own common mode. The bench closes a
@@ -43,6 +43,9 @@ set num_threads=1
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xtia.xsig.xdw:diodeint rs=0
 altermod xtia.xdum.xdw:diodeint rs=0
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
 
 op
 let la_offset_mv = v(inp, inn) * 1000

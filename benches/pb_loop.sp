@@ -12,7 +12,7 @@ pb_loop: PB line loop gain by double injection at the follower gate
 * ----------------------------------------------------------------------------
 Vdd     vdd    0      {vdd}
 Ibias   vdd    ibias  20u
-Xbias   vdd 0 ibias 0 nb pb x fg bias_core
+Xbias   vdd 0 ibias 0 nb pb vq x fg bias_core
 
 * Tian probe: series voltage and shunt current injection at the break
 Vpr     fg     x      dc 0 ac 0
@@ -30,7 +30,7 @@ XCpd    pd vpd        sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 Vlow    low    0      0
 Vhigh   high   0      {vdd}
 Xtia    vdd 0 nb 0 in ind tiap tian vpd tia
-Xdac    vdd 0 pb low low high high high low high ind trim_dac
+Xdac    vdd 0 vq pb 0 low low high high high low high ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
 Xcomp   vdd 0 low low lap lan comp comparator
 Xbuf    vdd 0 nb lap lan outp outn output_buffer
@@ -38,6 +38,7 @@ Xbuf    vdd 0 nb lap lan outp outn output_buffer
 * Wire estimates of receiver.spice and the buffer's next-stage load
 Cw_nb   nb     0      40f
 Cw_pb   pb     0      8f
+Cw_vq   vq     0      8f
 Cw_ind  ind    0      6f
 Cw_tiap tiap   0      5f
 Cw_tian tian   0      5f
@@ -56,6 +57,9 @@ set num_threads=1
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xtia.xsig.xdw:diodeint rs=0
 altermod xtia.xdum.xdw:diodeint rs=0
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xdf:diodeint rs=0
 
 op
 let pb_v = v(pb)

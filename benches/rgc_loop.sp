@@ -17,7 +17,7 @@ Ibias   vdd    ibias  20u
 * ----------------------------------------------------------------------------
 * Same blocks, nets and wire estimates as receiver.spice, with the tia cell
 * written out so that the probes can sit in its straps.
-Xbias   vdd 0 ibias 0 nb pb bias
+Xbias   vdd 0 ibias 0 nb pb vq bias
 
 Xline   vdd 0 nb ns st tia_sink_line
 Xsig    vdd 0 ns in  tiap lbp lgp st 0 rgc_half
@@ -28,7 +28,7 @@ XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02
 XCR     pdr vpd       sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 Xvpd    vdd 0 vpd vpd_filter
 
-Xdac    vdd 0 pb low low high high high low low ind trim_dac
+Xdac    vdd 0 vq pb 0 low low high high high low low ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
 Xcomp   vdd 0 low low lap lan comp comparator
 Xbuf    vdd 0 nb lap lan outp outn output_buffer
@@ -66,6 +66,9 @@ Cloadn  outn   0      100f
 
 .control
 set num_threads=1
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
 
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xsig.xdw:diodeint rs=0

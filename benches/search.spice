@@ -26,9 +26,11 @@ Rcode4  lcode4 code4  200
 Rcode5  lcode5 code5  200
 
 * Bias monitor
-* A second trim_dac held at code 32 copies PB and the voltage at IND, so its
-* current shows how far the DAC's bias had settled at the MSB decision.
+* A second trim_dac held at code 32 copies PB, VQ and the voltage at IND, so
+* its current shows how far the DAC's bias had settled at the MSB decision. It
+* takes PD from the pin, so its group nodes are held in power-down.
 Bpb     pbmon  0      v = v(xdut.pb)
+Bvq     vqmon  0      v = v(xdut.vq)
 Bind    indmon 0      v = v(xdut.ind)
 Vmon    monout indmon 0
-Xmon vddmon 0 pbmon 0 0 0 0 0 vddmon 0 monout trim_dac
+Xmon vddmon 0 vqmon pbmon pwrdn 0 0 0 0 0 vddmon 0 monout trim_dac

@@ -17,7 +17,7 @@ stage_ac: gain of one Cherry-Hooper stage between the TIA and the next stage
 vdd   vdd    0      {vdd}
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias 0 nb pb bias
+xbias vdd 0 ibias 0 nb pb vq bias
 
 * ----------------------------------------------------------------------------
 * Source: the TIA with its photodiode and the DAC at code 28
@@ -27,7 +27,7 @@ cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
-xdac  vdd 0 pb low low high high high low low ind trim_dac
+xdac  vdd 0 vq pb 0 low low high high high low low ind trim_dac
 xtia  vdd 0 nb 0 in ind inp inn vpd tia
 
 * ----------------------------------------------------------------------------
@@ -46,6 +46,9 @@ set num_threads=1
 * Well diodes without the kit's series resistance (cells/tia.spice)
 altermod xtia.xsig.xdw:diodeint rs=0
 altermod xtia.xdum.xdw:diodeint rs=0
+
+* Follower well diode without the kit's series resistance (cells/bias.spice)
+altermod xbias.xcore.xdf:diodeint rs=0
 
 save inp inn midp midn
 op

@@ -35,12 +35,12 @@ Cloadn  outn   0      100f
 * Every block has its own bias block, so no signal crosses between blocks
 * on NB while all sources run in one .ac.
 Ibias_t vdd    ibias_t 20u
-Xbias_t vdd 0 ibias_t 0 nb_t pb_t bias
+Xbias_t vdd 0 ibias_t 0 nb_t pb_t vq_t bias
 Ipd_t   vpd_t  pd_t   dc 7u ac 1
 Cpd_t   vpd_t  pd_t   300f
 Rpd_t   pd_t   in_t   50
 Xtia_t  vdd 0 nb_t 0 in_t ind_t tiap_t tian_t vpd_t tia
-Xdac_t  vdd 0 pb_t code0 code1 code2 code3 code4 code5 done ind_t trim_dac
+Xdac_t  vdd 0 vq_t pb_t 0 code0 code1 code2 code3 code4 code5 done ind_t trim_dac
 Xla_t   vdd 0 nb_t tiap_t tian_t lap_t lan_t limiting_amp
 
 * Wire estimates of receiver.spice
@@ -58,7 +58,7 @@ Cwln_t  lan_t  0      8f
 * ----------------------------------------------------------------------------
 * The gain is taken from the LA pins, so the source impedance drops out.
 Ibias_l vdd    ibias_l 20u
-Xbias_l vdd 0 ibias_l 0 nb_l pb_l bias
+Xbias_l vdd 0 ibias_l 0 nb_l pb_l vq_l bias
 Vcm_l   cm_l   0      1.35
 Vsig_l  sig_l  0      dc 0 ac 1
 Einp_l  inp_l  cm_l   sig_l 0 0.5
@@ -76,7 +76,7 @@ Cldn_l  outn_l 0      100f
 * Buffer at the LA output common mode into 100 fF
 * ----------------------------------------------------------------------------
 Ibias_b vdd    ibias_b 20u
-Xbias_b vdd 0 ibias_b 0 nb_b pb_b bias
+Xbias_b vdd 0 ibias_b 0 nb_b pb_b vq_b bias
 Vcm_b   cm_b   0      1.5
 Vsig_b  sig_b  0      dc 0 ac 1
 Einp_b  inp_b  cm_b   sig_b 0 0.5
@@ -89,7 +89,7 @@ Cldn_b  outn_b 0      100f
 * Output resistance: the same buffer with its inputs quiet and a test
 * current into OUTP
 Ibias_o vdd    ibias_o 20u
-Xbias_o vdd 0 ibias_o 0 nb_o pb_o bias
+Xbias_o vdd 0 ibias_o 0 nb_o pb_o vq_o bias
 Xbuf_o  vdd 0 nb_o cm_b cm_b outp_o outn_o output_buffer
 Cwnb_o  nb_o   0      40f
 Cldp_o  outp_o 0      100f

@@ -12,7 +12,7 @@ Vclk    clk    0      0
 Ven     en     0      0
 
 Ibias   vdd    ibias  20u
-Xbias   vdd 0 ibias 0 nb pb bias
+Xbias   vdd 0 ibias 0 nb pb vq bias
 
 * Source at the TIA output common mode of the block run
 Vcm     cm     0      {tia_cm_v}

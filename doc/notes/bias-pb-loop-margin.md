@@ -33,3 +33,15 @@ The lumped figures are therefore the lower bound, and pb_loop runs the cells as 
 ## 3. Result
 
 The loop meets 45 deg at every locked and crossed corner with no change. The gain margin is 6.2 dB at ff_cold with lumped units. The growth of the DAC units (section 5 of bias-pb-settling.md) lowers the follower's pole on PB and was not run through pb_loop.
+
+## 4. Loop referred to VQ
+
+With X's compensation a single 1.0 pF MIM to VQ and the follower's body on its source (bias-supply-rejection.md), the follower's gain rose from about 0.83 to nearly 1, which with the earlier 0.84 pF took the margin to 42.1 deg at ff_cold (bias-supply-rejection.md, first attempts). The 20% larger capacitor on X restores it. pb_loop gives the figures below (schematic).
+
+| Corner | Crossover | Phase margin | Gain margin |
+|---|---|---|---|
+| tt | 3.85 MHz | 56.2 deg | 6.4 dB |
+| ss_cold | 3.40 MHz | 62.3 deg | 7.8 dB |
+| ss_hot | 2.80 MHz | 61.3 deg | 7.5 dB |
+| ff_cold | 5.49 MHz | 50.4 deg | 5.4 dB |
+| ff_hot | 4.22 MHz | 51.8 deg | 5.7 dB |

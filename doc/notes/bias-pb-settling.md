@@ -46,3 +46,7 @@ The DAC units may grow to 1.5 times their gate area. bias_settle carries a secon
 | ff_hot | 161.9 | 178.8 |
 
 The grown load meets 195 ns at the five corners, with 2 ns to spare at ff_cold, and misses at the crossed corner ss_lowrc_hot (218.0 ns). The settling time does not rise steadily with the load, because the kick lands PB at a different point of the loop's tail at each corner, so the margin is smaller than the table suggests.
+
+## 6. PB read against VQ
+
+The DAC units and the PB reference now sit on VQ, a filtered copy of VDD (bias-supply-rejection.md). VQ falls by its 38 to 50 mV drop with the filter's time constant of 70 to 87 ns after the kick, and PB follows it, so PB alone reaches 0.1% only 311 to 385 ns after the supply starts (bias_settle, schematic). The units' current follows VQ less PB, so the rows bias_pb_settle, bias_pb_settle_grown, bias_late_pb_settle and bias_pd_pb_settle read that difference, with the band kept at 0.1% of PB's own final level. The band in volts is therefore the one that the rows held before, and on a steady supply the new reading equals the old one. The benches also print PB alone (pb_abs_settle_ns) and VQ's settling to 1 mV.

@@ -12,4 +12,4 @@ The same diode, placed on PB as the junction of an isolated p-well for the PB fo
 
 ## 3. Fix
 
-Every deck that holds the TIA now sets the well diode's series resistance to zero with altermod (doc/notes/tia-well-diode-series-resistance.md). pb_step then runs at every corner, with overshoots of 1.34 to 5.56% after the PB step and 0 to 5.66% after the X step, the worst at ff_cold (`signoff sim signoff/receiver.toml pb_step`, schematic, five corners). The follower's own isolated p-well, which would need the same treatment in every deck that holds the bias block, is not in the cell.
+Every deck that holds the TIA now sets the well diode's series resistance to zero with altermod (doc/notes/tia-well-diode-series-resistance.md). pb_step then runs at every corner, with overshoots of 1.34 to 5.56% after the PB step and 0 to 5.66% after the X step, the worst at ff_cold (`signoff sim signoff/receiver.toml pb_step`, schematic, five corners). The follower's own isolated p-well is now in the cell (bias-supply-rejection.md), with its deep n-well on VQ, and every deck that holds the bias block sets its series resistance to zero in the same way (`altermod <instance>.xcore.xdf:diodeint rs=0`). Without that line an operating point of the bias block and the DAC at tt showed 1.45 uA of KCL error at X (supply current 304.35 uA against 302.90 uA).

@@ -71,3 +71,23 @@ The attempts below were run in a copy of the cell outside the project with `sign
 | The slow detector, PB held at VDD and X at VSS while IBIAS is absent | 279.7 ns | 200.1 ns tt, 299.8 ns ss_hot, 163.9 ns ff_cold, 167.1 ns ff_hot | 193.1 ns ss_hot |
 
 The kick on KT with the X step meets the late row at every corner and cuts the bias block's current while IBIAS is late from 55 to 111 uA to 6 to 7 uA. It moves the power-up kick from the supply ramp to the moment the detector trips (about 18 ns into the ramp at ss_hot), and PB then undershoots to 20 mV at ss_hot and settles in 201 to 202 ns against the 195 ns that the power-up row holds. None of the attempts is in the cell, because each one fails a row that is met today. The late row stays unmet, with a best of 138.9 ns at ss_cold in an attempt that fails the power-up row. A detector that is slow to flag an absent IBIAS but trips fast when it arrives (50 fF on Q) keeps the kick on the supply ramp and every met row, and meets the late row at four corners. At ss_hot, KB rises only once X has been lifted by the kick, so it pushes X to 1.76 V, above VDD, and after the step at IBIAS's arrival X is still 0.2 V above its final level while PB is already near its own. X then comes down through xmn_pbs alone and PB settles in 223.3 ns. A step that acts on X only downwards, or a clamp that holds X near its final level while IBIAS is absent, is the remaining remedy.
+
+## 8. With VQ and X's capacitor on VQ
+
+With the DAC and the PB reference on VQ, X's 1.0 pF on VQ and the follower's body on its source (bias-supply-rejection.md), X waits 0.29 V and PB 0.45 V above their final levels at tt while IBIAS is absent. When IBIAS comes, xmn_pbs brings X down faster than the 60 uA sink brings PB down, so X passes its level first and PB undershoots to 0.28 V against 0.42 V. The late PB settling grew to 214.2 ns at tt, 212.0 ns at ss_cold, 219.3 ns at ss_hot and 216.2 ns at ff_cold (bias_startup, schematic, PB read against VQ).
+
+The remedy kept in the cell fires the kick, and with it the X divider and VQ's fast charge, when NB comes up after a late IBIAS. A series stack of three PMOS lifts P while NB is up (NBN low), NBD, a copy of NB delayed by about 20 ns, is still low, and ARM is up. ARM rises through a weak PMOS about 200 ns after the supply or after PD falls, so the stack stays off at power-up and on leaving power-down, where the kick on PDN already acts. xmn_pd still ends the kick once NB is up, and the stack outdrives it for its window. The attempts below were run with bias_startup and bias_settle (schematic), in the cell.
+
+| Attempt | Late PB settling | Power-up PB settling |
+|---|---|---|
+| No kick on a late IBIAS | 214.2 tt, 212.0 ss_cold, 219.3 ss_hot, 216.2 ff_cold | 173.3 to 188.3, every corner |
+| NB edge pulls P up, xmn_pd on a 10 ns copy of NB | 202.0 tt, 210.2 ss_cold, 176.1 ss_hot | 199.2 tt |
+| The same with a 3 ns copy | 212.9 tt | 175.7 tt |
+| Armed stack, 8 um devices | 193.5 tt, 201.6 ss_cold, 211.3 ss_hot, 173.3 ff_cold, 198.1 ff_hot | met |
+| Armed stack, 2 um | 217.0 ss_hot, 186.8 ff_hot | |
+| Armed stack, 4 um | 157.2 tt, 211.5 ss_cold, 207.7 ss_hot, 169.4 ff_cold, 195.1 ff_hot | |
+| Armed stack, 5 um (kept) | 188.2 tt, 197.2 ss_cold, 208.9 ss_hot, 171.3 ff_cold, 196.1 ff_hot | 155.7 to 188.3, every corner |
+| Armed stack, 6 um | 210.0 ss_hot, 196.8 ff_hot | |
+| X taken to VQ less 40 uA through 16 kOhm, in place of the divider | 204.5 tt | 206.1 tt |
+
+Against the cell before VQ (179.5, 209.5, 200.8, 180.9 and 194.6 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot), the worst corner moves from ss_cold (209.5 ns) to ss_hot (208.9 ns), ss_cold and ff_cold improve, and ff_hot passes 195 ns by 1.1 ns. The row stays unmet at ss_cold, ss_hot and ff_hot. What remains is the divider's error: X's final level is about 0.67 V below VQ at every corner, and a divider of VQ misses it by up to 0.1 V (0.55 of VQ at ss_cold, 0.59 at ss_hot, 0.67 at ff_hot against 0.62). A reference that follows VQ less a fixed offset would remove it. A PMOS diode for that offset was measured at 1.00 to 1.22 V at 1.1 uA (W 1 um, L 1 um, over the corners), far above the 0.67 V needed, so it would need a divider of its own. The other rows of bias_startup stay met: wait current 149.9 to 196.3 uA, absent current 77.1 to 100.1 uA, absent current at the end 0.030 to 0.391 uA, NB after a late IBIAS 52.9 to 56.6 ns, IBIAS headroom 876 mV or more.

@@ -19,3 +19,7 @@ The sink is now one finger of the diode's own shape (W = 4 um, L = 2 um, 5 uA), 
 | ss_hot | 6.78 |
 | ff_cold | 7.09 |
 | ff_hot | 7.07 |
+
+## 4. Units on VQ
+
+With the DAC and the PB reference moved to VQ and the follower's body on its source, X sits about 90 mV lower at ss_cold, so the reference units work at a V_SD of 0.70 V against about 0.46 V on the DAC's units. Code 28 fell to 6.64 uA at ss_cold, against 6.65 uA (dac_step, schematic). The sink xmn_pbs is now 4.06 um wide, 1.5% above a quarter of the IBIAS diode, which centres code 28 again. The figures of the final cell are in bias-supply-rejection.md, section 5.

@@ -119,3 +119,5 @@ Node range with PD entered from operation and released (scratch deck of the whol
 | ff_hot | -0.201 V (P, PD entry) | 2.125 V (DH1, PD entry) |
 
 Every node stays within VSS - 0.3 V and VDD + 0.3 V (dac-power-down-levels.md).
+
+The power-down deck was run at tt in a scratch copy that adds the follower's altermod line (LA extracted, other blocks schematic). It gives 0.173 uA in power-down, the monitor DAC at 0.99984 of its final current at the MSB decision, DONE 416.5 ns after PD falls, a wake-up eye of 835.7 mV and a ripple eye of 826.5 mV, with code 28. It reads PB alone, which settles 7.0 ns after the MSB decision. Read against VQ as above, PB settles 169.0 ns after PD falls, 140.9 ns before the MSB decision. The committed deck without the altermod line stops at its first time step ("timestep too small" at the monitor's VQ copy).

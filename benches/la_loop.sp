@@ -12,7 +12,7 @@ la_loop: Cherry-Hooper local loop margins, differential Tian probe
 vdd   vdd    0      {vdd}
 
 ibias vdd ibias 20u
-xbias vdd 0 ibias 0 nb pb bias
+xbias vdd 0 ibias 0 nb pb vq bias
 
 * ----------------------------------------------------------------------------
 * Source: the TIA with its photodiode and the DAC at code 28
@@ -22,7 +22,7 @@ cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
-xdac  vdd 0 pb low low high high high low low ind trim_dac
+xdac  vdd 0 vq pb 0 low low high high high low low ind trim_dac
 xtia  vdd 0 nb 0 in ind inp inn vpd tia
 cwtp  inp  0    5f
 cwtn  inn  0    5f

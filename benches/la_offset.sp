@@ -9,13 +9,13 @@ la_offset: limiting amplifier input offset under mismatch
 * Supply, bias and the TIA that sets the input common mode
 vdd   vdd    0      {vdd}
 ibias vdd ibias 20u
-xbias vdd 0 ibias 0 nb pb bias
+xbias vdd 0 ibias 0 nb pb vq bias
 ipd   vpd  pd   dc 7u
 cpd   vpd  pd   300f
 rpd   pd   in   50
 vlow  low  0    0
 vhigh high 0    {vdd}
-xdac  vdd 0 pb low low high high high low low ind trim_dac
+xdac  vdd 0 vq pb 0 low low high high high low low ind trim_dac
 xtia  vdd 0 nb 0 in ind tiap tian vpd tia
 
 * Differential input about the TIA's own common mode. The bench closes a

@@ -47,7 +47,7 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vmon) v(vdd) v(xdut.pb) v(len) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
+save v(outp) v(outn) i(vmon) v(vdd) v(xdut.pb) v(xdut.vq) v(len) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)
 tran 5p 1210n 0 100p
 
 meas tran vdd_pd find v(vdd) at=50n
@@ -69,12 +69,16 @@ meas tran mon_end find i(vmon) at=650n
 let pd_dac_msb_share = mon_msb / mon_end
 echo "pd_dac_msb_share = $&pd_dac_msb_share"
 
-* PB within 0.1% of its level before the data, against the MSB decision.
-* Each code change kicks PB for a few hundred ps, so only the time up to the
-* MSB decision counts. Where PB is still outside at the decision, the time
-* it first comes within counts, and the margin is negative.
+* The DAC units' V_SG (VQ less PB) within 0.1% of PB's level before the
+* data, against the MSB decision. PB itself follows VQ's slower settling,
+* which moves the units' sources with it. Each code change kicks PB for a
+* few hundred ps, so only the time up to the MSB decision counts. Where the
+* band is not reached by the decision, the time it first is counts, and the
+* margin is negative.
 meas tran pb_final avg v(xdut.pb) from=630n to=650n
-let pb_err = abs(v(xdut.pb) - pb_final) / pb_final
+let vsg = v(xdut.vq) - v(xdut.pb)
+meas tran vsg_final avg vsg from=630n to=650n
+let pb_err = abs(vsg - vsg_final) / pb_final
 meas tran pb_err_msb find pb_err at=$&t_msb
 if pb_err_msb < 1e-3
   meas tran t_pb when pb_err=1e-3 fall=last from=60n to=$&t_msb

@@ -35,7 +35,8 @@ Xtia    vdd 0 nb 0 in ind tiap tian vpd tia
 Xdac    vdd 0 vq pb 0 low low high high high low high ind trim_dac
 Xla     vdd 0 nb tiap tian lap lan limiting_amp
 Xcomp   vdd 0 low low lap lan comp comparator
-Xbuf    vdd 0 nb lap lan outp outn output_buffer
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={vdd}
+Xbuf    vdd 0 nb lap lan outp outn 0 output_buffer
 
 * Wire estimates of receiver.spice and the buffer's next-stage load
 Cw_nb   nb     0      40f

@@ -27,7 +27,16 @@ xmp_pdi   PDN PD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xmn_pdb   PDH PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmp_pdb   PDH PDN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-xmp_head  DF  PDH VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=46.64 ps=55.97
+* The header's gate falls through a weak pull-down, so the header turns on
+* over about 20 ns when PD falls. Turned on at once, it lifted the followers'
+* drains from VSS to VDD in under a nanosecond, and their gate-drain
+* capacitance kicked LAP and LAN 0.65 V above VDD at ff_hot. The long device
+* that limits the current has its gate on VDD, so that PD's edge does not
+* couple into HG through its large gate.
+xmn_hg    HG  PDN HGM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_hgr   HGM VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_hg    HG  PDN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmp_head  DF  HG  VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=46.64 ps=55.97
 xmn_clp   OUTP PDH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_cln   OUTN PDH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -18,7 +18,11 @@ Rpd     pd     in     50
 * Null loop
 * The bench adds 0.1 A/V of the buffer output to the photocurrent, so the
 * operating point carries the input current at which the output is zero.
-Gnull   vdd    in     outn   outp   0.1
+* The current is limited to 20 uA, because with a linear source the loop
+* also held a state in which it drove 70 to 110 uA into IN, the signal
+* half's booster pulled the shared booster feed down and both halves' M1
+* turned off, so the chain had no gain.
+Bnull   vdd    in     i = 20u * tanh(0.1 * (v(outn) - v(outp)) / 20u)
 
 * Code 28, comparator stopped, half-LSB off
 Vcode0  code0  0      0
@@ -44,7 +48,7 @@ Cloadn  outn   0      100f
 set num_threads=1
 
 op
-let untrimmed_ua = (v(outn) - v(outp)) * 0.1 * 1e6
+let untrimmed_ua = 20 * tanh(0.1 * (v(outn) - v(outp)) / 20e-6)
 let residual_mv = (v(outp) - v(outn)) * 1000
 let la_null_mv = (v(xdut.tiap) - v(xdut.tian)) * 1000
 echo "untrimmed_ua = $&untrimmed_ua"

@@ -95,7 +95,7 @@ Cldn_b  outn_b 0      100f
 * Output resistance: the same buffer with its inputs quiet and a test
 * current into OUTP
 Ibias_o vdd    ibias_o 20u
-Xbias_o vdd 0 ibias_o 0 nb_o pb_o bias
+Xbias_o vdd 0 ibias_o 0 nb_o pb_o vq_o bias
 Xbuf_o  vdd 0 nb_o cm_b cm_b outp_o outn_o 0 output_buffer
 Cwnb_o  nb_o   0      40f
 Cldp_o  outp_o 0      100f

@@ -17,9 +17,10 @@ module offset_cal (
     localparam logic [5:0] RESET_CODE = 6'd28;
     localparam int         RESET_WAIT = 16;
 
-    // Cycles from PD falling to the first trial. PB restarts from VDD after
-    // power-down and needs about 300 ns to settle at ss_cold.
-    localparam int         WAKE_WAIT  = 30;
+    // Cycles from PD falling to the first trial. PB and the DAC's rail VQ
+    // restart from VDD after power-down, and the DAC units' V_SG needs about
+    // 320 ns to settle at ss_cold.
+    localparam int         WAKE_WAIT  = 36;
 
     localparam int         COUNT_BITS = $clog2(WAKE_WAIT);
 

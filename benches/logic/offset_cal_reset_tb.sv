@@ -21,8 +21,8 @@ module offset_cal_reset_run #(
     localparam real DRIVE_NS    = 1.0;
 
     localparam int RESET_DONE = 28;
-    localparam int WAKE_DONE  = 42;
-    localparam int RUN_EDGES  = 45;
+    localparam int WAKE_DONE  = 48;
+    localparam int RUN_EDGES  = 51;
 
     // ------------------------------------------------------------------------
     // Device under test

@@ -22,7 +22,7 @@ module offset_cal_tb;
 
     // EN rises on this rising edge after rst_n, or after PD, is released
     localparam int RESET_EN_EDGE = 16;
-    localparam int WAKE_EN_EDGE  = 30;
+    localparam int WAKE_EN_EDGE  = 36;
     localparam int TRIAL_EDGES   = 12;
     localparam int DONE_EDGE     = RESET_EN_EDGE + TRIAL_EDGES;
     localparam int WAKE_DONE     = WAKE_EN_EDGE + TRIAL_EDGES;

@@ -38,6 +38,9 @@ xdac    vddd 0 vq pb pd 0 0 vddd vddd vddd 0 0 dac trim_dac
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 save v(nb) v(pb) v(vq) i(vdd)
 tran 0.1n 700n 0 0.1n
 

@@ -50,6 +50,9 @@ xpbg    dac pbg vqg vqg sky130_fd_pr__pfet_01v8 w=24 l=15 nf=32 ad=7 as=7 pd=66 
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 save v(nb) v(pb) v(pbg) v(vq) v(vqg) v(vdd) v(ibias) i(vdd)
 tran 0.1n 400n 0 0.1n
 

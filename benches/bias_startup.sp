@@ -55,6 +55,9 @@ xdaca   vddb 0 vqa pba 0 0 0 hi hi hi 0 0 dac trim_dac
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 save v(nbl) v(pbl) v(vql) i(vddl) i(vdda) v(vddl) v(ibiasl)
 tran 0.1n 1000n 0 0.1n
 

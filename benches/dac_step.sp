@@ -44,6 +44,9 @@ xla     vdd 0 nb tiap tian lap lan limiting_amp
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 option method=gear
 save i(vmeas) v(xdac.dump)
 tran 5p 55n 0 5p

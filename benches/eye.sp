@@ -43,6 +43,9 @@ Vddmon  vddmon 0      pwl(0 0 20n {vdd})
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 set wr_singlescale
 set wr_vecnames
 save @m.xdsat.msky130_fd_pr__nfet_01v8[vdsat] v(outp) v(outn) i(vdd) i(vmon) v(ibias) v(vdd) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)

@@ -39,6 +39,9 @@ Vddmon  vddmon 0      {vdd}
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) v(ldone) v(lcode0) v(lcode1) v(lcode2) v(lcode3) v(lcode4) v(lcode5)

@@ -48,6 +48,9 @@ xla     vdd 0 nb tiap tian lap lan limiting_amp
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 save vmeas#branch vdd
 
 * Results are kept in shell variables, because each op starts a new plot.

@@ -58,6 +58,9 @@ cwlan  outn 0 8f
 .control
 set num_threads=1
 
+* KLU gave the same figures as the default solver in about 20% less time
+option klu
+
 save outp outn inp srp vdd_la vmeas#branch tiap tian
 
 * Source common mode from the TIA

@@ -20,9 +20,8 @@ Ibias   vdd    ibias  20u
 Xbias   vdd 0 ibias 0 nb pb vq bias
 
 Xline   vdd 0 nb ns st pg tia_sink_line
-Xsig    vdd 0 ns in  tiap lbp lgp st 0 vpd rt pg rgc_half
-Xdum    vdd 0 ns ind tian lbn lgn st 0 vpd rt pg rgc_half
-XCT     0 rt 0 0  sky130_fd_pr__nfet_01v8 w=240 l=2 nf=10 ad=34.8 as=38.28 pd=244.6 ps=269.06
+Xsig    vdd 0 ns in  tiap lbp lgp st 0 vpd rgc_half
+Xdum    vdd 0 ns ind tian lbn lgn st 0 vpd rgc_half
 Cwgp    lbp    0      2f
 Cwgn    lbn    0      2f
 XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02
@@ -79,8 +78,6 @@ echo "signal half"
 let vin_v = v(in)
 let vlg_v = v(lgp)
 let vboost_load_vds_v = v(vdd) - v(lbp)
-let vheader_v = v(vdd) - v(rt)
-echo "vheader_v = $&vheader_v"
 echo "vin_v = $&vin_v"
 echo "vlg_v = $&vlg_v"
 echo "vboost_load_vds_v = $&vboost_load_vds_v"

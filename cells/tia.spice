@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * One RGC half, loop open between LB and LG
 * ----------------------------------------------------------------------------
-.subckt rgc_half VDD VSS NB IN OUT LB LG ST PDH DNW RT PG
+.subckt rgc_half VDD VSS NB IN OUT LB LG ST PDH DNW
 
 * Common-gate input
 * M1: 77 uA at 3.9 uA/um. L = 0.18 keeps its ro up for the output pole, and
@@ -28,25 +28,24 @@ XDW   IN DNW        pw_dnw_junction area=56 perim=30
 XRD   VDD OUT VSS   sky130_fd_pr__res_high_po w=1.41 l=18
 
 * Booster
-* MB: 58 uA from MPH at every corner. Minimum L and a wide gate hold V(IN)
-* to 0.66 V at ss_cold, where the booster runs in weak inversion.
+* MB: about 140 uA at tt, set by RB. Minimum L and a wide gate hold V(IN)
+* to 0.65 V at ss_cold, where the booster runs in weak inversion.
 XMB   LB IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
 +     ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* Booster load
-* RB returns to RT, which both halves share and the tia's MOS capacitor holds
-* quiet above a few MHz. RT is fed by MPH, a mirror of the sink line's PMOS
-* diode, so neither the booster's current nor RB's drop follows VDD. RB
-* returned to VDD put 11 to 21% of the supply ripple on IN at 500 MHz.
-* RB keeps 3.1 kOhm for the LB pole: 15.8 dB of loop gain at 1 MHz at tt
-* (13.3 dB at ss_cold), R_in 116 Ohm (141 Ohm at ss_cold).
-XRB   RT LB VSS     sky130_fd_pr__res_high_po w=0.69 l=5.9
-XMPH  RT PG VDD VDD  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4
-+     ad=3.48 as=4.64 pd=25.74 ps=34.32
+* RB: 3.1 kOhm, loop gain 16.2 dB at tt (11.8 dB at ss_cold) for R_in of
+* 111 Ohm (174 Ohm at ss_cold). The low RB lifts the LB pole, so the loop
+* keeps 64 deg or more in the chain at every corner, where 5.0 kOhm gave
+* 52 deg at tt with the earlier R_D.
+XRB   RBT LB VSS    sky130_fd_pr__res_high_po w=0.69 l=5.9
 
 * Power-down
-* PG is pulled to VDD in the tia, so MPH is off, and MLG holds LG and M1 off.
-* MH then clamps IN with the photocurrent.
+* MPH opens RB, so the booster draws nothing, and MLG holds LG and M1 off.
+* MH then clamps IN with the photocurrent. MPH drops under 10 mV at the
+* booster's current. At L = 0.15 it leaked 2.5 uA at ff_hot with 1.97 V
+* across it, so it is drawn at L = 0.35 and widened to keep its drop.
+XMPH  RBT PDH VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.35 nf=8
++     ad=13.92 as=16.7 pd=104.64 ps=125.57
 XMLG  LG PDH VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -157,18 +156,14 @@ XMPI2 PDH PDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Local sink gate line, shared by both halves, and its PMOS gate line PG
-* pulled to VDD in power-down
+* held at VDD in power-down
 Xline VDD VSS NB NS ST PG tia_sink_line
 XMPG  PG PDN VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Halves
-Xsig  VDD VSS NS IN  OUTP GP GP ST PDH VPD RT PG rgc_half
-Xdum  VDD VSS NS IND OUTN GN GN ST PDH VPD RT PG rgc_half
-
-* Booster feed, about 4 pF of MOS capacitance (480 um2 of gate) at RT
-XCT   VSS RT VSS VSS  sky130_fd_pr__nfet_01v8 w=240 l=2 nf=10
-+     ad=34.8 as=38.28 pd=244.6 ps=269.06
+Xsig  VDD VSS NS IN  OUTP GP GP ST PDH VPD rgc_half
+Xdum  VDD VSS NS IND OUTN GN GN ST PDH VPD rgc_half
 
 * Wire estimates, LB-LG straps
 CwGP  GP VSS 2f

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The booster load RB no longer returns to VDD. Both halves' RB return to a shared node RT, which a 4 pF MOS capacitor (480 um2) holds quiet above a few MHz, and RT is fed by MPH, a PMOS mirror of the sink line's diode (1.5 times its 38.6 uA, 58 uA a half). The booster's current is therefore set by NB and not by VDD, and RB keeps 3.1 kOhm for the LB pole. M1 was first made the low-threshold nfet, which lowers LB by 70 to 90 mV, but the specification allows nfet_01v8 and pfet_01v8 only, so M1 is nfet_01v8 again. MPH then keeps 94 mV of V_DS at ss_cold, the loop gain there is 11.1 dB and R_in 184 Ohm against the 250 Ohm of the slow-corner budget, with 74.9 deg of loop margin (rgc_loop, schematic, the receiver as merged). The deep n-wells of both input devices (XDW) sit on VPD.
+The booster loads RB return to VDD through the header MPH, as before, and the deep n-wells of both input devices (XDW) sit on VPD. A shared, current-fed booster return (step 2 below) closed most of the TIA's path but was taken out again (section 5), so the boosters' path stays open.
 
 The limit is 5 uA/V from 1 MHz to 500 MHz at every corner, at code 28 and at code 60, for the whole receiver. The TIA's paths act above 100 MHz, because the inputs' capacitance mismatch (up to 43 fF) turns a common ripple on IN and IND into a differential current that grows with frequency.
 
@@ -31,6 +31,16 @@ Step 3 puts a low-threshold cascode (a device outside the specification's two, s
 
 A copy with the limiting amplifier, the comparator and the output buffer also on the ideal source gave 0.34 / 0.70 (tt), 2.68 / 2.57 (ss_cold) and 2.98 / 3.28 uA/V (ff_hot) for step 2, and 0.76 / 1.13 and 0.68 / 0.95 uA/V for step 3. Those three blocks therefore add about 2 to 4.5 uA/V at 500 MHz (more at code 60) with the TIA's outputs following VDD. With R_D, the limiting amplifier, the comparator and the buffer all on the ideal source, step 2 gave 0.29 / 0.31 uA/V at ff_hot, which bounds VPD's share.
 
-## 5. Status
+## 5. Step 2 taken out
 
-The row is not met. After step 2 the TIA's own share at 500 MHz is about 3 uA/V at ff_hot and 2.7 at ss_cold, the downstream blocks add 2 to 4.5, and at code 60 the quiet copy alone exceeds 5 uA/V at every corner checked. Reaching 5 uA/V needs the cascode of step 3 with a working start-up, the downstream blocks' paths closed, and the bias and DAC residues of the other rows.
+Step 2 was merged and then taken out, for three reasons found in the receiver's own benches (schematic).
+
+1. RT is shared by the halves and sits at a few MHz behind 4 pF, so the RGC's input has a second booster step. At ff_hot R_in was 130 Ohm at 1 MHz and 225 Ohm from 30 to 300 MHz, above the 150 Ohm of the TIA's budget in the band, and the TIA's bandwidth fell from 1310 to 1083 MHz at tt (tia_ac). The model bench's one-pole input admittance then missed the TIA's by 15.1% rms at ff_hot, so model_agreement gave no figure (`signoff sim signoff/receiver.toml model --corner ff_hot`).
+2. Through RT a large current into one input starves the other half's booster. The untrimmed offset bench's ideal null loop held a state with both halves' M1 off (doc/notes/offset-chain-null-loop.md).
+3. With M1 on nfet_01v8, MPH kept only 94 mV at ss_cold.
+
+With RB on VDD again the whole receiver gives 15.7 and 20.9 uA/V at ff_hot and ss_cold at code 28 (supply, schematic), against 8.2 and 2.7 uA/V with step 2, and rgc_loop, tia_ac and the model bench read as before step 2 (64.4 deg at worst, 1309 MHz at tt, model_agreement 0.10 dB at ff_hot).
+
+## 6. Status
+
+The row is not met. The boosters' path needs either a return for RB that is quiet and local to each half, with its corner below the 1 MHz of the row, or the model's input admittance extended to a second booster step, and then the cascode of step 3 with a working start-up, and the downstream blocks' paths closed.

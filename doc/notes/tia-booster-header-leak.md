@@ -6,4 +6,4 @@ The booster header MPH (40 um, L 0.15) leaked 2.5 uA at ff_hot in power-down wit
 
 ## Fix
 
-MPH is now the booster's current source (24 um, L 1, a mirror of the sink line's PMOS diode, doc/notes/tia-supply-rejection.md), and in power-down its gate line PG is pulled to VDD by MPG. A tia_ac copy with PD high and no bias current gave 5.5 pA through each MPH at ff_hot and 6.9 fA at tt, and the whole TIA drew 0.042 uA at ff_hot besides the 7 uA of light. MPH is no longer a switch, so its drop is set by its headroom instead (137 mV at ss_cold, rgc_loop vheader_v). The power-down deck was not run.
+MPH is drawn at L = 0.35 and 96 um, so its on-resistance stays that of the 40 um device at L = 0.15 while the longer channel cuts its subthreshold leakage. The booster's load keeps 184 mV (RB and MPH) at ss_cold (rgc_loop, vboost_load_vds_v), as before. The power-down deck that enters PD from operation gives 2.23 uA at ff_hot and 0.053 uA at tt for the whole receiver (power_down, schematic), against 20 uA and 1 uA. A first fix made MPH the booster's current source, fed from the sink line's PMOS diode, which leaked 5.5 pA at ff_hot, but it went with the shared booster feed (doc/notes/tia-supply-rejection.md, section 5).

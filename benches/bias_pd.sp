@@ -3,6 +3,7 @@ bias_pd: bias block in power-down and its wake-up
 * bias_pd.sp            Bias power-down current and wake-up settling
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/trim_dac.spice
 

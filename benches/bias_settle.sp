@@ -3,6 +3,7 @@ bias_settle: NB and PB settling from power-up
 * bias_settle.sp        Bias lines settling from a supply ramp
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/trim_dac.spice
 

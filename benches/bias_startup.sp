@@ -3,6 +3,7 @@ bias_startup: IBIAS late and IBIAS absent
 * bias_startup.sp       Bias start-up with IBIAS late or absent
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/trim_dac.spice
 

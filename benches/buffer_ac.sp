@@ -3,6 +3,7 @@ buffer_ac: output buffer gain, bandwidth and operating point
 * buffer_ac.sp        Output buffer small-signal response into 100 fF
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/output_buffer.spice
 

@@ -3,6 +3,7 @@ buffer_offset: output buffer input-referred offset under mismatch
 * buffer_offset.sp        Output buffer offset from two operating points
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/output_buffer.spice
 

@@ -3,6 +3,7 @@ dac_dnl: trim DAC differential nonlinearity at the major carries
 * dac_dnl.sp        Trim DAC DNL under mismatch
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/trim_dac.spice
 .include cells/tia.spice

@@ -3,6 +3,7 @@ dac_step: trim DAC code steps into the TIA dummy input
 * dac_step.sp        Trim DAC settling and code 28 current
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/trim_dac.spice
 .include cells/tia.spice

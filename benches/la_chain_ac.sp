@@ -4,6 +4,7 @@ la_chain_ac: limiting amplifier gain and bandwidth between the TIA and the buffe
 * ============================================================================
 
 * Neighbours are not cells of this configuration, so the deck reads them
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/tia.spice
 .include cells/trim_dac.spice

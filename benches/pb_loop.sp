@@ -3,6 +3,7 @@ pb_loop: PB line loop gain by double injection at the follower gate
 * pb_loop.sp            PB replica loop gain inside the receiver
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/tia.spice
 .include cells/limiting_amp.spice

@@ -3,6 +3,7 @@ pb_step: PB line response to a small current step
 * pb_step.sp            PB replica loop, small current step
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/tia.spice
 .include cells/limiting_amp.spice

@@ -3,6 +3,7 @@ rgc_loop bench
 * rgc_loop.sp           RGC local loop gain of both TIA halves
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/tia.spice
 .include cells/limiting_amp.spice
 

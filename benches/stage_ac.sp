@@ -4,6 +4,7 @@ stage_ac: gain of one Cherry-Hooper stage between the TIA and the next stage
 * ============================================================================
 
 * Neighbours are not cells of this configuration, so the deck reads them
+.include cells/pw_dnw_junction.spice
 .include cells/bias.spice
 .include cells/tia.spice
 .include cells/trim_dac.spice

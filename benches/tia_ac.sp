@@ -3,6 +3,7 @@ tia_ac bench
 * tia_ac.sp             TIA transimpedance, bandwidth and operating point
 * ============================================================================
 
+.include cells/pw_dnw_junction.spice
 .include cells/tia.spice
 
 * ----------------------------------------------------------------------------

@@ -21,8 +21,8 @@ Ibias   vdd    ibias  20u
 Xbias   vdd 0 ibias 0 nb pb vq bias
 
 Xline   vdd 0 nb ns st pg tia_sink_line
-Xsig    vdd 0 ns in  tiap lbp lgp st 0 vpd rgc_half
-Xdum    vdd 0 ns ind tian lbn lgn st 0 vpd rgc_half
+Xsig    vdd 0 ns in  tiap lbp lgp st 0 vdd rgc_half
+Xdum    vdd 0 ns ind tian lbn lgn st 0 vdd rgc_half
 Cwgp    lbp    0      2f
 Cwgn    lbn    0      2f
 XRR     ind pdr       sky130_fd_pr__res_generic_po w=2 l=2.02

@@ -16,8 +16,10 @@ XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Isolated p-well of M1 to its deep n-well, estimated 8 um x 7 um. The deep
-* n-well sits on VPD, because its 30 fF to VDD put 1% of the supply ripple
-* on IN at 500 MHz.
+* n-well sits on VDD. On VPD it formed a loop with the photodiode, which
+* pulls its current from VPD into IN, and stopped the power-up transient at
+* the cold corners once the well junction conducted, for no gain in supply
+* rejection.
 XDW   IN DNW        pw_dnw_junction area=56 perim=30
 
 * Load, 4.42 kOhm at 79 uA (tt). R_D was raised from 3.04 kOhm and the
@@ -162,8 +164,8 @@ XMPG  PG PDN VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Halves
-Xsig  VDD VSS NS IN  OUTP GP GP ST PDH VPD rgc_half
-Xdum  VDD VSS NS IND OUTN GN GN ST PDH VPD rgc_half
+Xsig  VDD VSS NS IN  OUTP GP GP ST PDH VDD rgc_half
+Xdum  VDD VSS NS IND OUTN GN GN ST PDH VDD rgc_half
 
 * Wire estimates, LB-LG straps
 CwGP  GP VSS 2f

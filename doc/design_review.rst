@@ -434,7 +434,8 @@ was built (findings H1 to H8). The table gives what was built for each.
      - PB followed X above the PB loop's crossover, and X's compensation was
        split between the rails.
      - serious
-     - Not fixed, as G4 says (doc/notes/bias-supply-rejection.md).
+     - Fixed with J2: X's compensation and the follower's body on VQ
+       (doc/notes/bias-supply-rejection.md).
      - ``supply_sensitivity`` (pending) and ``ripple_eye``.
    * - H4
      - The new decks and drawn configurations threatened the 30 minute
@@ -456,10 +457,10 @@ was built (findings H1 to H8). The table gives what was built for each.
    * - H6
      - After PD, PB starts from VDD and needs longer than the 16-cycle wait.
      - moderate
-     - offset_cal waits 30 cycles after PD falls (WAKE_WAIT). A rising
-       clock edge that finds rst_n low ends the long wait, so rst_n must be
-       released with PD or 14 or more cycles after it, as the datasheet
-       states.
+     - offset_cal waits 36 cycles after PD falls (WAKE_WAIT, 30 before the
+       DAC moved to VQ, doc/notes/logic-wake-wait.md). A rising clock edge
+       that finds rst_n low ends the long wait, so rst_n must be released
+       with PD or 20 or more cycles after it, as the datasheet states.
      - Rows ``pd_pb_settle`` and ``pd_dac_msb_share`` (``wake``), and the
        logic bench's PD cases.
    * - H7
@@ -475,3 +476,150 @@ was built (findings H1 to H8). The table gives what was built for each.
        datasheet states.
      - ``wake`` holds steady light until after DONE and runs the data from
        692 ns.
+
+6. Review after power-down landed
+=================================
+
+The receiver was read as netlists once power-down, the supply rows and the
+offset repairs had landed (findings J1 to J8). The table gives what was built
+for each. Figures named "closing run" are from the sign-off run of README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - The DAC's unit drains had no DC path in power-down and swung to
+       -20.9 to -32.7 V as PD fell, the kick node P went to -0.7 V, OUTP
+       and OUTN floated, and no deck entered PD from operation.
+     - serious
+     - trim_dac takes PD and pulls every internal node low in power-down,
+       the half-LSB midpoint to VQ (doc/notes/dac-power-down-levels.md). P
+       is clamped to VSS from the PD pin. The buffer's header cuts the
+       followers and two pull-downs hold OUTP and OUTN at VSS, and the
+       header turns on slowly so that it does not kick the LA's outputs
+       (doc/notes/buffer-power-down-level.md).
+     - power_down enters PD from operation and leaves it, and
+       tools/node_range.py (tested) prints every receiver node's lowest
+       voltage and highest excess over VDD: rows ``pd_node_low`` and
+       ``pd_node_high`` @@J1@@.
+   * - J2
+     - Supply sensitivity of 70.7 to 179.2 uA/V, bounded by the photodiode
+       on VDD against its replica, the bias paths and the DAC's junctions.
+     - serious
+     - VPD (5.2 kOhm, 30 pF) for the cathode and the replica. VQ (2.1 kOhm,
+       37 pF) for the DAC and PB's reference, with X's compensation and the
+       follower's body on it. The input deep n-wells on VPD. The boosters'
+       path stays open, because the shared feed that closed it broke the
+       model's input admittance (doc/notes/tia-supply-rejection.md).
+     - ``supply_sensitivity`` and ``supply_sensitivity_code60`` @@J2@@,
+       both pending. ``ripple_eye`` and ``ripple_eye_bright`` @@J2b@@.
+   * - J3
+     - The comparator's offset was traded for its decision time, and the
+       evaluate edge lifted the pair's drains 0.26 V above VDD.
+     - serious
+     - A first stage in moderate inversion ahead of the StrongARM latch,
+       powered while EN is high, and the pair's drains no longer
+       precharged (doc/notes/comparator-offset.md).
+     - ``comparator_offset``, ``comparator_decision``, ``comparator_cin``
+       and the new ``comparator_device_voltage`` @@J3@@, the last pending.
+   * - J4
+     - Merged copies shared one mismatch draw, so the LA's tails spread
+       10.75% instead of 1.26%.
+     - serious
+     - tools/merge_fingers.py writes mult equal to m.
+     - tests/test_merge_fingers.py. The sampled rows ran again in the
+       closing run, and ``make offset-worst`` ran @@J4@@.
+   * - J5
+     - The well diode's series resistance was zeroed by altermod lines in
+       the decks, so a deck without them carried 1.9 uA of KCL error.
+     - moderate
+     - cells/pw_dnw_junction.spice, the kit's p-well to deep n-well model
+       with rs = 0, for M1's wells and the PB follower's well. No deck
+       alters it.
+     - ``tia_in_kcl`` (tia_ac, at most 10 nA) @@J5@@. A copy at tt with the
+       kit's diode gave 1348.7 nA.
+   * - J6
+     - Claims not borne out by runs.
+     - moderate
+     - The comparator's history restated in its note. la_offset has a row.
+       The pytest tests that ran the whole logic bench are gone. The
+       model-slip patch gives the drop that a patched copy gave. The test
+       cases say how they were made (tests/cases/README.md). The README's
+       CPU time comes from ``/usr/bin/time`` around the closing
+       ``.ci/run``.
+     - ``la_input_offset`` @@J6@@, the closing run.
+   * - J7
+     - MPH leaked 2.5 uA at ff_hot, the SR latch had a metastable operating
+       point, and the input range at 21 uA was not stated.
+     - moderate
+     - MPH at L = 0.35 (doc/notes/tia-booster-header-leak.md). Every deck
+       that starts from an operating point sets the latch by .nodeset. The
+       datasheet gives the range with the 3 sigma offset and the bright
+       case.
+     - ``pd_current`` @@J7@@, datasheet section 7.
+   * - J8
+     - The closing ``.ci/run`` took 192 CPU minutes.
+     - serious
+     - The offset search runs from the operating point with a 40 ns ramp a
+       leg and a 1 ns step limit, the comparator's offset by a binary
+       search in one transient, the long transients with KLU, and the
+       power-down deck is split in three.
+     - The closing run @@J8@@.
+
+7. Review of the amended plan
+=============================
+
+The amended power-down and supply sections of the plan were read against the
+netlists (findings K1 to K5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - At ff_hot and code 60 the ideal quiet nodes already left 4.69 uA/V,
+       and an RC node for the boosters needs about 20,000 um2.
+     - serious
+     - The row budgeted as a sum of paths before sizing
+       (doc/notes/supply-rejection-budget.md). RC nodes only for the
+       cathode (VPD) and for the DAC and PB's reference (VQ).
+     - ``supply_sensitivity`` at codes 28 and 60, pending with the
+       analysis and the attempts.
+   * - K2
+     - A 3 sigma part at 15 uA of light runs out of DAC range.
+     - serious
+     - The datasheet gives the light that a 3 sigma part trims beside the
+       range of a part without offset.
+     - Datasheet section 7, from ``offset_untrimmed_3sigma`` @@K2@@.
+   * - K3
+     - PD rising drove P toward -1.5 V.
+     - serious
+     - P is clamped to VSS by a device driven from the PD pin ahead of the
+       inverter.
+     - ``pd_node_low``.
+   * - K4
+     - A weak-inversion first stage settles too slowly for the search.
+     - serious
+     - The first stage runs in moderate inversion (6/1 pair, 23 kOhm
+       loads, gain 4.4 at tt), shown on one sizing in a copy before the
+       cell changed.
+     - ``comparator_offset``, ``comparator_decision`` and
+       ``comparator_cin`` together.
+   * - K5
+     - One power-down deck with every record grew to about 720 s a corner.
+     - moderate
+     - Three decks: power_down (current and node range), wake (wake-up,
+       search, a record without and one with ripple) and wake_bright (the
+       search and a ripple record at 15 uA), each timed at ss_cold.
+     - The closing run @@K5@@.

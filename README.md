@@ -8,7 +8,8 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
   IND ---> tia (dummy half)  --TIAN--> 2 x ch_stage --LAN--> output_buffer --> OUTN
    ^                                          |
  trim_dac <-- CODE[5:0], DONE -- offset_cal <-- COMP -- comparator <-- CLK, EN
- bias: IBIAS 20 uA -> NB, PB          PD -> bias, tia, offset_cal (power-down)
+ bias: IBIAS 20 uA -> NB, PB, VQ      PD -> bias, tia, trim_dac, output_buffer, offset_cal
+ tia: VDD -> VPD (photodiode cathode, replica)
 ```
 
 ## 1. Results

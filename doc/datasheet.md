@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at 1.8 V. It converts the current of a photodiode into a limited differential voltage of about 0.8 V peak to peak and drives a 100 fF next-stage load. A pseudo-differential regulated-cascode (RGC) TIA is followed by a two-stage Cherry-Hooper limiting amplifier (LA) whose X nodes are relieved by cross-coupled negative Miller MIM capacitors, and by a source-follower buffer. The TIA's dummy half carries a replica of the photodiode and the output of a 6-bit trim DAC. At start-up a successive-approximation search (offset_cal, SystemVerilog) reads a StrongARM comparator at the LA output and sets the DAC, which cancels the average photocurrent and the chain's offset together. Every current is mirrored from one 20 uA reference, and a PD pin cuts them all, after which the search runs again.
+baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at 1.8 V. It converts the current of a photodiode into a limited differential voltage of about 0.8 V peak to peak and drives a 100 fF next-stage load. A pseudo-differential regulated-cascode (RGC) TIA is followed by a two-stage Cherry-Hooper limiting amplifier (LA) whose X nodes are relieved by cross-coupled negative Miller MIM capacitors, and by a source-follower buffer. The TIA's dummy half carries a replica of the photodiode and the output of a 6-bit trim DAC. At start-up a successive-approximation search (offset_cal, SystemVerilog) reads a comparator at the LA output (a first stage ahead of a StrongARM latch) and sets the DAC, which cancels the average photocurrent and the chain's offset together. Every current is mirrored from one 20 uA reference, and a PD pin cuts them all, after which the search runs again. The photodiode's cathode and its replica return to VPD, a filtered copy of VDD made on chip, and the DAC and its bias reference hang from a second filtered rail, VQ, so that supply ripple reaches the input much more weakly.
 
 ```
  photodiode                                                      100 fF
@@ -10,7 +10,8 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
   IND ---> tia (dummy half)  --TIAN--> 2 x ch_stage --LAN--> output_buffer --> OUTN
    ^                                          |
  trim_dac <-- CODE[5:0], DONE -- offset_cal <-- COMP -- comparator <-- CLK, EN
- bias: IBIAS 20 uA -> NB, PB          PD -> bias, tia, offset_cal (power-down)
+ bias: IBIAS 20 uA -> NB, PB, VQ      PD -> bias, tia, trim_dac, output_buffer, offset_cal
+ tia: VDD -> VPD (photodiode cathode, replica)
 ```
 
 The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit afe84e6 (2026-12-20, 8 cores) (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.
@@ -22,7 +23,8 @@ The macro `receiver` has the pins below. The logic `offset_cal` is a separate bl
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IN | input | photodiode anode, photocurrent flows in, cathode at VDD |
+| IN | input | photodiode anode, photocurrent flows in, cathode at VPD |
+| VPD | output | filtered supply for the photodiode's cathode, also the replica's return (section 2.1) |
 | IBIAS | input | 20 uA reference current, sunk |
 | CLK | input | calibration clock, 100 MHz, 0 to VDD |
 | EN | input | comparator enable, high while searching |
@@ -30,7 +32,13 @@ The macro `receiver` has the pins below. The logic `offset_cal` is a separate bl
 | PD | input | power-down, high cuts every current of the receiver (section 6) |
 | CODE0 to CODE5 | input | trim code, CODE5 is the MSB, 0.25 uA a step into the dummy input |
 | COMP | output | comparator decision, 1 when the LA output is positive |
-| OUTP, OUTN | output | buffer outputs, V(OUTP) - V(OUTN) rises with the photocurrent less the DAC current |
+| OUTP, OUTN | output | buffer outputs, V(OUTP) - V(OUTN) rises with the photocurrent less the DAC current, held at VSS in power-down |
+
+### 2.1 Application circuit
+
+The photodiode is connected between IN (anode) and VPD (cathode), and VPD is not loaded otherwise. VPD is VDD through 5.2 kOhm of poly (res_high_po) with 30 pF of MOS capacitance to VSS, a corner near 1 MHz, so the photodiode and its on-chip replica, which differ by up to 43 fF over the corners, see the same quiet node. The photocurrent flows through the filter, and VPD stands @@VPDDROP@@ below VDD at 15 uA of light. A PMOS switch shorts the filter while the TIA's start-up hold is on (supply ramp, late IBIAS, power-down), so VPD starts each search near its level. The DAC's rail VQ (2.1 kOhm and 37 pF, about 21 uA, @@VQDROP@@ below VDD) is internal.
+
+### 2.2 Logic block
 
 The logic block has the ports below.
 
@@ -169,41 +177,36 @@ The eye and offset benches give the logic's d_cosim instance an output delay of 
 
 ## 6. Power-down and wake-up
 
-While PD is high every current of the receiver is cut. The bias block shorts IBIAS's gate line to VSS, so the host's 20 uA leaves through that switch, and holds PG and PB at VDD and NB at VSS. In each TIA half a PMOS header opens the booster's load and an NMOS holds M1's gate low, while the start-up hold clamps IN, so the photocurrent has a path and IN stays well below VDD. The comparator's clock is gated by EN at its first gate, and offset_cal stops its own clock through the kit's clock gate and holds code 28 with EN and DONE low.
+While PD is high every current of the receiver is cut. The bias block shorts IBIAS's gate line to VSS, so the host's 20 uA leaves through that switch, holds PG and PB at VDD and NB at VSS, clamps the kick node to VSS from the PD pin and holds VQ at VDD. The trim DAC pulls every internal node low, except the half-LSB source's midpoint, which it holds at VQ. In each TIA half a PMOS header opens the booster's load and an NMOS holds M1's gate low, while the start-up hold clamps IN, so the photocurrent has a path and IN stays well below VDD. The output buffer's header cuts its followers and OUTP and OUTN are held at VSS. The comparator's clock is gated by EN at its first gate and its first stage is off, and offset_cal stops its own clock through the kit's clock gate and holds code 28 with EN and DONE low.
 
-When PD falls, the bias block's kick fires as it does on the supply ramp, and the TIA's start-up hold lets go once the sink line is up. offset_cal waits 30 cycles (WAKE_WAIT) instead of 16, because PB starts from VDD, and then runs the search. The host must hold steady light at the average level from PD falling until DONE, because a decision taken on data reads whatever bit is present. A search can be repeated at any time by pulsing PD or rst_n under steady light, which is how the average light is re-calibrated. A rising CLK edge that finds rst_n low ends the long wait, so a host that holds rst_n low past PD's fall must release it 14 or more cycles after PD, or together with it, for the MSB decision to come after PB has settled.
+When PD falls, the bias block's kick fires as it does on the supply ramp, and the TIA's start-up hold lets go once the sink line is up. The buffer's header turns on over about 20 ns, so that it does not kick the LA's outputs. offset_cal waits 36 cycles (WAKE_WAIT) instead of 16, because PB and VQ restart from VDD, and then runs the search. The host must hold steady light at the average level from PD falling until DONE, because a decision taken on data reads whatever bit is present. A search can be repeated at any time by pulsing PD or rst_n under steady light, which is how the average light is re-calibrated. A rising CLK edge that finds rst_n low ends the long wait, so a host that holds rst_n low past PD's fall must release it 20 or more cycles after PD, or together with it, for the MSB decision to come after PB has settled.
 
-The figures below come from the power-down deck of the sign-off run (benches/power_down.sp), one transient a corner. It starts from the operating point with PD high, 7 uA of light and the host's IBIAS flowing from their own source and CLK running, releases PD at 60 ns, holds the light steady through the search and then runs two PRBS7 records, the second with 50 mVpp at 10 MHz on VDD.
+The figures below come from three decks of the sign-off run. power_down starts in operation from the operating point, with 7 uA of light, IBIAS from its own source and CLK running, enters power-down at 20 ns, reads the current from 560 to 619 ns (after VPD's filter has recovered the charge that IN and IND hand it) and leaves power-down at 620 ns. It prints the lowest voltage of any receiver node and its highest excess over VDD over the whole record. wake starts from the operating point with PD high, releases PD at 60 ns, holds the light steady through the search and then runs two PRBS7 records, the second with 50 mVpp at 10 MHz on VDD. wake_bright runs the search at 15 uA of light (code 60) and a PRBS7 record at 10 and 20 uA with the same ripple.
 
-| Parameter | Min | Typ | Max | Unit | Limit |
-|---|---|---|---|---|---|
-| Receiver VDD current in power-down, light and IBIAS not counted | 0.015 (ss_cold) | 0.030 | 3.17 (ff_hot) | uA | at most 1 at tt, 20 at every corner |
-| VDD less the highest V(IN) in power-down | 1575 (ss_hot) | 1770 | 1961 | mV | above 0 |
-| PB settled to 0.1% ahead of the MSB decision, counted from PD falling | 96.7 (ss_hot) | 128.0 | 145.0 | ns | at least 0 |
-| Monitor DAC current at the MSB decision over its final value | 1.0001 | 1.0001 | 1.0001 | | 0.995 to 1.005 |
-| PD falling to DONE | 416.5 | 416.5 | 416.5 | ns | at most 600 |
-| Eye after the wake-up, PRBS7 | 535 (ff_hot) | 836 | 923 | mV | at least 150 |
-| Eye with 50 mVpp at 10 MHz on VDD, PRBS7 | 436 (ff_hot) | 742 | 876 | mV | at least 150 |
+@@PDTABLE@@
 
-The receiver's figure leaves out the logic, which runs in d_cosim and draws nothing from VDD in the transistor benches. The routed logic's power report gives 1.47 uA at tt and 2.38 uA at ff_100C_1v95 in power-down with CLK running, almost all of it the clock gate's own clock power, so the whole IP stays under 1 uA at tt only if the host stops CLK in power-down (section 10). The bias block alone draws 0.0005 uA at tt and 0.096 uA at ff_hot in power-down (bias_pd bench), and its lines settle from PD falling within 41.2 ns (NB) and 213.5 ns (PB, ss_hot) with the DAC on PB.
+The receiver's figure leaves out the logic, which runs in d_cosim and draws nothing from VDD in the transistor benches. The routed logic's power report gives 1.47 uA at tt and 2.36 uA at ff_100C_1v95 in power-down with CLK running, almost all of it the clock gate's own clock power, so the whole IP stays under 1 uA at tt only if the host stops CLK in power-down (section 10). The kit's smallest clock gate draws nearly as much and is too slow for CODE (doc/notes/logic-clock-gate-clock-to-output.md).
 
 ## 7. Input range, sensitivity and supply
 
-The receiver's input range was measured once, outside the sign-off, with `make input-range` (scripts/input_range.py), which runs the eye bench with other light levels on the cells of commit 26b7ca7 (doc/input_range.md, schematic blocks with the LA extracted, noiseless transients). The table sums it up.
+The receiver's input range was measured outside the sign-off with `make input-range` (scripts/input_range.py), which runs the eye bench with other light levels, on the cells of commit 26b7ca7, before VPD, VQ and the comparator's first stage (doc/input_range.md, schematic blocks with the LA extracted, noiseless transients). The table sums it up.
 
 | Figure | tt | ff_hot | Run |
 |---|---|---|---|
 | Smallest swing about 7 uA tested with a 150 mV eye | 1.5 uApp (167 mV) | 3 uApp (173 mV) | input range |
 | Largest swing tested, 0 to 14 uA | 891 mV eye | 686 mV eye | input range |
-| Average photocurrent calibrated, 4 uApp of data | 2 to 15 uA (codes 8 to 60) | 2 to 15 uA (codes 7 to 59) | input range |
-| Input noise over the chain's noise bandwidth, 1 MHz to 20 GHz | 0.340 uA rms | 0.364 uA rms | sign-off run, noise bench |
-| Sensitivity estimate for an error rate of 1e-12 | 4.8 uApp | 5.1 uApp | estimate, 14.07 times the noise above |
+| Average photocurrent calibrated, 4 uApp of data, part without offset | 2 to 15 uA (codes 8 to 60) | 2 to 15 uA (codes 7 to 59) | input range |
+@@RANGEROWS@@
 
-At ff_hot 2 uApp gave a 116 mV eye, so the noiseless limit lies between 2 and 3 uApp there. The DAC spans 0 to 15.75 uA, so an average photocurrent plus offset beyond that range is not cancelled. The sensitivity is an estimate: it takes the input-referred noise of the .noise analysis over the whole response as Gaussian and equal on ones and zeros, and needs a swing of 2 x 7.03 times its rms value. ngspice's devices are silent in transient, so no eye above includes noise, and the comparator's noise is not simulated.
+The DAC spans 0 to 15.75 uA, so an average photocurrent plus the part's own untrimmed offset must fall inside that span. A part without offset trims any average light from 0.25 to 15.5 uA, which the searched codes above bear out from 2 to 15 uA. A part whose untrimmed offset is at the 3 sigma limit of the sign-off run (@@THREESIGMA@@) loses that much at one end, so it trims average light from about @@RANGE3SIGMA@@. Above the span the code saturates at 63 and the residual becomes duty-cycle distortion (@@BRIGHT@@). The sensitivity is an estimate: it takes the input-referred noise of the .noise analysis over the whole response as Gaussian and equal on ones and zeros, and needs a swing of 2 x 7.03 times its rms value. ngspice's devices are silent in transient, so no eye above includes noise, and the comparator's noise is not simulated.
 
-The duty-cycle distortion at the buffer output, the distance between the mean rising and the mean falling zero crossing of V(OUTP) - V(OUTN) over the record, is 0.9 to 11.2 ps over the corners in the sign-off run (row eye_duty_cycle_distortion, at most 40 ps). A DC error after the search moves it by about 70 ps per uA.
+The duty-cycle distortion at the buffer output, the distance between the mean rising and the mean falling zero crossing of V(OUTP) - V(OUTN) over the record, is @@DCD@@ over the corners in the sign-off run (row eye_duty_cycle_distortion, at most 40 ps). A DC error after the search moves it by about 70 ps per uA.
 
-The supply sensitivity, referred to the input from 1 MHz to 500 MHz, misses its 5 uA/V at every corner (70.7 to 179.2 uA/V, the largest at 500 MHz, and 35.5 to 49.1 uA/V at 10 MHz in the sign-off run, section 10). With 50 mVpp at 10 MHz on VDD the eye keeps 436 mV at ff_hot and 742 mV at tt (row ripple_eye, at least 150 mV), and the zero-crossing spread grows from 22 to 29 ps to 97 to 122 ps over the corners (power-down deck, sign-off run).
+The supply sensitivity, VDD to the differential output referred to the input through the transimpedance at each frequency, is given below from the sign-off run (supply bench, schematic). It misses its 5 uA/V at the top of the band. VPD, VQ and the bias changes took it from 70.7 to 179.2 uA/V down to the figures below, and what is left is IN and IND following VDD through the boosters' loads and through R_D and M1's gate-drain capacitance, and the LA, comparator and buffer (doc/notes/supply-rejection-budget.md, doc/notes/tia-supply-rejection.md).
+
+@@SUPPLYTABLE@@
+
+With 50 mVpp at 10 MHz on VDD the eye keeps @@RIPPLE@@ (rows ripple_eye and ripple_eye_bright, at least 150 mV).
 
 ## 8. Layout
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The booster loads RB return to VDD through the header MPH, as before, and the deep n-wells of both input devices (XDW) sit on VPD. A shared, current-fed booster return (step 2 below) closed most of the TIA's path but was taken out again (section 5), so the boosters' path stays open.
+The booster loads RB return to VDD through the header MPH, as before, and the deep n-wells of both input devices (XDW) are on VDD again (doc/notes/tia-well-on-vpd.md). A shared, current-fed booster return (step 2 below) closed most of the TIA's path but was taken out again (section 5), so the boosters' path stays open.
 
 The limit is 5 uA/V from 1 MHz to 500 MHz at every corner, at code 28 and at code 60, for the whole receiver. The TIA's paths act above 100 MHz, because the inputs' capacitance mismatch (up to 43 fF) turns a common ripple on IN and IND into a differential current that grows with frequency.
 
@@ -39,7 +39,7 @@ Step 2 was merged and then taken out, for three reasons found in the receiver's 
 2. Through RT a large current into one input starves the other half's booster. The untrimmed offset bench's ideal null loop held a state with both halves' M1 off (doc/notes/offset-chain-null-loop.md).
 3. With M1 on nfet_01v8, MPH kept only 94 mV at ss_cold.
 
-With RB on VDD again the whole receiver gives 15.7 and 20.9 uA/V at ff_hot and ss_cold at code 28 (supply, schematic), against 8.2 and 2.7 uA/V with step 2, and rgc_loop, tia_ac and the model bench read as before step 2 (64.4 deg at worst, 1309 MHz at tt, model_agreement 0.10 dB at ff_hot).
+With RB and the deep n-wells on VDD again the whole receiver gives 15.5 and 19.7 uA/V at ff_hot and ss_cold at code 28 (supply, schematic), against 8.2 and 2.7 uA/V with step 2, and rgc_loop, tia_ac and the model bench read as before step 2 (64.4 deg at worst, 1309 MHz at tt, model_agreement 0.10 dB at ff_hot).
 
 ## 6. Status
 

@@ -507,7 +507,7 @@ for each. Figures named "closing run" are from the sign-off run of README.md.
      - power_down enters PD from operation and leaves it, and
        tools/node_range.py (tested) prints every receiver node's lowest
        voltage and highest excess over VDD: rows ``pd_node_low`` and
-       ``pd_node_high`` @@J1@@.
+       ``pd_node_high`` (closing run: -263 mV and 169 mV at worst, ff_hot).
    * - J2
      - Supply sensitivity of 70.7 to 179.2 uA/V, bounded by the photodiode
        on VDD against its replica, the bias paths and the DAC's junctions.
@@ -517,8 +517,8 @@ for each. Figures named "closing run" are from the sign-off run of README.md.
        follower's body on it. The input deep n-wells on VPD. The boosters'
        path stays open, because the shared feed that closed it broke the
        model's input admittance (doc/notes/tia-supply-rejection.md).
-     - ``supply_sensitivity`` and ``supply_sensitivity_code60`` @@J2@@,
-       both pending. ``ripple_eye`` and ``ripple_eye_bright`` @@J2b@@.
+     - ``supply_sensitivity`` and ``supply_sensitivity_code60`` (closing run: 6.07 to 19.7 uA/V at code 28 and 10.8 to 20.5 uA/V at code 60, against 70.7 to 179.2 uA/V before),
+       both pending. ``ripple_eye`` and ``ripple_eye_bright`` (528 mV and 526 mV at worst, ff_hot).
    * - J3
      - The comparator's offset was traded for its decision time, and the
        evaluate edge lifted the pair's drains 0.26 V above VDD.
@@ -527,14 +527,14 @@ for each. Figures named "closing run" are from the sign-off run of README.md.
        powered while EN is high, and the pair's drains no longer
        precharged (doc/notes/comparator-offset.md).
      - ``comparator_offset``, ``comparator_decision``, ``comparator_cin``
-       and the new ``comparator_device_voltage`` @@J3@@, the last pending.
+       and the new ``comparator_device_voltage`` (closing run: 2.39 mV at tt and 2.30 mV at ff_cold, 0.757 ns at ss_cold, 12.9 fF, and 2.21 V against 1.98 V), the last pending.
    * - J4
      - Merged copies shared one mismatch draw, so the LA's tails spread
        10.75% instead of 1.26%.
      - serious
      - tools/merge_fingers.py writes mult equal to m.
      - tests/test_merge_fingers.py. The sampled rows ran again in the
-       closing run, and ``make offset-worst`` ran @@J4@@.
+       closing run, and ``make offset-worst`` ran after the closing run (doc/offset_worst.md).
    * - J5
      - The well diode's series resistance was zeroed by altermod lines in
        the decks, so a deck without them carried 1.9 uA of KCL error.
@@ -542,7 +542,7 @@ for each. Figures named "closing run" are from the sign-off run of README.md.
      - cells/pw_dnw_junction.spice, the kit's p-well to deep n-well model
        with rs = 0, for M1's wells and the PB follower's well. No deck
        alters it.
-     - ``tia_in_kcl`` (tia_ac, at most 10 nA) @@J5@@. A copy at tt with the
+     - ``tia_in_kcl`` (tia_ac, at most 10 nA) (closing run: 0.0092 nA at worst). A copy at tt with the
        kit's diode gave 1348.7 nA.
    * - J6
      - Claims not borne out by runs.
@@ -553,7 +553,7 @@ for each. Figures named "closing run" are from the sign-off run of README.md.
        cases say how they were made (tests/cases/README.md). The README's
        CPU time comes from ``/usr/bin/time`` around the closing
        ``.ci/run``.
-     - ``la_input_offset`` @@J6@@, the closing run.
+     - ``la_input_offset`` (closing run: 7.44 mV against 9 mV), the closing run.
    * - J7
      - MPH leaked 2.5 uA at ff_hot, the SR latch had a metastable operating
        point, and the input range at 21 uA was not stated.
@@ -562,7 +562,7 @@ for each. Figures named "closing run" are from the sign-off run of README.md.
        that starts from an operating point sets the latch by .nodeset. The
        datasheet gives the range with the 3 sigma offset and the bright
        case.
-     - ``pd_current`` @@J7@@, datasheet section 7.
+     - ``pd_current`` (closing run: 2.24 uA at ff_hot, 0.053 uA at tt), datasheet section 7.
    * - J8
      - The closing ``.ci/run`` took 192 CPU minutes.
      - serious
@@ -570,7 +570,7 @@ for each. Figures named "closing run" are from the sign-off run of README.md.
        leg and a 1 ns step limit, the comparator's offset by a binary
        search in one transient, the long transients with KLU, and the
        power-down deck is split in three.
-     - The closing run @@J8@@.
+     - The closing run (164.6 CPU minutes against 150, on signoff/pending).
 
 7. Review of the amended plan
 =============================
@@ -601,7 +601,7 @@ netlists (findings K1 to K5).
      - serious
      - The datasheet gives the light that a 3 sigma part trims beside the
        range of a part without offset.
-     - Datasheet section 7, from ``offset_untrimmed_3sigma`` @@K2@@.
+     - Datasheet section 7, from ``offset_untrimmed_3sigma`` (6.07 uA, so a 3 sigma part trims about 6.3 to 9.4 uA).
    * - K3
      - PD rising drove P toward -1.5 V.
      - serious
@@ -622,4 +622,4 @@ netlists (findings K1 to K5).
      - Three decks: power_down (current and node range), wake (wake-up,
        search, a record without and one with ripple) and wake_bright (the
        search and a ripple record at 15 uA), each timed at ss_cold.
-     - The closing run @@K5@@.
+     - The closing run (power_down 77 s, wake 204 s and wake_bright 108 s at the longest corner).

@@ -14,7 +14,7 @@ baffle-lumen is an inductorless 500 Mb/s optical receiver front end on SKY130 at
  tia: VDD -> VPD (photodiode cathode, replica)
 ```
 
-The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit afe84e6 (2026-12-20, 8 cores) (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.
+The figures in this datasheet come from `signoff run signoff/receiver.toml` in `.ci/run` on commit 5ed203a (2026-12-20, 8 cores) (the sign-off run), unless a figure names another run. The LA is simulated from the capacitance extraction of its drawn layout in every bench of the chain. Every other block is its schematic with estimated wire loads. Figures marked "model" come from the Verilog-A model of section 4.3.
 
 ## 2. Pins
 
@@ -36,7 +36,7 @@ The macro `receiver` has the pins below. The logic `offset_cal` is a separate bl
 
 ### 2.1 Application circuit
 
-The photodiode is connected between IN (anode) and VPD (cathode), and VPD is not loaded otherwise. VPD is VDD through 5.2 kOhm of poly (res_high_po) with 30 pF of MOS capacitance to VSS, a corner near 1 MHz, so the photodiode and its on-chip replica, which differ by up to 43 fF over the corners, see the same quiet node. The photocurrent flows through the filter, and VPD stands @@VPDDROP@@ below VDD at 15 uA of light. A PMOS switch shorts the filter while the TIA's start-up hold is on (supply ramp, late IBIAS, power-down), so VPD starts each search near its level. The DAC's rail VQ (2.1 kOhm and 37 pF, about 21 uA, @@VQDROP@@ below VDD) is internal.
+The photodiode is connected between IN (anode) and VPD (cathode), and VPD is not loaded otherwise. VPD is VDD through 5.2 kOhm of poly (res_high_po) with 30 pF of MOS capacitance to VSS, a corner near 1 MHz, so the photodiode and its on-chip replica, which differ by up to 43 fF over the corners, see the same quiet node. The photocurrent flows through the filter, and VPD stands 64 to 89 mV (ff_cold to ss_hot) below VDD at 15 uA of light. A PMOS switch shorts the filter while the TIA's start-up hold is on (supply ramp, late IBIAS, power-down), so VPD starts each search near its level. The DAC's rail VQ (2.1 kOhm and 37 pF, about 21 uA, 38 to 50 mV below VDD) is internal.
 
 ### 2.2 Logic block
 
@@ -76,19 +76,17 @@ The table gives the least, the typical (tt) and the greatest value over the five
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Differential transimpedance | IN to OUTP - OUTN, 1 MHz | 95.3 (ff_hot) | 101.0 | 106.0 (ss_cold) | dBOhm | at least 88 |
-| -3 dB bandwidth | | 842 (ss_hot) | 970 | 1098 (ff_cold) | MHz | at least 350 |
-| Peaking | | 0.00 | 0.00 | 0.01 (ss_cold) | dB | at most 1.5 |
-| Input-referred noise current | 1 to 500 MHz, estimate from .noise | 0.160 | 0.169 | 0.188 (ss_hot) | uA rms | at most 0.8 |
+| Differential transimpedance | IN to OUTP - OUTN, 1 MHz | 95.3 (ff_hot) | 101.0 | 106.1 (ss_cold) | dBOhm | at least 88 |
+| -3 dB bandwidth | | 842 (ss_hot) | 970 | 1097 (ff_cold) | MHz | at least 350 |
+| Input-referred noise current | 1 to 500 MHz, estimate from .noise | 0.160 | 0.169 | 0.187 (ss_hot) | uA rms | at most 0.8 |
 | RGC local loop phase margin | both halves | 64.4 (tt) | 64.4 | 69.8 | deg | at least 50 |
-| Cherry-Hooper local loop, least \|1 + T\| | no unity crossing, so the margin reads 180 deg | 0.839 (ss_cold) | | 0.906 | | at least 0.765 |
-| Vertical eye | PRBS7 at 500 Mb/s after the search, noiseless | 535 (ff_hot) | 836 | 923 (ss_hot) | mV | at least 150 |
-| Duty-cycle distortion | the same record | 0.9 | 3.7 | 11.2 (ss_hot) | ps | at most 40 |
+| Vertical eye | PRBS7 at 500 Mb/s after the search, noiseless | 534 (ff_hot) | 836 | 924 (ss_hot) | mV | at least 150 |
+| Duty-cycle distortion | the same record | 0.5 | 10.8 | 10.8 (tt) | ps | at most 40 |
 | Supply power | while receiving data | | 12.7 | | mW | at most 25 at tt |
-| Offset after the search | magnitude, 8 samples a corner | 0.005 | | 0.273 (ff_hot) | uA | at most 0.75 |
-| Offset before the trim | one sigma of 8 samples | 1.17 (ss_hot) | 1.31 | 1.50 (ff_cold) | uA | none |
-| Offset before the trim, mean less and plus 3 sigma | 8 samples a corner | -3.59 (ff_hot) | | 5.41 (ff_cold) | uA | within 7 |
-| Searched code from the nearer end of the range | 8 samples a corner | 16 (ff_cold) | | 31 | codes | at least 1 |
+| Offset after the search | magnitude, 8 samples a corner | | | 0.147 | uA | at most 0.75 |
+| Offset before the trim | one sigma of 8 samples (transient bench) | | | 2.32 | uA | none |
+| Offset before the trim, mean and 3 sigma | 40 samples a corner (operating-point bench) | | | 6.07 | uA | within 7 |
+| Searched code from the nearer end of the range | 8 samples a corner | 14 | | | codes | at least 1 |
 
 ### 4.2 Blocks
 
@@ -102,8 +100,14 @@ The blocks' own figures come from their benches in the same run.
 | LA | Limited output, 300 mV differential input | 921 (ff_cold) | 1044 | 1154 | mVpp | at least 300 |
 | LA | Supply current | 4.87 | 5.45 | 5.92 (ff_hot) | mA | at most 6 |
 | LA | Output common mode below VDD | 0.260 (ff_cold) | 0.292 | 0.314 | V | 0.25 to 0.35 |
-| Comparator | Decision after the falling CLK edge, 1 mV | 0.336 | 0.483 | 0.946 (ss_cold) | ns | at most 1 |
-| Comparator | Input offset, one sigma of 30 samples, tt and ff_cold | 3.14 (ff_cold) | 3.41 | | mV | at most 3, missed |
+| Comparator | Decision after the falling CLK edge, 1 mV | 0.296 | 0.429 | 0.757 (ss_cold) | ns | at most 1 |
+| Comparator | Input offset, one sigma of 30 samples, tt and ff_cold | | 2.39 (tt) | 2.30 (ff_cold) | mV | at most 3 |
+| Comparator | Input capacitance in reset (EN low) | 11.4 | 12.1 | 12.9 (ss_cold) | fF | at most 15 |
+| Comparator | Largest voltage across two terminals of a device, bench at 1.98 V | 2.163 | 2.184 | 2.212 (ff_cold) | V | at most 1.98, missed |
+| Comparator | Idle current, EN low, CLK running | 0.09 | 0.13 | 0.58 (ff_hot) | uA | |
+| TIA | VPD below VDD at 15 uA of light | 64 | 77 | 89 (ss_hot) | mV | at most 100 |
+| TIA | Sum of the currents into IN at the operating point | | 0.0004 | 0.0092 (ff_hot) | nA | at most 10 |
+| LA | Input offset from its nulled output, one sigma of 30 samples, tt and ff_cold | | | 7.44 | mV | at most 9 |
 | Buffer | Gain, pin to pin | 0.839 (ss_hot) | 0.849 | 0.858 | | at least 0.75 |
 | Buffer | -3 dB bandwidth into 100 fF | 4026 (ss_hot) | 5307 | 7721 | MHz | at least 2500 |
 | Buffer | Input offset, one sigma of 30 samples, tt and ff_cold | 1.15 | 1.15 | 1.17 (ff_cold) | mV | at most 2 |
@@ -111,7 +115,8 @@ The blocks' own figures come from their benches in the same run.
 | Buffer | Lowest output during data above the sinks' V_DSAT | 60 (ss_hot) | 294 | 544 | mV | at least 0 |
 | Trim DAC | Current at code 28 | 6.69 (ss_cold) | 6.90 | 7.09 | uA | 6.65 to 7.35 |
 | Trim DAC | DNL at the 31 to 32 carry, 3 sigma of 30 samples | -0.234 (ss_cold) | | 0.177 | LSB | within 0.25 |
-| Bias | Supply current | 0.250 | 0.268 | 0.280 (ff_hot) | mA | at most 0.3 |
+| Bias | Supply current, with the DAC and PB's reference on VQ | 0.263 | 0.283 | 0.298 (ff_hot) | mA | at most 0.3 |
+| Bias | VQ below VDD | 38 | 44 | 50 (ss_hot) | mV | at most 60 |
 
 The LA figures are of its extraction, the others of schematics.
 
@@ -183,7 +188,23 @@ When PD falls, the bias block's kick fires as it does on the supply ramp, and th
 
 The figures below come from three decks of the sign-off run. power_down starts in operation from the operating point, with 7 uA of light, IBIAS from its own source and CLK running, enters power-down at 20 ns, reads the current from 560 to 619 ns (after VPD's filter has recovered the charge that IN and IND hand it) and leaves power-down at 620 ns. It prints the lowest voltage of any receiver node and its highest excess over VDD over the whole record. wake starts from the operating point with PD high, releases PD at 60 ns, holds the light steady through the search and then runs two PRBS7 records, the second with 50 mVpp at 10 MHz on VDD. wake_bright runs the search at 15 uA of light (code 60) and a PRBS7 record at 10 and 20 uA with the same ripple.
 
-@@PDTABLE@@
+The table gives the least, the typical (tt) and the greatest value over the five corners.
+
+| Parameter | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|
+| Receiver VDD current in power-down, light and IBIAS not counted | 0.027 (ff_cold) | 0.053 | 2.24 (ff_hot) | uA | at most 1 at tt, 20 at every corner |
+| VDD less the highest V(IN) in power-down | 1171 (ss_cold) | 1534 | 1791 | mV | above 0 |
+| Lowest voltage of any receiver node, PD entered and left | -263 (ff_hot) | -220 | -191 | mV | at least -300 |
+| Highest excess of any receiver node over VDD | 124 | 145 | 169 (ff_hot) | mV | at most 300 |
+| DAC units' V_SG settled to 0.1% ahead of the MSB decision, counted from PD falling | 108 (ss_cold) | 201 | 224 | ns | at least 0 |
+| Monitor DAC current at the MSB decision over its final value | 0.99918 (ss_cold) | 0.99985 | 0.99986 | | 0.995 to 1.005 |
+| PD falling to DONE | 476.5 | 476.5 | 476.5 | ns | at most 600 |
+| Eye after the wake-up, PRBS7 | 534 (ff_hot) | 836 | 924 | mV | at least 150 |
+| Eye with 50 mVpp at 10 MHz on VDD, PRBS7, 7 uA | 528 (ff_hot) | 826 | 910 | mV | at least 150 |
+| Eye with 50 mVpp at 10 MHz on VDD, PRBS7, 15 uA | 526 (ff_hot) | 825 | 910 | mV | at least 150 |
+| Searched code at 15 uA | 58 | 60 | 61 | | |
+
+OUTP and OUTN sit at VSS in power-down. The bias block alone draws at most 0.24 uA in power-down (bias_pd bench), and the DAC units' V_SG settles from PD falling within 251 ns at ss_cold with the DAC on PB.
 
 The receiver's figure leaves out the logic, which runs in d_cosim and draws nothing from VDD in the transistor benches. The routed logic's power report gives 1.47 uA at tt and 2.36 uA at ff_100C_1v95 in power-down with CLK running, almost all of it the clock gate's own clock power, so the whole IP stays under 1 uA at tt only if the host stops CLK in power-down (section 10). The kit's smallest clock gate draws nearly as much and is too slow for CODE (doc/notes/logic-clock-gate-clock-to-output.md).
 
@@ -196,17 +217,27 @@ The receiver's input range was measured outside the sign-off with `make input-ra
 | Smallest swing about 7 uA tested with a 150 mV eye | 1.5 uApp (167 mV) | 3 uApp (173 mV) | input range |
 | Largest swing tested, 0 to 14 uA | 891 mV eye | 686 mV eye | input range |
 | Average photocurrent calibrated, 4 uApp of data, part without offset | 2 to 15 uA (codes 8 to 60) | 2 to 15 uA (codes 7 to 59) | input range |
-@@RANGEROWS@@
+| Average light that a part at the 3 sigma untrimmed offset trims | about 6.3 to 9.4 uA | about 6.3 to 9.4 uA | sign-off run, offset_untrimmed_3sigma |
+| Input noise over the chain's noise bandwidth, 1 MHz to 20 GHz | 0.340 uA rms | 0.364 uA rms | earlier sign-off run (afe84e6), noise bench |
+| Sensitivity estimate for an error rate of 1e-12 | 4.8 uApp | 5.1 uApp | estimate, 14.07 times the noise above |
 
-The DAC spans 0 to 15.75 uA, so an average photocurrent plus the part's own untrimmed offset must fall inside that span. A part without offset trims any average light from 0.25 to 15.5 uA, which the searched codes above bear out from 2 to 15 uA. A part whose untrimmed offset is at the 3 sigma limit of the sign-off run (@@THREESIGMA@@) loses that much at one end, so it trims average light from about @@RANGE3SIGMA@@. Above the span the code saturates at 63 and the residual becomes duty-cycle distortion (@@BRIGHT@@). The sensitivity is an estimate: it takes the input-referred noise of the .noise analysis over the whole response as Gaussian and equal on ones and zeros, and needs a swing of 2 x 7.03 times its rms value. ngspice's devices are silent in transient, so no eye above includes noise, and the comparator's noise is not simulated.
+The DAC spans 0 to 15.75 uA, so an average photocurrent plus the part's own untrimmed offset must fall inside that span. A part without offset trims any average light from 0.25 to 15.5 uA, which the searched codes above bear out from 2 to 15 uA. A part whose untrimmed offset is at the 3 sigma limit of the sign-off run (6.07 uA, the mean plus 3 sigma of 40 samples at the worst corner) loses that much at one end, so it trims average light from about 6.3 to 9.4 uA. Above the span the code saturates at 63 and the residual becomes duty-cycle distortion (at 21 uA of average light with 10 uApp the search ends at code 63, 15.875 uA with the half-LSB source, the low level of 16 uA stands 0.125 uA above it, and the output crossed zero 83 times at tt and 62 times at ff_hot where the pattern changes 63 times, so the eye tool gives no eye and no distortion there (eye bench with i_average = 21u, schematic, outside the sign-off)). The sensitivity is an estimate: it takes the input-referred noise of the .noise analysis over the whole response as Gaussian and equal on ones and zeros, and needs a swing of 2 x 7.03 times its rms value. ngspice's devices are silent in transient, so no eye above includes noise, and the comparator's noise is not simulated.
 
-The duty-cycle distortion at the buffer output, the distance between the mean rising and the mean falling zero crossing of V(OUTP) - V(OUTN) over the record, is @@DCD@@ over the corners in the sign-off run (row eye_duty_cycle_distortion, at most 40 ps). A DC error after the search moves it by about 70 ps per uA.
+The duty-cycle distortion at the buffer output, the distance between the mean rising and the mean falling zero crossing of V(OUTP) - V(OUTN) over the record, is 0.5 to 10.8 ps over the corners in the sign-off run (row eye_duty_cycle_distortion, at most 40 ps). A DC error after the search moves it by about 70 ps per uA.
 
 The supply sensitivity, VDD to the differential output referred to the input through the transimpedance at each frequency, is given below from the sign-off run (supply bench, schematic). It misses its 5 uA/V at the top of the band. VPD, VQ and the bias changes took it from 70.7 to 179.2 uA/V down to the figures below, and what is left is IN and IND following VDD through the boosters' loads and through R_D and M1's gate-drain capacitance, and the LA, comparator and buffer (doc/notes/supply-rejection-budget.md, doc/notes/tia-supply-rejection.md).
 
-@@SUPPLYTABLE@@
+The table gives the largest figure from 1 MHz to 500 MHz (always at 500 MHz) and the figure at 10 MHz, in uA/V.
 
-With 50 mVpp at 10 MHz on VDD the eye keeps @@RIPPLE@@ (rows ripple_eye and ripple_eye_bright, at least 150 mV).
+| Corner | Code 28, 7 uA, largest | Code 28, 10 MHz | Code 60, 15 uA, largest | Code 60, 10 MHz |
+|---|---|---|---|---|
+| tt | 6.07 | 0.27 | 10.8 | 0.57 |
+| ss_cold | 19.7 | 1.30 | 17.2 | 2.42 |
+| ss_hot | 14.9 | 0.47 | 11.0 | 0.61 |
+| ff_cold | 15.1 | 0.84 | 20.2 | 1.47 |
+| ff_hot | 15.5 | 0.74 | 20.5 | 1.28 |
+
+With 50 mVpp at 10 MHz on VDD the eye keeps 528 mV at ff_hot and 826 mV at tt with 7 uA of light, and 526 mV at ff_hot and 825 mV at tt with 15 uA (rows ripple_eye and ripple_eye_bright, at least 150 mV).
 
 ## 8. Layout
 
@@ -237,10 +268,12 @@ The figures below miss their limits or are not covered, and stand in signoff/pen
 
 | Item | Figure | Limit | Note |
 |---|---|---|---|
-| Supply sensitivity, 1 MHz to 500 MHz | 70.7 to 179.2 uA/V, 35.5 to 49.1 uA/V at 10 MHz | 5 uA/V | Three attempts recorded. X's split compensation and the PB follower's body effect carry the ripple below 20 MHz, and above it the photodiode and its replica must match within 1.6 fF, which the MIM's spread does not allow. The eye with 50 mVpp at 10 MHz keeps 436 mV |
-| PB settling after a late IBIAS | 209.5 ns at ss_cold, 200.8 ns at ss_hot | 195 ns | Sixteen attempts at ss_cold recorded. After a late IBIAS, rst_n must be held low until PB has settled |
-| Comparator input offset | 3.41 mV at tt, 3.14 mV at ff_cold | 3 mV sigma | Eleven attempts recorded. A larger input pair exceeds the 15 fF input capacitance. About 0.09 uA at the input |
+| Supply sensitivity, 1 MHz to 500 MHz | 6.07 to 19.7 uA/V at code 28, 10.8 to 20.5 uA/V at code 60, under 2.5 uA/V at 10 MHz | 5 uA/V | The boosters' loads, R_D and M1's gate-drain capacitance carry VDD onto IN and IND above 100 MHz, and the LA, comparator and buffer add 2 to 4.5 uA/V. The eyes with 50 mVpp at 10 MHz keep 526 mV or more |
+| PB settling after a late IBIAS | 197.2 ns at ss_cold, 208.9 ns at ss_hot, 196.1 ns at ff_hot | 195 ns | Twenty-five attempts recorded. After a late IBIAS, rst_n must be held low until PB has settled |
+| Comparator device voltage at VDD = 1.98 V | 2.16 to 2.21 V | 1.98 V | Six attempts recorded. The series stacks' middle nodes and the gate outputs' Miller bumps |
 | Logic's power-down current with CLK running | 1.47 uA at tt | the IP's 1 uA at tt | The kit's clock gate draws it. A host that stops CLK in power-down meets the limit |
+| PB settling with 1.5 times the DAC's gate area (stretch) | 311.5 ns at ss_cold | 195 ns | The units' V_SG follows VQ's settling |
 | LA output level at the low-resistance crossings (outside the sign-off corners) | 0.224 V at ss lowrc cold | 0.25 V | Three attempts recorded. The level follows the poly resistance, and a low level adds headroom downstream |
+| CPU time of the whole sign-off | 164.6 CPU minutes | 150 | No row, sample or corner was dropped |
 
-The noise of the clocked comparator is not simulated, every eye is noiseless because ngspice's devices are silent in transient, and only the limiting amplifier is drawn. The TIA, DAC, comparator, buffer and bias are simulated from their schematics with estimated wire loads. The TIA's well diode is the kit's p-well to deep n-well model with its series resistance set to zero in every bench, because ngspice cannot converge with it (doc/notes/tia-well-diode-series-resistance.md).
+The noise of the clocked comparator is not simulated, every eye is noiseless because ngspice's devices are silent in transient, and only the limiting amplifier is drawn. The TIA, DAC, comparator, buffer and bias are simulated from their schematics with estimated wire loads. The wells of M1 and of the PB follower use the project's copy of the kit's p-well to deep n-well junction with its series resistance set to zero (cells/pw_dnw_junction.spice), because the kit's value leaves microamps of KCL error and stalls transients; an integration of this IP with the kit's junction model must do the same.

@@ -118,7 +118,7 @@ The blocks' own figures come from their benches in the same run.
 | Bias | Supply current, with the DAC and PB's reference on VQ | 0.263 | 0.283 | 0.298 (ff_hot) | mA | at most 0.3 |
 | Bias | VQ below VDD | 38 | 44 | 50 (ss_hot) | mV | at most 60 |
 
-The LA figures are of its extraction, the others of schematics.
+The LA figures are of its extraction, the others of schematics. Referred to the input through the LA's gain (29.5 dB at tt) and the TIA's 4398 Ohm (tia_ac at tt), the comparator's offset of 2.39 mV sigma is 0.018 uA, which the search trims with the rest. The comparator is a first stage (a 6/1 um NMOS pair in moderate inversion with 23 kOhm loads, gain 4.4 at tt, powered only while EN is high) ahead of the StrongARM latch.
 
 ### 4.3 Model
 

@@ -90,12 +90,12 @@ The table gives the least, the typical (tt) and the greatest value over the five
 
 ### 4.2 Blocks
 
-The blocks' own figures come from their benches in the same run.
+The blocks' own figures come from their benches in the same run. Where only one figure is given it is the worst corner's, which the run's report holds; the LA rows with three figures are unchanged blocks whose corner spread was tabled from the earlier run on commit afe84e6 and agrees with this run's worst figures.
 
 | Block | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
 | LA | Low-frequency gain | | 29.5 | | dB | at least 26 at tt |
-| LA | -3 dB bandwidth, loaded by buffer and comparator | 1083 (ss_hot) | 1145 | 1247 | MHz | at least 1000 |
+| LA | -3 dB bandwidth, loaded by buffer and comparator | 1085 (ss_hot) | | | MHz | at least 1000 |
 | LA | Input capacitance a side | 20.8 | 21.4 | 21.8 (ff_hot) | fF | at most 25 |
 | LA | Limited output, 300 mV differential input | 921 (ff_cold) | 1044 | 1154 | mVpp | at least 300 |
 | LA | Supply current | 4.87 | 5.45 | 5.92 (ff_hot) | mA | at most 6 |
@@ -108,13 +108,13 @@ The blocks' own figures come from their benches in the same run.
 | TIA | VPD below VDD at 15 uA of light | 64 | 77 | 89 (ss_hot) | mV | at most 100 |
 | TIA | Sum of the currents into IN at the operating point | | 0.0004 | 0.0092 (ff_hot) | nA | at most 10 |
 | LA | Input offset from its nulled output, one sigma of 30 samples, tt and ff_cold | | | 7.44 | mV | at most 9 |
-| Buffer | Gain, pin to pin | 0.839 (ss_hot) | 0.849 | 0.858 | | at least 0.75 |
-| Buffer | -3 dB bandwidth into 100 fF | 4026 (ss_hot) | 5307 | 7721 | MHz | at least 2500 |
-| Buffer | Input offset, one sigma of 30 samples, tt and ff_cold | 1.15 | 1.15 | 1.17 (ff_cold) | mV | at most 2 |
+| Buffer | Gain, pin to pin | 0.838 (ss_hot) | | | | at least 0.75 |
+| Buffer | -3 dB bandwidth into 100 fF | 4016 (ss_hot) | | | MHz | at least 2500 |
+| Buffer | Input offset, one sigma of 30 samples, tt and ff_cold | | | 0.94 | mV | at most 2 |
 | Buffer | Supply current | 0.70 | 0.77 | 0.83 (ff_hot) | mA | at most 2 |
-| Buffer | Lowest output during data above the sinks' V_DSAT | 60 (ss_hot) | 294 | 544 | mV | at least 0 |
-| Trim DAC | Current at code 28 | 6.69 (ss_cold) | 6.90 | 7.09 | uA | 6.65 to 7.35 |
-| Trim DAC | DNL at the 31 to 32 carry, 3 sigma of 30 samples | -0.234 (ss_cold) | | 0.177 | LSB | within 0.25 |
+| Buffer | Lowest output during data above the sinks' V_DSAT | 61 (ss_hot) | | | mV | at least 0 |
+| Trim DAC | Current at code 28 | 6.76 | | | uA | 6.65 to 7.35 |
+| Trim DAC | DNL at the 31 to 32 carry, 3 sigma of 30 samples | | | 0.155 | LSB | within 0.25 |
 | Bias | Supply current, with the DAC and PB's reference on VQ | 0.263 | 0.283 | 0.298 (ff_hot) | mA | at most 0.3 |
 | Bias | VQ below VDD | 38 | 44 | 50 (ss_hot) | mV | at most 60 |
 
@@ -126,7 +126,7 @@ The Verilog-A model in model/ (tia.va, ch_stage.va and output_buffer.va, compile
 
 The model bench fits these parameters at each corner from block simulations of the TIA, the extracted LA and the buffer, each driven and loaded by its real neighbours, and compares the model's transimpedance with that of the transistor receiver at the same corner from 1 MHz up to the receiver's -3 dB frequency. It then runs a PRBS15 record (32767 bits at 500 Mb/s, 2 and 12 uA), which is too long for the transistors.
 
-The model's figures at each corner of the sign-off run are given below, with some of the fitted parameters. The transistor receiver's own bandwidth is beside the model's.
+In the sign-off run the model agrees with the transistors within 0.249 dB at every corner, its transimpedance is 95.3 dBOhm at worst (ff_hot) and its PRBS15 eye 506 mV at worst. The figures at each corner below, with some of the fitted parameters, are from the earlier sign-off run on commit afe84e6, before this TIA's changes, and were not tabled again. The transistor receiver's own bandwidth is beside the model's.
 
 | Corner | Gain error | Model transimpedance | Model bandwidth | Receiver bandwidth | PRBS15 eye | TIA transimpedance | Stage gains | Stage limit |
 |---|---|---|---|---|---|---|---|---|

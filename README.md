@@ -194,8 +194,8 @@ The project needs these tools on the PATH.
 | rtl/ | offset_cal and its d_cosim wrapper |
 | model/ | The Verilog-A model of the chain and the decks of the model bench |
 | flow/ | The ORFS configuration, constraints and script of offset_cal, and its timing script |
-| tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye and offset measurements, the model bench and its fit, the logic bench's runner, the flow's figures, the datasheet's curves |
-| scripts/ | The recorded C_N sweep, the input range sweep and the table of the crossed corners |
+| tools/ | gm/ID and delay tables (`make gmid`), PRBS stimulus, eye, offset and node-range measurements, the model bench and its fit, the logic bench's runner, the flow's figures, the datasheet's curves |
+| scripts/ | The recorded C_N sweep, the input range sweep, the table of the crossed corners and the run time of each bench of a sign-off run |
 | corners/ | The crossed corners, run outside CI |
 | tests/ | Tests of the Python measurements and tables, their cases (cases/) and the planted faults (faults/) |
 | signoff/ | The locked limits, the project's configuration and the pending list |

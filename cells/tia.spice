@@ -11,7 +11,7 @@
 
 * Common-gate input
 * M1: 77 uA at 3.9 uA/um. L = 0.18 keeps its ro up for the output pole, and
-* W = 20 holds V_GS to 0.78 V at ss_cold, which leaves MPH 94 mV there.
+* W = 20 holds V_GS to 0.78 V at ss_cold.
 XM1   OUT LG IN IN  sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4
 +     ad=2.9 as=4.35 pd=21.16 ps=31.74
 

@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all rtl stimulus gmid layout extract model pictures plots flow test logic-sim signoff check cn-sweep offset-worst crossed input-range clean
+.PHONY: all rtl stimulus gmid layout extract model pictures plots flow test logic-sim signoff check cn-sweep offset-worst ramp-settle crossed input-range clean
 
 all: rtl stimulus gmid layout extract model
 
@@ -117,6 +117,11 @@ input-range: all
 # Lowest transimpedance (ff_hot) and lowest DAC overdrive (ss_cold)
 offset-worst: all
 	$(SIGNOFF) sim signoff/receiver.toml offset --corner ff_hot,ss_cold --samples 50
+
+# PB's settling after supply ramps of 100 ns, 1 us and 10 us
+ramp-settle:
+	$(SIGNOFF) sim signoff/receiver.toml bias_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	    --at t_ramp=100n,1u,10u --at t_after=1u --out build/ramp_settle
 
 # Each block's shortest bench at the crossed corners, and the eye at all of them
 CROSSED  := sf_cold,sf_hot,fs_cold,fs_hot,ss_lowrc_cold,ss_lowrc_hot,ff_lowv_hot,ff_highrc_cold,tt_highv_cold

@@ -8,16 +8,23 @@ bias_settle: NB and PB settling from power-up
 .include cells/trim_dac.spice
 
 * ----------------------------------------------------------------------------
-* Supplies, ramped from zero in 20 ns
+* Supplies, ramped from zero in t_ramp
 * ----------------------------------------------------------------------------
-vdd     vdd   0  pwl(0 0 20n {vdd})
-vddg    vddg  0  pwl(0 0 20n {vdd})
-vddb    vddb  0  pwl(0 0 20n {vdd})
+* The rows read the 20 ns ramp. `make ramp-settle` sets t_ramp and t_after
+* for the slower ramps of the hold after power-up.
+.param t_ramp  = 20n
+.param t_after = 380n
+.csparam ramp_end = {t_ramp}
+.csparam after    = {t_after}
+
+vdd     vdd   0  pwl(0 0 {t_ramp} {vdd})
+vddg    vddg  0  pwl(0 0 {t_ramp} {vdd})
+vddb    vddb  0  pwl(0 0 {t_ramp} {vdd})
 
 * Ideal 20 uA source standing in for the IBIAS generator, on its own supply
 * so that the block's current is read alone.
-ibias   vddb  ibias  pwl(0 0 20n 20u)
-ibiasg  vddb  ibiasg pwl(0 0 20n 20u)
+ibias   vddb  ibias  pwl(0 0 {t_ramp} 20u)
+ibiasg  vddb  ibiasg pwl(0 0 {t_ramp} 20u)
 
 xbias   vdd 0 ibias 0 nb pb vq bias
 
@@ -36,8 +43,8 @@ xnbg    sink nbg 0 0 sky130_fd_pr__nfet_01v8 w=850 l=0.5 nf=100 ad=123 as=123 pd
 * PB: the trim DAC itself at code 28 with DONE low. Its units draw from the
 * bias block's VQ, so the block's current includes them, and its inverters
 * sit on a supply of their own. Its output is held at the dummy input's level.
-vddd    vddd  0  pwl(0 0 20n {vdd})
-vcode   hi    0  pwl(0 0 20n {vdd})
+vddd    vddd  0  pwl(0 0 {t_ramp} {vdd})
+vcode   hi    0  pwl(0 0 {t_ramp} {vdd})
 vdac    dac   0  0.65
 xdac    vddd 0 vq pb 0 0 0 hi hi hi 0 0 dac trim_dac
 
@@ -55,7 +62,10 @@ set num_threads=1
 option klu
 
 save v(nb) v(pb) v(pbg) v(vq) v(vqg) v(vdd) v(ibias) i(vdd)
-tran 0.1n 400n 0 0.1n
+let stop = ramp_end + after
+tran 0.1n $&stop 0 0.1n
+let late = stop - 1n
+let tail = stop - 50n
 
 * PB is read against VQ, the rail of the units' sources, because VQ's own
 * drop settles with the filter's time constant and moves PB with it without
@@ -80,12 +90,13 @@ let vsgg = v(vqg) - v(pbg)
 let vsgg_final = vsgg[length(vsgg)-1]
 let pbg_err = abs(vsgg - vsgg_final)/pbg_final
 meas tran t_pbg when pbg_err=1e-3 cross=last
-meas tran vdd_end find v(vdd) at=399n
-meas tran vib_end find v(ibias) at=399n
-meas tran idd_end avg i(vdd) from=350n to=400n
+meas tran vdd_end find v(vdd) at=$&late
+meas tran vib_end find v(ibias) at=$&late
+meas tran idd_end avg i(vdd) from=$&tail to=$&stop
 
 let nb_settle_ns = t_nb*1e9
 let pb_settle_ns = t_pb*1e9
+let pb_after_ramp_ns = (t_pb - ramp_end)*1e9
 let pb_settle_1mv_ns = t_pb1*1e9
 let pb_settle_grown_ns = t_pbg*1e9
 let pb_abs_settle_ns = t_pba*1e9
@@ -93,6 +104,6 @@ let vq_settle_1mv_ns = t_vq*1e9
 let vq_drop_mv = (vdd_end - vq_final)*1e3
 let ibias_headroom_mv = (vdd_end - vib_end)*1e3
 let bias_current_ma = -idd_end*1e3
-print nb_settle_ns pb_settle_ns pb_settle_1mv_ns pb_settle_grown_ns pb_abs_settle_ns vq_settle_1mv_ns vq_drop_mv ibias_headroom_mv bias_current_ma
+print nb_settle_ns pb_settle_ns pb_after_ramp_ns pb_settle_1mv_ns pb_settle_grown_ns pb_abs_settle_ns vq_settle_1mv_ns vq_drop_mv ibias_headroom_mv bias_current_ma
 .endc
 .end

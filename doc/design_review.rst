@@ -623,3 +623,23 @@ netlists (findings K1 to K5).
        search, a record without and one with ripple) and wake_bright (the
        search and a ripple record at 15 uA), each timed at ss_cold.
      - The closing run (power_down 77 s, wake 204 s and wake_bright 108 s at the longest corner).
+
+8. Start-up after a slow supply ramp
+====================================
+
+One case was found after the review of the amended plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - rst_n released 40 ns after a 1 us ramp misses the offset at ss_cold.
+     - moderate
+     - Datasheet section 5 holds rst_n 450 ns after the ramp.
+     - ``make ramp-settle`` (doc/ramp_settle.md).

@@ -118,7 +118,7 @@ The project's own rows, from the same run, hold the design-review checks, the bl
 | Largest clock-to-output delay of CODE, routed, slow corner, 5% derate | at most 1.5 | 1.4091 | ns | tt | 1.4091 | 1.4091 | met |
 | Transimpedance of the model, the specification's limit | at least 88 | 95.33 | dBOhm | ff_hot | 95.33 | 106.15 | met on the schematic |
 
-Four own rows miss and stand in signoff/pending with their recorded attempts: the supply sensitivity at code 28 and at code 60 (6.07 to 20.5 uA/V against 5 uA/V, from 70.7 to 179.2 uA/V before VPD and VQ), PB's settling after a late IBIAS at ss_cold, ss_hot and ff_hot, and the comparator's device voltage at VDD = 1.98 V. signoff/pending also holds the logic's clock gate, which draws 1.47 uA at tt in power-down while CLK runs (flow power report), the stretch row of PB's settling with a grown DAC, the LA output level at two crossed corners, and the CPU time of `.ci/run`. The faults check passes 3 of 3: the positive Miller capacitor, the model slip (the TIA's R_D with its length slipped by a decimal place) and the inverted logic decision are each caught by their rows. The two drawn cells have configurations of their own, run in the same `.ci/run`. signoff/ch_stage.toml (stage gain at tt, DRC in KLayout and Magic, LVS, extraction) and signoff/limiting_amp.toml (LA gain and bandwidth on the extraction, DRC, LVS, and the planted strap break, which LVS catches) both end in SIGNOFF PASS. The cells measure 1933 um2 and 3858 um2. Their pictures are layout/ch_stage.png and layout/limiting_amp.png. The crossed corners of corners/crossed.toml, the C_N sweep, the input range and a 50-sample offset run at ff_hot and ss_cold are recorded in doc/crossed_corners.md, doc/cn_sweep.md, doc/input_range.md and doc/offset_worst.md, each naming its own run.
+Four own rows miss and stand in signoff/pending with their recorded attempts: the supply sensitivity at code 28 and at code 60 (6.07 to 20.5 uA/V against 5 uA/V, from 70.7 to 179.2 uA/V before VPD and VQ), PB's settling after a late IBIAS at ss_cold, ss_hot and ff_hot, and the comparator's device voltage at VDD = 1.98 V. signoff/pending also holds the logic's clock gate, which draws 1.47 uA at tt in power-down while CLK runs (flow power report), the stretch row of PB's settling with a grown DAC, the LA output level at two crossed corners, and the CPU time of `.ci/run`. The faults check passes 3 of 3: the positive Miller capacitor, the model slip (the TIA's R_D with its length slipped by a decimal place) and the inverted logic decision are each caught by their rows. The two drawn cells have configurations of their own, run in the same `.ci/run`. signoff/ch_stage.toml (stage gain at tt, DRC in KLayout and Magic, LVS, extraction) and signoff/limiting_amp.toml (LA gain and bandwidth on the extraction, DRC, LVS, and the planted strap break, which LVS catches) both end in SIGNOFF PASS. The cells measure 1933 um2 and 3858 um2. Their pictures are layout/ch_stage.png and layout/limiting_amp.png. The crossed corners of corners/crossed.toml, the C_N sweep, the input range, a 50-sample offset run at ff_hot and ss_cold and PB's settling after slow supply ramps are recorded in doc/crossed_corners.md, doc/cn_sweep.md, doc/input_range.md, doc/offset_worst.md and doc/ramp_settle.md, each naming its own run.
 
 The run time of each bench in the same run is given below, from its run folders by scripts/bench_times.py (each run's wall time from its command file to its last log, which is its CPU time when it has a core of its own). The benches took 151 of the 164.6 CPU minutes, and the builds, the tests and the two drawn cells' configurations the rest.
 
@@ -164,7 +164,7 @@ make signoff
 make check
 ```
 
-`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. `make model`, `make logic-sim` and `make flow` build or run the model, the logic bench and the flow alone, and `make plots` draws the datasheet's curves from the last `make signoff`. Four longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md), `make offset-worst` (doc/offset_worst.md), `make input-range`, which runs the eye at other light levels (doc/input_range.md), and `make crossed`, which runs each block's shortest bench, the eye and the power-down deck at the crossed corners of corners/crossed.toml (doc/crossed_corners.md, tabled by scripts/crossed_table.py).
+`make test` runs the Python tests alone, and `signoff sim signoff/receiver.toml BENCH --corner tt` runs one bench at one corner while designing. `make model`, `make logic-sim` and `make flow` build or run the model, the logic bench and the flow alone, and `make plots` draws the datasheet's curves from the last `make signoff`. Five longer runs are make targets whose results are recorded: `make cn-sweep` (doc/cn_sweep.md), `make offset-worst` (doc/offset_worst.md), `make ramp-settle`, which runs bias_settle after supply ramps of 100 ns, 1 us and 10 us (doc/ramp_settle.md), `make input-range`, which runs the eye at other light levels (doc/input_range.md), and `make crossed`, which runs each block's shortest bench, the eye and the power-down deck at the crossed corners of corners/crossed.toml (doc/crossed_corners.md, tabled by scripts/crossed_table.py).
 
 ## 3. Tools
 

@@ -45,7 +45,7 @@ The logic block has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | 100 MHz |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low, held low after power-up for the time of section 5 |
 | pd | input | power-down, high holds the reset state and stops the clock |
 | comp | input | from COMP |
 | code[5:0] | output | to CODE0 to CODE5, 28 in reset |
@@ -160,7 +160,7 @@ Input-referred offset of the eight mismatch samples at each corner, before the t
 
 ## 5. Start-up and calibration
 
-The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled. After a late IBIAS this takes up to 210 ns for PB (section 10). A wake-up from power-down needs no such wait (section 6).
+The supply and IBIAS rise together, or IBIAS may arrive later. A start-up hold in each TIA half sinks IN until the TIA's sink line is up, and a kick in the bias block ends by itself, so the receiver reaches its operating point with or without IBIAS present. rst_n must be held low until the bias lines have settled. After a supply ramp of up to 10 us, with IBIAS rising with the supply, rst_n must be held low for at least 450 ns after VDD reaches its final value. PB has then settled on the schematic after ramps of 100 ns, 1 us and 10 us at the five corners (`make ramp-settle`, doc/ramp_settle.md). rst_n released 40 ns after the end of a 1 us ramp fails the offset limit at ss_cold, because the first trials of the search are taken while the DAC's current still moves. After a late IBIAS, PB takes up to 210 ns to settle (section 10). A wake-up from power-down needs no such wait (section 6).
 
 While rst_n is low the code is 28, the nominal average photocurrent of 7 uA, and EN and DONE are low. After rst_n rises the logic waits 16 cycles and raises EN. Each of the six trials takes two cycles. The code changes on a rising clock edge, the comparator decides on the falling edge, and the first decision after a change is discarded, so the DAC and the chain have 13.5 ns to settle. The second decision keeps the trial bit when COMP is 1 and clears it when COMP is 0. After the sixth trial EN falls, DONE rises at the 28th clock edge after rst_n and adds a half-LSB source, and the code is held until the next reset. The DAC spans 0 to 15.75 uA, so the search cancels an average photocurrent plus offset from -7 to +8.75 uA about the nominal code.
 

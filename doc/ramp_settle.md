@@ -8,7 +8,7 @@ The rows of the bench count from the start of the ramp and are set for the 20 ns
 
 ## 2. Results
 
-`make ramp-settle` ran on 2026-12-21 on commit a044c8f, with every block a schematic. It took 97 CPU minutes and 22 minutes of wall time on 8 cores, most of it in the 10 us ramps at a 0.1 ns time step. The table gives pb_after_ramp_ns from each run's log.
+`make ramp-settle` ran on 2026-12-21 on the cells and bench of commit a044c8f, with every block a schematic. It took 97 CPU minutes and 22 minutes of wall time on 8 cores, most of it in the 10 us ramps at a 0.1 ns time step. The table gives pb_after_ramp_ns from each run's log.
 
 | Corner | 100 ns ramp | 1 us ramp | 10 us ramp |
 |---|---|---|---|

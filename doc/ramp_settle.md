@@ -20,4 +20,4 @@ The rows of the bench count from the start of the ramp and are set for the 20 ns
 
 The longest settling is 410.1 ns after the end of a 1 us ramp at ss_cold. NB settles within 7 ns of the end of every ramp. With the 20 ns ramp of the rows, PB settles 168.3 ns after the end of the ramp at ss_cold (bias_pb_settle, 188.27 ns from the start of the ramp in the `.ci/run` on commit 5ed203a). Ramps between the three run here were not simulated.
 
-The datasheet's hold of rst_n after power-up (section 5) is 450 ns after VDD reaches its final value, so PB has settled before rst_n rises after every ramp run here, as it has in the 20 ns ramp of the rows.
+The hold of rst_n after power-up in section 5 of the datasheet is set above the longest settling, so PB has settled before rst_n rises after every ramp run here, as it has after the 20 ns ramp of the rows.
